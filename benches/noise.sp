@@ -1,0 +1,31 @@
+KLAMP noise figure from .noise, 50 ohm source at 290 K, noiseless load
+.include ../spice/klamp.spice
+
+* SUPPLY AND BIAS
+vsup sup 0 {vdd}
+lfeed sup feed 1n
+rfeed feed vdd 0.5
+iref vdd iref {iref_bias}
+
+* PORTS
+vin src 0 dc 0 ac 1
+rsrc src rfin 50 temp=-10.15
+rload rfout 0 50 noisy=0
+
+xdut rfin rfout vdd 0 iref klamp
+
+.control
+set num_threads=1
+noise v(rfout) vin lin 41 22e9 24e9
+setplot noise1
+* ngspice 45 takes a resistor's noise temperature as temp + 300.15 K whatever the
+* circuit temperature, so temp=-10.15 holds the source at 290 K at every corner.
+* F = inoise^2 / (4 k T0 Rs)
+let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_22_db = nf[0]
+let nf_23_db = nf[20]
+let nf_24_db = nf[40]
+let nf_max_db = vecmax(nf)
+print nf_22_db nf_23_db nf_24_db nf_max_db
+.endc
+.end

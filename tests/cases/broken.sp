@@ -1,0 +1,3 @@
+.subckt twoport in out
+rseries in out {undefined_value}
+.ends twoport
