@@ -1,0 +1,86 @@
+package require Tcl 8.6
+
+namespace eval table {
+    variable config signoff/klamp.toml
+    variable wanted {
+        sparam {s21_22_db s21_23_db s21_24_db s11_22_db s11_23_db s11_24_db k_min mu_min}
+        noise {nf_22_db nf_23_db nf_24_db}
+        startup {power_mw}
+    }
+}
+
+# FIGURES OF ONE RUN
+
+# Reads the lines "name = number" that a deck prints into its ngspice log.
+# Every wanted name must be there exactly as a number, else the table fails.
+proc table::figures {log names} {
+    if {![file readable $log]} {
+        error "no log $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    set figures [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$log has no figure $name"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "$log gives $name as '$value', not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# ONE BENCH AT TT
+
+proc table::simulate {bench} {
+    variable config
+    if {[catch {exec signoff sim $config $bench --corner tt 2>@1} output]} {
+        error "signoff sim $bench failed:\n$output"
+    }
+    return build/signoff/klamp.sim.$bench/spec/$bench/tt/run.log
+}
+
+# TABLE
+
+proc table::format {figures} {
+    set rows {}
+    lappend rows "KLAMP at tt (schematic, from signoff sim of the sparam, noise and startup benches)"
+    lappend rows [::format "%-10s %8s %8s %8s" "" "22 GHz" "23 GHz" "24 GHz"]
+    foreach {label stem} {"S21 (dB)" s21 "S11 (dB)" s11 "NF (dB)" nf} {
+        set cells {}
+        foreach frequency {22 23 24} {
+            lappend cells [::format %8.2f [dict get $figures ${stem}_${frequency}_db]]
+        }
+        lappend rows [::format "%-10s %s" $label [join $cells " "]]
+    }
+    lappend rows [::format "least K, 1 to 60 GHz   %.3f" [dict get $figures k_min]]
+    lappend rows [::format "least mu, 1 to 60 GHz  %.4f" [dict get $figures mu_min]]
+    lappend rows [::format "power                  %.1f mW" [dict get $figures power_mw]]
+    return [join $rows \n]
+}
+
+proc table::main {} {
+    variable wanted
+    set figures [dict create]
+    dict for {bench names} $wanted {
+        set figures [dict merge $figures [figures [simulate $bench] $names]]
+    }
+    puts [format $figures]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch table::main message]} {
+        puts stderr "table: $message"
+        exit 1
+    }
+}

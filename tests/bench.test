@@ -1,0 +1,150 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches table.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bench-test.[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# HELPERS
+
+# Runs a bench deck of the project with a passive stand-in for klamp, at one
+# temperature, and returns the figures that it prints.
+proc run_bench {bench standin temperature names} {
+    set channel [open [file join $::root benches $bench.sp]]
+    set deck [read $channel]
+    close $channel
+    set case [file join $::root tests cases $standin]
+    if {![regsub {\.include \.\./spice/klamp\.spice} $deck ".include $case" deck]} {
+        error "$bench.sp no longer includes spice/klamp.spice"
+    }
+    set lines [split $deck \n]
+    set deck [join [linsert $lines 1 ".param vdd=2.5" ".temp $temperature"] \n]
+    set folder [file join $::scratch $bench.[file rootname $standin].$temperature]
+    file mkdir $folder
+    set path [file join $folder run.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    set log [file join $folder run.log]
+    exec ngspice -b $path > $log 2>@1
+    return [table::figures $log $names]
+}
+
+proc db {ratio} {
+    return [expr {10.0*log10($ratio)}]
+}
+
+# Series impedance x (ohm, reactive) then a shunt resistor r at rfout, between
+# 50 ohm ports: |S21|^2 and S11 from the ABCD matrix [1+jx/r, jx; 1/r, 1].
+proc series_shunt {x r} {
+    set sum_re [expr {1.0 + 50.0/$r + 1.0}]
+    set sum_im [expr {$x/$r + $x/50.0}]
+    set s21_squared [expr {4.0/($sum_re*$sum_re + $sum_im*$sum_im)}]
+    set top_re [expr {1.0 - 50.0/$r - 1.0}]
+    set top_im [expr {$x/$r + $x/50.0}]
+    set s11_squared [expr {($top_re*$top_re + $top_im*$top_im)/($sum_re*$sum_re + $sum_im*$sum_im)}]
+    return [list [db $s21_squared] [db $s11_squared]]
+}
+
+# A shunt resistor r behind a series reactance x, source at 290 K:
+# F = 1 + (50^2 + x^2)/(50 r)
+proc series_shunt_nf {x r} {
+    return [db [expr {1.0 + (2500.0 + $x*$x)/(50.0*$r)}]]
+}
+
+proc close_to {expected actual tolerance} {
+    return [expr {abs($expected - $actual) <= $tolerance}]
+}
+
+set pi 3.14159265358979
+
+# KNOWN ANSWERS
+
+test sparam-pad {a matched 6 dB pad: S21 -6.02 dB, K 2.125 and mu 4 exactly} -body {
+    set figures [run_bench sparam standin_pad.spice 27 {s21_22_db s21_23_db s21_24_db s21_min_db k_min mu_min k_min_q15 k_min_lowloss}]
+    list [close_to [db 0.25] [dict get $figures s21_23_db] 1e-3] \
+        [close_to [db 0.25] [dict get $figures s21_min_db] 1e-3] \
+        [close_to 2.125 [dict get $figures k_min] 1e-3] \
+        [close_to 4.0 [dict get $figures mu_min] 1e-3]
+} -result {1 1 1 1}
+
+test noise-pad {a matched pad at 290 K has a noise figure equal to its loss} -body {
+    set figures [run_bench noise standin_pad.spice 16.85 {nf_22_db nf_23_db nf_24_db nf_max_db}]
+    list [close_to [db 4.0] [dict get $figures nf_23_db] 1e-3] [close_to [db 4.0] [dict get $figures nf_max_db] 1e-3]
+} -result {1 1}
+
+# The source resistor must stay at 290 K while the circuit moves, so the pad's
+# own noise follows its temperature: F = 1 + (L - 1) T / 290.
+test noise-source-cold {at -40 C the source stays at 290 K} -body {
+    set figures [run_bench noise standin_pad.spice -40 {nf_23_db}]
+    close_to [db [expr {1.0 + 3.0*233.15/290.0}]] [dict get $figures nf_23_db] 1e-3
+} -result 1
+
+test noise-source-hot {at 85 C the source stays at 290 K} -body {
+    set figures [run_bench noise standin_pad.spice 85 {nf_23_db}]
+    close_to [db [expr {1.0 + 3.0*358.15/290.0}]] [dict get $figures nf_23_db] 1e-3
+} -result 1
+
+# WORST ACROSS THE BAND, BOTH ORDERS
+
+test sparam-worst-at-top {series L: S21 falls with frequency, so its least is at 24 GHz} -body {
+    set figures [run_bench sparam standin_series_l.spice 27 {s21_22_db s21_24_db s21_min_db s11_max_db}]
+    lassign [series_shunt [expr {2*$pi*24e9*0.5e-9}] 500.0] s21 s11
+    list [close_to $s21 [dict get $figures s21_min_db] 1e-3] [close_to $s11 [dict get $figures s11_max_db] 1e-3] \
+        [expr {[dict get $figures s21_22_db] > [dict get $figures s21_24_db]}]
+} -result {1 1 1}
+
+test sparam-worst-at-bottom {series C: S21 rises with frequency, so its least is at 22 GHz} -body {
+    set figures [run_bench sparam standin_series_c.spice 27 {s21_22_db s21_24_db s21_min_db s11_max_db}]
+    lassign [series_shunt [expr {-1.0/(2*$pi*22e9*0.1e-12)}] 500.0] s21 s11
+    list [close_to $s21 [dict get $figures s21_min_db] 1e-3] [close_to $s11 [dict get $figures s11_max_db] 1e-3] \
+        [expr {[dict get $figures s21_22_db] < [dict get $figures s21_24_db]}]
+} -result {1 1 1}
+
+test noise-worst-at-top {series L before a shunt resistor: the noise figure is greatest at 24 GHz} -body {
+    set figures [run_bench noise standin_series_l.spice 16.85 {nf_22_db nf_max_db}]
+    list [close_to [series_shunt_nf [expr {2*$pi*24e9*0.5e-9}] 500.0] [dict get $figures nf_max_db] 1e-3] \
+        [close_to [series_shunt_nf [expr {2*$pi*22e9*0.5e-9}] 500.0] [dict get $figures nf_22_db] 1e-3]
+} -result {1 1}
+
+test noise-worst-at-bottom {series C before a shunt resistor: the noise figure is greatest at 22 GHz} -body {
+    set figures [run_bench noise standin_series_c.spice 16.85 {nf_24_db nf_max_db}]
+    list [close_to [series_shunt_nf [expr {-1.0/(2*$pi*22e9*0.1e-12)}] 500.0] [dict get $figures nf_max_db] 1e-3] \
+        [close_to [series_shunt_nf [expr {-1.0/(2*$pi*24e9*0.1e-12)}] 500.0] [dict get $figures nf_24_db] 1e-3]
+} -result {1 1}
+
+# THE TABLE'S READER
+
+test figures-known {the reader takes each name = number line} -body {
+    set log [file join $scratch known.log]
+    set channel [open $log w]
+    puts $channel "Doing analysis at TEMP = 27.000000\ns21_23_db = 2.029281e+01\nk_min = 1.626900e+00"
+    close $channel
+    table::figures $log {s21_23_db k_min}
+} -result {s21_23_db 2.029281e+01 k_min 1.626900e+00}
+
+test figures-missing {a figure that the log lacks stops the table} -body {
+    set log [file join $scratch missing.log]
+    set channel [open $log w]
+    puts $channel "s21_23_db = 2.029281e+01"
+    close $channel
+    table::figures $log {s21_23_db k_min}
+} -returnCodes error -match glob -result {*has no figure k_min}
+
+test figures-garbled {a figure that is no number stops the table} -body {
+    set log [file join $scratch garbled.log]
+    set channel [open $log w]
+    puts $channel "s21_23_db = nan\nk_min = 1.6"
+    close $channel
+    table::figures $log {s21_23_db k_min}
+} -returnCodes error -match glob -result {*not a number}
+
+test figures-no-log {a log that is not there stops the table} -body {
+    table::figures [file join $scratch absent.log] {k_min}
+} -returnCodes error -match glob -result {no log *}
+
+cleanupTests
+file delete -force $scratch
