@@ -7,7 +7,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check
+.PHONY: all netlist fit test check review plots
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -24,6 +24,12 @@ build/%.spice: xschem/%.sch
 
 fit:
 	tclsh fit/noise_fit.tcl
+
+plots: netlist
+	tclsh benches/plot.tcl
+
+review: netlist
+	tclsh benches/review.tcl
 
 test: netlist
 	tclsh tests/all.tcl

@@ -27,5 +27,8 @@ let nf_23_db = nf[20]
 let nf_24_db = nf[40]
 let nf_max_db = vecmax(nf)
 print nf_22_db nf_23_db nf_24_db nf_max_db
+set wr_singlescale
+set wr_vecnames
+wrdata noise_band.dat nf
 .endc
 .end

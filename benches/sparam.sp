@@ -41,6 +41,12 @@ let mu = real((1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2
 let k_min_q15 = vecmin(k)
 let mu_min_q15 = vecmin(mu)
 print k_min_q15 mu_min_q15
+let s21_wide = db(s_2_1)
+let s11_wide = db(s_1_1)
+let s22_wide = db(s_2_2)
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_wide.dat s21_wide s11_wide s22_wide k mu
 * vectors stay in their plot, so carry the two minima across the rerun in variables
 set k_q15 = "$&k_min_q15"
 set mu_q15 = "$&mu_min_q15"

@@ -73,8 +73,9 @@ proc noisefit::deck {twoport rs xs} {
     lappend lines $twoport
 
     # Source resistors are held at T0 with dtemp. The temp instance parameter
-    # must not be used, because ngspice 45 then computes resistor noise at the
-    # circuit temperature plus the temp value (temp=16.85 gives 317 K).
+    # must not be used, because ngspice 45 then computes resistor noise at
+    # 300.15 K plus the temp value whatever the circuit temperature
+    # (temp=16.85 gives 317 K).
     lappend lines "vsrc src 0 dc 0 ac 1"
     if {$xs > 0} {
         lappend lines "rsrc src reactance $rs dtemp={t0_dtemp}"

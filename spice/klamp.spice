@@ -2,7 +2,7 @@
 .include ind_q15.spice
 
 * Inductors, tuned with the arrays, C12 and stage 2 in place
-.param l_b=130p l_e=95p l_1=245p l_2=315p
+.param l_b=126p l_e=95p l_1=245p l_2=346p
 
 * Bench reference current: 0.24 mA for QR1 and 0.417 mA for QR2
 .param iref_bias=657u

@@ -14,14 +14,14 @@ C {iopin.sym} -700 -160 0 0 {name=p7 lab=vss}
 T {Stage 1: 22 npn13G2 in parallel at 0.24 mA each, the least-Fmin density of the fit. Their Zopt is about 50 + j60 ohm.} -700 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=CIN
 model=cap_cmim
-w=35u
-l=35u
+w=42.04u
+l=42.04u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} -400 -30 0 0 {name=p8 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} -400 30 0 0 {name=p9 sig_type=std_logic lab=lb_in}
-T {CIN 1.84 pF: DC block, 4 ohm at 23 GHz.
+T {CIN 2.66 pF: DC block, 2.6 ohm at 23 GHz.
 Part of the input match with Lb and Le.} -340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[21:0]
 model=npn13G2
@@ -37,7 +37,7 @@ T {Q1 x22, Nx=1: N1 from fit/array.csv
 Repeated, never m, for mismatch.} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RD1
 w=4u
-l=1.43u
+l=1.69u
 model=rppd
 body=vss
 spiceprefix=X
@@ -46,7 +46,7 @@ m=1
 }
 C {lab_pin.sym} 400 -30 0 0 {name=p14 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 400 30 0 0 {name=p15 sig_type=std_logic lab=rail}
-T {RD1 110 ohm across L1: de-Q of the c1
+T {RD1 127 ohm across L1: de-Q of the c1
 tank. Stage 2's Miller term makes c1
 negative below the band without it.} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW1

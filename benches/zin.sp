@@ -1,0 +1,37 @@
+KLAMP stage 1 input impedance with and without its load
+.include ../spice/klamp.spice
+
+* SUPPLY AND BIAS
+vsup sup 0 {vdd}
+lfeed sup feed 1n
+rfeed feed vdd 0.5
+iref vdd iref {iref_bias}
+ibare vdd iref_bare {iref_bias}
+
+* LOADED: THE WHOLE AMPLIFIER
+vin rfin 0 dc 0 ac 1 portnum 1 z0 50
+vout rfout 0 dc 0 ac 1 portnum 2 z0 50
+xdut rfin rfout vdd 0 iref klamp
+
+* BARE: STAGE 1 WITH ITS COLLECTOR ON AN AC GROUND
+* The collector and RD1 sit on a stiff source at the tt rail, so stage 1 sees
+* none of L1, C12 or stage 2.
+vbare rfin_bare 0 dc 0 ac 1 portnum 3 z0 50
+xinput rfin_bare lb_bare b1_bare e1_bare c1_bare c1_bare 0 lna_input
+xbias iref_bare lb_bare b2_bare vdd 0 lna_bias
+xlb lb_bare b1_bare ind_q15 l={l_b}
+xle e1_bare 0 ind_q15 l={l_e}
+vcollector c1_bare 0 1.13
+
+.control
+set num_threads=1
+sp lin 3 22e9 24e9
+let zin = 50*(1 + s_1_1)/(1 - s_1_1)
+let zbare = 50*(1 + s_3_3)/(1 - s_3_3)
+let zin_re_ohm = real(zin[1])
+let zin_im_ohm = imag(zin[1])
+let zin_bare_re_ohm = real(zbare[1])
+let zin_bare_im_ohm = imag(zbare[1])
+print zin_re_ohm zin_im_ohm zin_bare_re_ohm zin_bare_im_ohm
+.endc
+.end

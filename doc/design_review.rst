@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was
+worked through it later. Each finding below gives the failing case, its
+severity, what was done and the test or run that covers it. The runs are on
+the schematic at the five corners of the specification, and the design notes
+give their figures.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The textbook Le and Lb ignore the Miller effect of Cmu against a
+       stage gain near 14, so Zin lands near 25 + j70 ohm and S11 near -3 dB.
+     - high
+     - N1 comes from the fit alone. Le, Lb, L1, C12 and stage 2 were sized
+       together on the whole amplifier (Le 95 pH, Lb 130 pH).
+     - row s11 at every corner; bench zin (stage 1 Zin with and without its
+       load) and ``make review``
+   * - R2
+     - A diode reference with the ballast on the array side only leaves
+       Ic = n iref exp(-Ib Rb / VT), so stage gm moves by about 4 dB over
+       beta.
+     - high
+     - Each reference has an rppd of N times Rb, plus N(N+1)VT/Istage, in its
+       collector-to-base tie, and runs at its array's current density.
+     - ic1_ma and ic2_ma from the startup bench at all five corners
+   * - R3
+     - Rb1 at b1 sees 50 + j70 ohm behind Lb and cannot meet both its noise
+       and its drop bound.
+     - medium
+     - Rb1 (2.2 kohm) feeds lb_in, ahead of Lb.
+     - row nf; ``make review`` runs noise at tt with RB1 made noiseless
+   * - R4
+     - A plain divider puts the rail at 1.5 to 1.6 V at the fast corners,
+       above vce_max and BVceo.
+     - high
+     - The follower's gate reference is a divider to two diode-connected
+       npn13G2, which track VGS over temperature.
+     - rows vce_min and vce_max, with rail_v, at every corner
+   * - R5
+     - The gain budget does not close at slow_hot (11 to 14.6 dB).
+     - high
+     - Stage 2 runs 12 devices at 5 mA, the tanks were tuned with both
+       stages in place, and the sparam bench runs at slow_hot.
+     - rows s21 and s21_mismatch at slow_hot; the slow_hot run in
+       ``make review``
+   * - R6
+     - A 1 Mohm divider string has a Thevenin resistance of 50 to 90 kohm, so
+       16 pF gives 110 to 200 kHz, not 10 kHz.
+     - medium
+     - A 100 kohm divider feeds a separate 1 Mohm rppd into 16 pF at the gate.
+     - gate_corner_khz from the supply bench; row supply_rejection
+   * - R7
+     - The noise fit solves singular impedance sets and accepts negative Rn
+       or Gopt squared, and a domain error escapes as the message.
+     - medium
+     - A fixed set with no four points on one circle, admittances normalised
+       to 20 mS, a condition-number bound and the physical checks.
+     - tcltest cases of four real impedances, one circle and a non-physical
+       set (tests/fit.test)
+   * - R8
+     - Both planned known answers have Bopt = 0, so a sign slip in Bs or Bopt
+       passes and writes the conjugate of Zopt.
+     - medium
+     - The attenuator behind +jX0 and behind -jX0, with all four noise
+       parameters checked.
+     - tests/fit.test
+   * - R9
+     - A unilateral model built from separate stage runs misses model_s21,
+       since stage 1's Zin moves 4 dB of mismatch with its load.
+     - medium
+     - Bilateral two-ports from each stage's own run, cascaded. The model is
+       not built yet.
+     - row model_s21, pending with the model
+   * - R10
+     - ind_q15 has a Q of 6.5 at 10 GHz, which alone can hold K above 1, and
+       K and mu cannot see internal loops.
+     - medium
+     - The sparam bench reruns K and mu with Q = 15 at 10 GHz and prints the
+       worse; the kick bench pulses rfin and the rail.
+     - rows rollett_k, mu, kick and kick_growth at every corner
+   * - R11
+     - The start-up ramp begins at zero current, where HBT self-heating can
+       stall ngspice and void the bias rows.
+     - medium
+     - The ramp was run at all five corners first. It converged everywhere,
+       so no self-heating switch was needed.
+     - the startup bench at all five corners
+   * - R12
+     - At 3 mA a stage, -20 dBm in asks for more swing at c2 than the rail
+       allows.
+     - medium (stretch)
+     - Stage 2 runs 5 mA. The compression run is not built yet.
+     - row p1db, pending with the compression run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - A pulse at rfin excites a weakly coupled internal loop weakly. A mode
+       that starts at 0.1 % of the peak and grows with a 2 ns time constant
+       is still under 0.01 at 3 ns, so a 3 ns kick passes an oscillator.
+     - high
+     - The kick bench also injects a current pulse into the rail, watches
+       rail, c1, c2 and rfout, runs 40 ns, and a second row requires the
+       envelope of the last window to be smaller than the one before it.
+     - rows kick and kick_growth at every corner; the growing-signal cases
+       in tests/measure.test
+   * - S2
+     - Once the core is extracted, the model's stage runs still come from the
+       leaf schematics without their wire loads, so the model's c1 tank sits
+       about 6 % high and model_s21 misses by some 1.2 dB.
+     - high
+     - Not built yet. The rule is in the description of the model on the
+       pending list: the stage runs add the extracted core's node and
+       coupling capacitances at each corner, c1 once, outside the LVS
+       netlist.
+     - row model_s21, pending with the model
