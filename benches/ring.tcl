@@ -43,58 +43,12 @@ set floor 1e-4
 
 # READ THE WAVEFORMS
 
-proc number {word} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
-}
-
-if {[catch {open $path} channel]} {
-    fail "can't read $path: $channel"
-}
-set lines [split [read $channel] \n]
-close $channel
-
+source [file join [file dirname [info script]] wrdata.tcl]
+lassign [read_wrdata $path] vectors times columns
 set names {}
-set times {}
-set columns {}
-set count 0
-foreach line $lines {
-    incr count
-    set words [regexp -all -inline {\S+} $line]
-    if {[llength $words] == 0} {
-        continue
-    }
-    if {$names eq ""} {
-        if {[llength $words] < 2 || [number [lindex $words 0]]} {
-            fail "$path:$count: expected a header of time and node names, as wrdata writes with wr_vecnames"
-        }
-        foreach word [lrange $words 1 end] {
-            regexp {^v\((.*)\)$} $word -> word
-            lappend names [string tolower [regsub -all {\W+} $word _]]
-        }
-        set columns [lrepeat [llength $names] {}]
-        continue
-    }
-    if {[llength $words] != [llength $names] + 1} {
-        fail "$path:$count: [llength $words] fields where the header has [expr {[llength $names] + 1}]"
-    }
-    foreach word $words {
-        if {![number $word]} {
-            fail "$path:$count: '$word' is not a number"
-        }
-    }
-    set time [expr {double([lindex $words 0])}]
-    if {[llength $times] > 0 && $time <= [lindex $times end]} {
-        fail "$path:$count: time $time does not follow [lindex $times end]"
-    }
-    lappend times $time
-    set index 0
-    foreach word [lrange $words 1 end] {
-        lset columns $index end+1 [expr {double($word)}]
-        incr index
-    }
-}
-if {$names eq ""} {
-    fail "$path holds no data"
+foreach word $vectors {
+    regexp {^v\((.*)\)$} $word -> word
+    lappend names [string tolower [regsub -all {\W+} $word _]]
 }
 
 # WINDOWS, ALIGNED TO THE END OF THE RUN

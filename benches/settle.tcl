@@ -25,51 +25,12 @@ set tail_limit 0.01        ;# peak-to-peak drift allowed there
 
 # READ TIME, SUPPLY VOLTAGE AND SUPPLY CURRENT
 
-proc number {word} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
+source [file join [file dirname [info script]] wrdata.tcl]
+lassign [read_wrdata $path] names times columns
+if {[llength $names] != 2} {
+    fail "$path: expected time, supply voltage and supply current, not [llength $names] vectors"
 }
-
-if {[catch {open $path} channel]} {
-    fail "can't read $path: $channel"
-}
-set lines [split [read $channel] \n]
-close $channel
-
-set header 0
-set times {}
-set volts {}
-set amperes {}
-set count 0
-foreach line $lines {
-    incr count
-    set words [regexp -all -inline {\S+} $line]
-    if {[llength $words] == 0} {
-        continue
-    }
-    if {!$header} {
-        if {[llength $words] != 3 || [number [lindex $words 0]]} {
-            fail "$path:$count: expected a header of three names (time, supply voltage, supply current)"
-        }
-        set header 1
-        continue
-    }
-    if {[llength $words] != 3} {
-        fail "$path:$count: [llength $words] fields where three are expected"
-    }
-    foreach word $words {
-        if {![number $word]} {
-            fail "$path:$count: '$word' is not a number"
-        }
-    }
-    lassign $words time volt ampere
-    set time [expr {double($time)}]
-    if {[llength $times] > 0 && $time <= [lindex $times end]} {
-        fail "$path:$count: time $time does not follow [lindex $times end]"
-    }
-    lappend times $time
-    lappend volts [expr {double($volt)}]
-    lappend amperes [expr {double($ampere)}]
-}
+lassign $columns volts amperes
 if {[llength $times] < 3} {
     fail "$path holds [llength $times] samples, too few to judge settling"
 }

@@ -59,7 +59,8 @@ First review
      - A 1 Mohm divider string has a Thevenin resistance of 50 to 90 kohm, so
        16 pF gives 110 to 200 kHz, not 10 kHz.
      - medium
-     - A 100 kohm divider feeds a separate 1 Mohm rppd into 16 pF at the gate.
+     - A 100 kohm divider feeds a separate 1 Mohm rppd into 11 pF of
+       cap_cmim, which with the follower's gate makes about 16 pF.
      - gate_corner_khz from the supply bench; row supply_rejection
    * - R7
      - The noise fit solves singular impedance sets and accepts negative Rn

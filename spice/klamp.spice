@@ -1,10 +1,16 @@
 * KLAMP: the core with its four lumped inductors
 .include ind_q15.spice
 
-* Inductors, tuned with the arrays, C12 and stage 2 in place
-.param l_b=126p l_e=95p l_1=245p l_2=346p
+* INDUCTORS
+* Tuned with both stages, the bias and the rail in place; the textbook input
+* match (Le near 40 pH, Lb near 500 pH) is far off once Cmu sees stage 1's gain.
+.param l_b=126p   $ tunes out the input capacitance left after Le
+.param l_e=95p    $ Re(Zin) near 36 ohm with the Miller load of c1
+.param l_1=245p   $ c1 tank, with C12 the high-pass match into b2
+.param l_2=346p   $ shunt L of the output L-match with COUT
 
-* Bench reference current: 0.24 mA for QR1 and 0.417 mA for QR2
+* BENCH REFERENCE
+* 0.24 mA for QR1 and 0.417 mA for QR2, the two arrays' current densities
 .param iref_bias=657u
 
 .subckt klamp rfin rfout vdd vss iref

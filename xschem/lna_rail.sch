@@ -84,16 +84,16 @@ T {RF 1M (3864 squares): gate filter,
 carries no DC current.} 260 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CG[1:0]
 model=cap_cmim
-w=73u
-l=73u
+w=61u
+l=61u
 m=1
 spiceprefix=X}
 N 200 -230 200 -250 {lab=g}
 C {lab_pin.sym} 200 -250 0 0 {name=p18 sig_type=std_logic lab=g}
 N 200 -170 200 -150 {lab=vss}
 C {lab_pin.sym} 200 -150 0 0 {name=p19 sig_type=std_logic lab=vss}
-T {CG 2 x 8 pF. With the follower gate added,
-the vdd-to-gate corner is 7.6 kHz at tt.} 140 -120 0 0 0.2 0.2 {}
+T {CG 2 x 5.6 pF. The follower's gate adds about
+4.7 pF, which puts the corner near 10 kHz at tt.} 140 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -300 0 0 {name=M1
 l=1u
 w=4800u
