@@ -41,7 +41,7 @@ check: netlist test
 	  cat build/$$(basename $$config .toml).signoff.txt; \
 	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.txt); \
-	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) echo "$$config: $$verdict (exit $$status)" >&2; exit 1;; esac; \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$verdict (exit $$status)" >&2; exit 1;; esac; \
 	  [ $$status -eq 0 ] || exit 1; \
 	done
 	@echo "OPEN ITEMS (signoff/pending)"
