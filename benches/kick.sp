@@ -20,10 +20,7 @@ ikick 0 rail dc 0 pulse(0 {kick_rail} 1n 1p 1p 5p)
 * The inductors are placed here rather than through klamp, so that the rail
 * is a node of the deck that the current pulse can reach.
 xdut rfin rfout vdd 0 iref lb_in b1 e1 c1 c2 rail rail1 klamp_core
-xlb lb_in b1 ind_q15 l={l_b}
-xle e1 0 ind_q15 l={l_e}
-xl1 c1 rail1 ind_q15 l={l_1}
-xl2 c2 rail ind_q15 l={l_2}
+xinductors lb_in b1 e1 c1 c2 rail rail1 0 klamp_inductors
 
 .control
 set num_threads=1

@@ -37,9 +37,9 @@ let rail_v = rail[last]
 * added from the drop across it and the resistance that the model reports.
 let c1 = v(xdut.c1)
 let c2 = v(xdut.c2)
-let emitter1 = i(l.xdut.xle.l1)
-let base1 = i(l.xdut.xlb.l1)
-let inductor2 = i(l.xdut.xl2.l1)
+let emitter1 = i(l.xdut.xinductors.xle.l1)
+let base1 = i(l.xdut.xinductors.xlb.l1)
+let inductor2 = i(l.xdut.xinductors.xl2.l1)
 let shunt2 = @n.xdut.xcore.xsecond.xrd2.nr1[r_dc]
 let ic1_ma = 1e3*(emitter1[last] - base1[last])
 let ic2_ma = 1e3*((rail[last] - c2[last])/shunt2 - inductor2[last])

@@ -31,7 +31,8 @@ Stability
 ---------
 
 * **Stage 2 alone is potentially unstable.** With 16 devices and an inductive
-  load, its least K was 0.12 near 11 GHz in the first sizing runs. Cmu against
+  load, its least K was 0.12 near 11 GHz in the first sizing runs (scratch
+  decks of stage 2 alone with an ideal bias and rail, not kept). Cmu against
   an inductive load gives a negative input conductance of about
   -w^2 Cmu gm L2. A series base resistor, a de-Q resistor or fewer devices
   alone raised K only to 0.3 to 0.6. The fix is RF2 and CF2 (1.05 kohm shunt
@@ -39,8 +40,9 @@ Stability
   (330 ohm) across L2, a 1.25 ohm base resistor RS2, and 12 devices at 5 mA,
   which gave more gain than 16 or 20 at the same current.
 * **A shared rail closed a loop from c2 back to c1.** With the real follower
-  and its 40 pF in place, K with the low-loss inductors fell to 0.60 at 8 GHz,
-  while an ideal rail gave 1.24. At 8 GHz the rail is about 0.5 ohm, and stage
+  and its 40 pF in place, K with the low-loss inductors fell to 0.60 at 8 GHz
+  (sparam bench, tt), while the same netlist with an ideal rail gave 1.24 (a
+  scratch run). At 8 GHz the rail is about 0.5 ohm, and stage
   2's collector current through L2 drove stage 1's collector through L1. The fix
   is a separate branch for stage 1: RISO (5 ohm rsil) from the rail to rail1,
   with CL1 (2 pF) on rail1. Larger CL1 tuned with L1 near 17 GHz and lowered K
@@ -55,8 +57,10 @@ Tuning
 
 Le, Lb, L1, L2, CIN, C12, COUT and the stabilising resistors were tuned
 together on the whole amplifier, with the real bias and rail networks and the
-wire loads, by a search that held the least K above 1.25 at tt and fast_cold
-with both inductor models. The textbook values (Le near 40 pH, Lb near
+wire loads, by a scratch search (not kept in the project) that ran the
+sparam and noise decks on the built netlists and held the least K above 1.25
+at tt and fast_cold with both inductor models. The committed values were
+then run through ``signoff run``. The textbook values (Le near 40 pH, Lb near
 500 pH) do not apply, since the Miller effect moves the input far off. The
 ``zin`` bench shows it (``make review``, tt, 23 GHz): stage 1 presents
 36.1 + j0.9 ohm with its load in place and 39.5 - j57.0 ohm with its

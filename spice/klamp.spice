@@ -13,10 +13,16 @@
 * 0.24 mA for QR1 and 0.417 mA for QR2, the two arrays' current densities
 .param iref_bias=657u
 
-.subckt klamp rfin rfout vdd vss iref
-xcore rfin rfout vdd vss iref lb_in b1 e1 c1 c2 rail rail1 klamp_core
+* The inductors are a subcircuit of their own, so that a bench can place them
+* beside klamp_core and reach the core's inner ports.
+.subckt klamp_inductors lb_in b1 e1 c1 c2 rail rail1 vss
 xlb lb_in b1 ind_q15 l={l_b}
 xle e1 vss ind_q15 l={l_e}
 xl1 c1 rail1 ind_q15 l={l_1}
 xl2 c2 rail ind_q15 l={l_2}
+.ends klamp_inductors
+
+.subckt klamp rfin rfout vdd vss iref
+xcore rfin rfout vdd vss iref lb_in b1 e1 c1 c2 rail rail1 klamp_core
+xinductors lb_in b1 e1 c1 c2 rail rail1 vss klamp_inductors
 .ends klamp
