@@ -16,19 +16,6 @@ proc copy_project {name} {
     return $target
 }
 
-proc simulate_in {folder bench corner} {
-    set here [pwd]
-    cd $folder
-    try {
-        if {[catch {exec signoff sim signoff/klamp.toml $bench --corner $corner 2>@1} output]} {
-            error "signoff sim $bench at $corner failed in $folder:\n$output"
-        }
-    } finally {
-        cd $here
-    }
-    return [file join $folder build signoff klamp.sim.$bench spec $bench $corner run.log]
-}
-
 # RB1 WITHOUT ITS NOISE
 # RB1 becomes an ideal noiseless resistor of the same value, so the bias point
 # holds and only the noise that the feed adds goes.
@@ -45,11 +32,11 @@ proc rb1_noiseless {} {
     set channel [open $netlist w]
     puts -nonewline $channel $text
     close $channel
-    return [table::figures [simulate_in $folder noise tt] {nf_22_db nf_23_db nf_24_db}]
+    return [table::figures [table::simulate noise tt $folder] {nf_22_db nf_23_db nf_24_db}]
 }
 
 set names {nf_22_db nf_23_db nf_24_db}
-set with [table::figures [simulate_in . noise tt] $names]
+set with [table::figures [table::simulate noise] $names]
 set without [rb1_noiseless]
 puts "NOISE FIGURE AT TT, RB1 AS DRAWN AND NOISELESS (schematic)"
 foreach name $names {
@@ -57,12 +44,12 @@ foreach name $names {
         [expr {[dict get $with $name] - [dict get $without $name]}]]
 }
 
-set zin [table::figures [simulate_in . zin tt] {zin_re_ohm zin_im_ohm zin_bare_re_ohm zin_bare_im_ohm}]
+set zin [table::figures [table::simulate zin] {zin_re_ohm zin_im_ohm zin_bare_re_ohm zin_bare_im_ohm}]
 puts "STAGE 1 INPUT IMPEDANCE AT 23 GHZ, TT (schematic)"
 puts [format "with its load     %6.1f %+6.1fj ohm" [dict get $zin zin_re_ohm] [dict get $zin zin_im_ohm]]
 puts [format "collector on AC ground %6.1f %+6.1fj ohm" [dict get $zin zin_bare_re_ohm] [dict get $zin zin_bare_im_ohm]]
 
-set hot [table::figures [simulate_in . sparam slow_hot] {s21_22_db s21_23_db s21_24_db s11_max_db k_min}]
+set hot [table::figures [table::simulate sparam slow_hot] {s21_22_db s21_23_db s21_24_db s11_max_db k_min}]
 puts "SPARAM AT SLOW_HOT (schematic)"
 dict for {name value} $hot {
     puts [format "%-12s %8.3f" $name $value]

@@ -40,14 +40,21 @@ proc table::figures {log names} {
     return $figures
 }
 
-# ONE BENCH AT TT
+# ONE BENCH AT ONE CORNER
 
-proc table::simulate {bench} {
+# Runs signoff sim in the project at folder and returns the deck's ngspice log.
+proc table::simulate {bench {corner tt} {folder .}} {
     variable config
-    if {[catch {exec signoff sim $config $bench --corner tt 2>@1} output]} {
-        error "signoff sim $bench failed:\n$output"
+    set here [pwd]
+    cd $folder
+    try {
+        if {[catch {exec signoff sim $config $bench --corner $corner 2>@1} output]} {
+            error "signoff sim $bench at $corner failed in $folder:\n$output"
+        }
+    } finally {
+        cd $here
     }
-    return build/signoff/klamp.sim.$bench/spec/$bench/tt/run.log
+    return [file join $folder build signoff klamp.sim.$bench spec $bench $corner run.log]
 }
 
 # TABLE

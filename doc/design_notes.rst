@@ -38,7 +38,10 @@ Stability
   alone raised K only to 0.3 to 0.6. The fix is RF2 and CF2 (1.05 kohm shunt
   feedback from c2 to b2), de-Q resistors RD1 (127 ohm) across L1 and RD2
   (330 ohm) across L2, a 1.25 ohm base resistor RS2, and 12 devices at 5 mA,
-  which gave more gain than 16 or 20 at the same current.
+  which gave more gain than 16 or 20 at the same current. On the final
+  netlist (scratch runs of the sparam deck at tt and fast_cold, both inductor
+  models) the least K is 1.25, and it falls to 0.65 without RF2, 0.62 without
+  RD1, 0.76 without RD2 and 1.20 without RS2.
 * **A shared rail closed a loop from c2 back to c1.** With the real follower
   and its 40 pF in place, K with the low-loss inductors fell to 0.60 at 8 GHz
   (sparam bench, tt), while the same netlist with an ideal rail gave 1.24 (a

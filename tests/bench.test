@@ -29,7 +29,14 @@ proc run_bench {bench standin temperature names} {
     puts $channel $deck
     close $channel
     set log [file join $folder run.log]
-    exec ngspice -b $path > $log 2>@1
+    # The decks write their curves with wrdata into the working folder
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b $path > $log 2>@1
+    } finally {
+        cd $here
+    }
     return [table::figures $log $names]
 }
 

@@ -11,7 +11,7 @@ C {iopin.sym} -700 -280 0 0 {name=p4 lab=e1}
 C {iopin.sym} -700 -240 0 0 {name=p5 lab=c1}
 C {iopin.sym} -700 -200 0 0 {name=p6 lab=rail}
 C {iopin.sym} -700 -160 0 0 {name=p7 lab=vss}
-T {Stage 1: 22 npn13G2 in parallel at 0.24 mA each, the least-Fmin density of the fit. Their Zopt is about 50 + j60 ohm.} -700 -520 0 0 0.25 0.25 {}
+T {Stage 1: 22 npn13G2 in parallel, sized for 0.24 mA each, the least-Fmin density of the fit. Their Zopt is about 50 + j60 ohm.} -700 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=CIN
 model=cap_cmim
 w=42.04u
@@ -47,8 +47,8 @@ m=1
 C {lab_pin.sym} 400 -30 0 0 {name=p14 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 400 30 0 0 {name=p15 sig_type=std_logic lab=rail}
 T {RD1 127 ohm across L1: de-Q of the c1
-tank. Stage 2's Miller term makes c1
-negative below the band without it.} 460 40 0 0 0.2 0.2 {}
+tank against stage 2's Miller term.
+Least K 0.62 without it (fast_cold).} 460 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW1
 model=cparasitic
 C=5f

@@ -10,7 +10,7 @@ C {iopin.sym} -700 -320 0 0 {name=p3 lab=c2}
 C {iopin.sym} -700 -280 0 0 {name=p4 lab=rfout}
 C {iopin.sym} -700 -240 0 0 {name=p5 lab=rail}
 C {iopin.sym} -700 -200 0 0 {name=p6 lab=vss}
-T {Stage 2: 12 npn13G2 in parallel at 0.417 mA each, near the fT peak for gain. Resistive feedback and two de-Q resistors hold K above 1.} -700 -520 0 0 0.25 0.25 {}
+T {Stage 2: 12 npn13G2 in parallel at 0.417 mA each. Resistive feedback and two de-Q resistors hold K above 1.} -700 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=C12
 model=cap_cmim
 w=28.24u
@@ -34,7 +34,7 @@ m=1
 C {lab_pin.sym} -200 -30 0 0 {name=p9 sig_type=std_logic lab=b2s}
 C {lab_pin.sym} -200 30 0 0 {name=p10 sig_type=std_logic lab=b2}
 T {RS2 1.25 ohm, the shortest rsil: damps
-the b2 loop, K +0.04 at fast_cold.} -140 40 0 0 0.2 0.2 {}
+the b2 loop, K +0.05 at fast_cold.} -140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2[11:0]
 model=npn13G2
 spiceprefix=X
@@ -59,7 +59,7 @@ m=1
 C {lab_pin.sym} 300 -30 0 0 {name=p15 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 300 30 0 0 {name=p16 sig_type=std_logic lab=fb2}
 T {RF2 1.05 kohm: shunt feedback, the main
-stabiliser of stage 2 (K < 0.7 without).} 360 40 0 0 0.2 0.2 {}
+stabiliser of stage 2 (K 0.65 without).} 360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CF2
 model=cap_cmim
 w=25.8u
@@ -82,7 +82,7 @@ m=1
 C {lab_pin.sym} 700 -30 0 0 {name=p19 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 700 30 0 0 {name=p20 sig_type=std_logic lab=rail}
 T {RD2 330 ohm across L2: de-Q of the
-output tank for K.} 760 40 0 0 0.2 0.2 {}
+output tank (K 0.76 without).} 760 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=COUT
 model=cap_cmim
 w=16.27u
