@@ -13,6 +13,15 @@ rload rfout 0 50
 
 xdut rfin rfout vdd 0 iref klamp
 
+* COPY OF RD2
+* RD2 shunts L2 inside the core, where an extracted netlist has no device to
+* probe. A copy of the same size outside the core sees the same two node
+* voltages, and its current is read in vcopy. Keep it equal to RD2 in lna_second.
+ecopy_rail copy_rail 0 xdut.rail 0 1
+ecopy_c2 copy_c2 0 xdut.c2 0 1
+vcopy copy_rail copy_in 0
+xcopy copy_in copy_c2 0 rppd w=2u l=2.27u m=1 b=0
+
 .control
 set num_threads=1
 * 400 us is some 25 time constants of the gate filter
@@ -33,16 +42,15 @@ let rail_v = rail[last]
 
 * STAGE CURRENTS
 * Stage 1 is its emitter current less its base current, both through an
-* inductor. RD2 shunts L2 and carries about 1 % of stage 2, so its share is
-* added from the drop across it and the resistance that the model reports.
+* inductor. Stage 2 is the current of L2 and that of RD2, about 1 %.
 let c1 = v(xdut.c1)
 let c2 = v(xdut.c2)
 let emitter1 = i(l.xdut.xinductors.xle.l1)
 let base1 = i(l.xdut.xinductors.xlb.l1)
 let inductor2 = i(l.xdut.xinductors.xl2.l1)
-let shunt2 = @n.xdut.xcore.xsecond.xrd2.nr1[r_dc]
+let shunt2 = i(vcopy)
 let ic1_ma = 1e3*(emitter1[last] - base1[last])
-let ic2_ma = 1e3*((rail[last] - c2[last])/shunt2 - inductor2[last])
+let ic2_ma = 1e3*(shunt2[last] - inductor2[last])
 
 * COLLECTOR-EMITTER VOLTAGES
 let vce_array1 = c1 - v(xdut.e1)
