@@ -10,7 +10,7 @@ C {iopin.sym} -760 -340 0 0 {name=p3 lab=rail1}
 C {iopin.sym} -760 -300 0 0 {name=p90 lab=vss}
 C {sg13g2_pr/rppd.sym} -400 -420 0 0 {name=RTOP
 w=0.5u
-l=54.22u
+l=45u
 model=rppd
 body=vss
 spiceprefix=X
@@ -23,7 +23,7 @@ N -400 -390 -400 -370 {lab=vref}
 C {lab_pin.sym} -400 -370 0 0 {name=p5 sig_type=std_logic lab=vref}
 C {sg13g2_pr/rppd.sym} -400 -220 0 0 {name=RBOT
 w=0.5u
-l=69.56u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -34,14 +34,22 @@ N -400 -250 -400 -270 {lab=vref}
 C {lab_pin.sym} -400 -270 0 0 {name=p6 sig_type=std_logic lab=vref}
 N -400 -190 -400 -170 {lab=stk}
 C {lab_pin.sym} -400 -170 0 0 {name=p7 sig_type=std_logic lab=stk}
-T {RTOP 28k, RBOT 72k: Vref = Vstk + k(vdd - Vstk)
-with k = 0.72. A lower k would need a VGS below
-the 1.03 V that M1 reaches at tt.
-Divider current 6 to 14 uA.} -340 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -380 0 0 0 {name=QD2
-model=npn13G2
+T {RTOP 23k, RBOT 42k: Vref = Vstk + k(vdd - Vstk)
+with k = 0.64. The first cut's 0.72 to a stack of
+two VBE put 0.36 V of supply range on the rail.
+Divider current 6 to 13 uA.} -340 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 0 0 0 {name=MD2
+l=1u
+w=5u
+ng=1
+m=1
+as=1.7e-12
+ad=1.7e-12
+ps=10.68e-6
+pd=10.68e-6
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N -400 0 -440 0 {lab=stk}
 C {lab_pin.sym} -440 0 0 0 {name=p8 sig_type=std_logic lab=stk}
@@ -51,10 +59,18 @@ N -360 30 -360 60 {lab=mid}
 C {lab_pin.sym} -360 60 0 1 {name=p10 sig_type=std_logic lab=mid}
 N -360 0 -290 0 {lab=vss}
 C {lab_pin.sym} -290 0 0 1 {name=p11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} -380 180 0 0 {name=QD1
-model=npn13G2
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 180 0 0 {name=MD1
+l=1u
+w=5u
+ng=1
+m=1
+as=1.7e-12
+ad=1.7e-12
+ps=10.68e-6
+pd=10.68e-6
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 N -400 180 -440 180 {lab=mid}
 C {lab_pin.sym} -440 180 0 0 {name=p12 sig_type=std_logic lab=mid}
@@ -64,9 +80,12 @@ N -360 210 -360 240 {lab=vss}
 C {lab_pin.sym} -360 240 0 1 {name=p14 sig_type=std_logic lab=vss}
 N -360 180 -290 180 {lab=vss}
 C {lab_pin.sym} -290 180 0 1 {name=p15 sig_type=std_logic lab=vss}
-T {QD1, QD2: two VBE, -2.2 mV/K.
-Scaled by 1 - k this tracks the
-small negative slope of VGS.} -260 70 0 0 0.2 0.2 {}
+T {MD1, MD2: diode-connected copies of M1
+at about its current density, MD2 with
+M1's body effect. Their 1.8 V follows
+M1's VGS over process and temperature,
+so k can drop. Weak inversion keeps the
+stack's share of the supply range small.} -260 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -420 0 0 {name=RF
 w=0.5u
 l=96.6u
