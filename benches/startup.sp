@@ -55,22 +55,24 @@ let ic2_ma = 1e3*(shunt2[last] - inductor2[last])
 * COLLECTOR-EMITTER VOLTAGES
 let vce_array1 = c1 - v(xdut.e1)
 let vce_array2 = c2
-let vce_reference1 = v(xdut.xcore.xbias.t1)
-let vce_reference2 = v(xdut.xcore.xbias.t2)
-let vce_stack_top = v(xdut.xcore.xrail.stk) - v(xdut.xcore.xrail.mid)
-let vce_stack_bottom = v(xdut.xcore.xrail.mid)
-let vce = vector(6)
+let vce_reference1 = v(xdut.xcore.xbias.cr1)
+let vce_reference2 = v(xdut.xcore.xbias.cr2)
+let vce = vector(4)
 let vce[0] = vce_array1[last]
 let vce[1] = vce_array2[last]
 let vce[2] = vce_reference1[last]
 let vce[3] = vce_reference2[last]
-let vce[4] = vce_stack_top[last]
-let vce[5] = vce_stack_bottom[last]
 let vce_min_v = vce[0]
 if vce[1] < vce_min_v
   let vce_min_v = vce[1]
 end
 let vce_max_v = vecmax(vce)
-print power_mw rail_v ic1_ma ic2_ma vce_min_v vce_max_v
+
+* REFERENCE INPUT
+* The bench's iref is ideal. A real source from the same supply needs some
+* headroom, so the input voltage is printed.
+let iref_node = v(iref)
+let iref_v = iref_node[last]
+print power_mw rail_v ic1_ma ic2_ma vce_min_v vce_max_v iref_v
 .endc
 .end
