@@ -10,8 +10,10 @@
 .param l_2=346p   $ shunt L of the output L-match with COUT
 
 * BENCH REFERENCE
-* 0.24 mA for QR1 and 0.417 mA for QR2, the two arrays' current densities
-.param iref_bias=657u
+* 0.24 mA for QR1 and 0.417 mA for QR2, the two arrays' current densities.
+* iref_scale moves the whole bias for the power sweep.
+.param iref_scale=1
+.param iref_bias={657u*iref_scale}
 
 * The inductors are a subcircuit of their own, so that a bench can place them
 * beside klamp_core and reach the core's inner ports.
