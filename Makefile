@@ -7,7 +7,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots
+.PHONY: all netlist fit test check review plots powersweep crossings
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -33,6 +33,12 @@ review: netlist
 
 test: netlist
 	tclsh tests/all.tcl
+
+powersweep: netlist
+	tclsh benches/powersweep.tcl
+
+crossings: netlist
+	tclsh benches/crossings.tcl
 
 check: netlist test
 	@for config in $(CONFIGS); do \

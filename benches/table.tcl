@@ -40,6 +40,32 @@ proc table::figures {log names} {
     return $figures
 }
 
+# EVERY FIGURE OF ONE RUN
+
+# Reads every line "name = number" of a log, in the order printed.
+proc table::all_figures {log} {
+    if {![file readable $log]} {
+        error "no log $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "$log gives $name as '$value', not a number"
+        }
+        dict set figures [string tolower $name] $value
+    }
+    if {[dict size $figures] == 0} {
+        error "$log holds no figure"
+    }
+    return $figures
+}
+
 # ONE BENCH AT ONE CORNER
 
 # Runs signoff sim in the project at folder and returns the deck's ngspice log.
@@ -55,6 +81,16 @@ proc table::simulate {bench {corner tt} {folder .}} {
         cd $here
     }
     return [file join $folder build signoff klamp.sim.$bench spec $bench $corner run.log]
+}
+
+# Runs signoff sim of one bench into folder out, without mismatch, and returns
+# what it prints. Every run empties its folder first, so two runs never share
+# one. The logs are in out/spec/BENCH, one subfolder a run.
+proc table::run {config bench corner out args} {
+    if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$args 2>@1} output]} {
+        error "signoff sim $bench at $corner failed:\n$output"
+    }
+    return $output
 }
 
 # TABLE
