@@ -1,8 +1,9 @@
 Design notes
 ============
 
-These notes record how the first cut was sized, what failed on the way and
-where it stands against the design targets. Every figure is from the
+These notes record how the first cut was sized, how its rail and bias were
+reworked for headroom and current spread, what failed on the way and where it
+stands against the design targets. Every figure is from the
 schematic. Figures from ``signoff run signoff/klamp.toml`` cover the five
 corners of the specification; figures from ``make review`` or
 ``signoff sim`` name their bench and corner.
@@ -17,10 +18,10 @@ Zopt = 1095 + j1312 ohm, so N1 = 22 and the array's Zopt is 49.8 + j59.6 ohm.
 The minimum is flat: 0.724 dB at 0.20 mA and 0.725 dB at 0.28 mA.
 
 We kept the least-Fmin point although it puts stage 1 near 5.3 mA, against the
-3 mA of the first budget. This is the main reason the power is 26.4 mW rather
+3 mA of the first budget. This is the main reason the power is 26.0 mW rather
 than the 17.5 mW target.
 
-Stage 1 runs 4.86 mA at tt, not 22 x 0.24 mA = 5.28 mA. The series resistance
+Stage 1 runs 4.78 mA at tt, not 22 x 0.24 mA = 5.28 mA. The series resistance
 of ind_q15 for Le (0.92 ohm, sized for Q = 15 at 23 GHz) also sits in the DC
 path and degenerates the array by about 4.5 mV. A drawn inductor has less DC
 resistance, so the drop will change with the real inductor. At 0.22 mA a
@@ -77,42 +78,158 @@ RB1 is an ideal noiseless 2.2 kohm resistor. The noise figure falls by
 0.070 dB across the band (1.965 dB to 1.895 dB at 23 GHz), so the feed at
 lb_in costs less than the 0.1 dB allowed for it.
 
+Rail
+----
+
+The follower's gate reference is a divider from vdd to a stack of two
+diode-connected sg13_hv_nmos (MD2 and MD1, 5/1 um), so that
+Vref = Vstk + k (vdd - Vstk) with k = 0.64 (RTOP 23 kohm, RBOT 42 kohm). The
+diodes run at about M1's current density (9 uA), and MD2's source sits near
+the rail, so the stack follows M1's VGS over process and temperature. It
+stands at 1.8 V, close to Vref, which is what lets k drop.
+
+The first cut divided onto two diode-connected npn13G2 with k = 0.72. Half a
+volt of supply range then put 0.36 V on the rail. With a stack of VBE, a lower
+k needs a larger share of the stack to hold the level, and that share brings
+its -2.2 mV/K per VBE with it. In scratch operating-point runs of the whole
+amplifier at the five corners (not kept) the rail spread stayed near 0.40 V
+for every ratio and VBE multiple we tried. With the MOS stack it is 0.37 V.
+Wider diodes (weak inversion) narrow it further but pull the level down, and
+the level then costs headroom at slow_hot.
+
+Rail and VCE from the startup bench (``signoff run``), first cut against now:
+
+========= ============= ============= =============
+corner    rail V        vce_min V     vce_max V
+========= ============= ============= =============
+tt        1.131 / 1.174 1.091 / 1.134 1.115 / 1.157
+slow_cold 0.952 / 0.988 0.916 / 0.952 0.936 / 0.978
+slow_hot  0.921 / 0.993 0.874 / 0.946 0.905 / 0.988
+fast_cold 1.353 / 1.353 1.320 / 1.322 1.335 / 1.337
+fast_hot  1.314 / 1.360 1.271 / 1.318 1.297 / 1.343
+========= ============= ============= =============
+
+The least VCE keeps 46 mV above 0.9 V and the greatest 57 mV below 1.4 V. Stage
+1 sits 35 to 47 mV below the rail (RISO, the series resistance of L1 and the
+drop in Le), stage 2 about 17 mV.
+
+Mirror references
+-----------------
+
+Each mirror reference now works at its array's VCE. MC1 and MC2 (sg13_hv_nmos,
+112/1 um and 192/1 um) cascode QR1 and QR2 and run at M1's current density.
+Their gate VCAS comes from RG1, RG2, MG2 and MG1, a copy of the rail's gate
+reference inside lna_bias, so the collectors CR1 and CR2 sit one VGS of M1
+below the rail's gate voltage, which is the rail itself. The tie from the
+cascode drain TOP1 down to T1 is MF1, an lv NMOS diode (1/2 um) that carries
+the base currents exactly as RT1 did, so the compensation of the first cut
+(RT = N Rb + N(N+1)VT/Istage) is unchanged. CF1 (1 pF) across MF1 makes
+TOP1 and T1 one node for the loop, and CT1 stays its dominant pole.
+
+========= ======= ======= ======= ======= ======= ========
+corner    CR1 V   c1 V    CR2 V   c2 V    iref V  settle us
+========= ======= ======= ======= ======= ======= ========
+tt        1.157   1.139   1.157   1.157   1.674   6.4
+slow_cold 0.978   0.956   0.977   0.972   1.795   9.9
+slow_hot  0.988   0.950   0.985   0.977   1.947   10.6
+fast_cold 1.244   1.326   1.264   1.337   1.510   16.5
+fast_hot  1.204   1.322   1.237   1.343   1.490   16.0
+========= ======= ======= ======= ======= ======= ========
+
+CR1, c1, CR2 and c2 come from scratch operating-point runs of the same
+netlists (not kept), which agree with the startup bench to 1 mV. The iref pin
+and the settling time come from the startup bench (``signoff run``). Stage 1's
+emitter sits 4.5 mV above ground.
+
+At the fast corners MC1 and MC2 run out of drain voltage (TOP1 is only about
+60 mV above CR1), so the references sit 0.08 to 0.11 V under their arrays
+there. A larger level shift in MF1 would lift the iref pin at the slow
+corners, where it already stands at 1.95 V against a 2.25 V supply. The first
+cut had it at 1.3 to 1.4 V. A real reference source needs that headroom, so
+this is the limit we traded against.
+
+Stage currents and power from the startup bench (``signoff run``):
+
+========= ======= ======= ======== ========
+corner    ic1 mA  ic2 mA  ic1 %    ic2 %
+========= ======= ======= ======== ========
+tt        4.780   4.940    0.0      0.0
+slow_cold 4.752   4.955   -0.6     +0.3
+slow_hot  4.817   4.839   +0.8     -2.0
+fast_cold 4.666   5.038   -2.4     +2.0
+fast_hot  4.953   5.046   +3.6     +2.1
+========= ======= ======= ======== ========
+
+The first cut ran stage 2 from -3.6 % to +6.0 %. Power at tt is 25.99 mW
+against 26.36 mW before. The references now draw more current at a given VBE
+(Early effect at 1.16 V rather than 0.84 V), so with iref unchanged both
+stages run 1.5 % lower than in the first cut.
+
+Stage 1 keeps a temperature slope of its own. Le's 0.92 ohm of series
+resistance drops about 4.5 mV in the emitter, and 4.5 mV is a larger share of
+VT cold than hot. With an ideal Le in a scratch operating-point run, stage 1
+at fast_cold is -0.4 % rather than -2.4 %. The drawn inductor will have less
+DC resistance, so the reference has no emitter resistor to match it.
+
 Corners
 -------
 
-The sparam bench at slow_hot gives 18.92, 18.45 and 17.95 dB at 22, 23 and
-24 GHz, with S11 at most -12.0 dB and K at least 1.43. Mismatch at slow_hot
-takes the least S21 to 17.45 dB (sample 3).
+The sparam bench at slow_hot gives 18.99, 18.53 and 18.03 dB at 22, 23 and
+24 GHz, with S11 at most -11.9 dB and K at least 1.43 (``signoff run``).
+Mismatch at slow_hot takes the least S21 to 17.79 dB (sample 1).
 
-Stage currents and rail from the startup bench, at the end of the run:
+Crossings
+---------
 
-========= ======= ======= ======== =========
-corner    rail V  ic1 mA  ic2 mA   settle us
-========= ======= ======= ======== =========
-tt        1.131   4.855   5.021    6.5
-slow_cold 0.952   4.764   4.960    10.3
-slow_hot  0.921   4.841   4.842    11.6
-fast_cold 1.353   4.808   5.322    16.2
-fast_hot  1.314   5.025   5.197    10.2
-========= ======= ======= ======== =========
+``make crossings`` runs sparam, noise and startup from benches/crossings.toml
+at the crossings of the specification's ranges, on the schematic. Every row
+holds at each of them.
 
-Stage 1 stays within -1.9 to +3.5 % of its tt value. Stage 2 runs -3.6 % at
-slow_hot and +6.0 % at fast_cold, which misses the 5 % target. At the fast
-corners the arrays sit at a VCE of about 1.3 V while the references sit at
-their VBE, so the arrays run hotter and their base current drops with
-avalanche. The tie then overcompensates. A reference biased at the rail's VCE
-would remove most of the spread. This is left for the corner step.
+================ ========== ========== ========== ========== ==========
+figure           tt         ss, -40 C, ff, 85 C,  tt, wcs    tt, bcs
+                            2.75 V     2.25 V     passives   passives
+================ ========== ========== ========== ========== ==========
+S21 least, dB    20.65      21.01      20.41      19.45      21.77
+S11 greatest, dB -13.28     -14.54     -11.78     -13.01     -13.52
+K least          1.355      1.174      1.530      1.318      1.412
+mu least         1.0012     1.0013     1.0010     1.0014     1.0010
+NF greatest, dB  1.99       1.72       2.18       2.28       1.75
+settle, us       6.4        7.9        5.9        7.6        8.0
+vce_min, V       1.134      1.261      1.010      1.127      1.144
+vce_max, V       1.157      1.281      1.034      1.157      1.163
+rail, V          1.174      1.297      1.051      1.169      1.180
+ic1, mA          4.780      4.753      4.799      4.812      4.727
+ic2, mA          4.940      4.953      4.940      4.899      4.955
+power, mW        25.99      28.56      23.44      25.97      25.91
+================ ========== ========== ========== ========== ==========
 
-The references and the diode stack run at VCE = VBE (0.66 to 0.88 V). Row
-vce_min covers the two amplifying arrays, which hold 0.874 V or more.
+Power sweep
+-----------
+
+``make powersweep`` scales iref through ``iref_scale`` (``signoff sim --at``),
+on the schematic:
+
+===== ======= ============= ============= ========= ========
+scale iref mA S21 least, dB S21 23 GHz,   NF        power
+              slow_hot      dB, slow_hot  greatest, tt, mW
+                                          dB, tt
+===== ======= ============= ============= ========= ========
+0.6   0.394   15.09         15.51         2.28      15.79
+0.7   0.460   16.08         16.52         2.18      18.35
+0.8   0.526   16.86         17.33         2.10      20.90
+0.9   0.591   17.50         17.98         2.04      23.45
+1.0   0.657   18.03         18.53         1.99      25.99
+===== ======= ============= ============= ========= ========
+
+At 0.6 the least S21 at slow_hot is 0.09 dB over the 15 dB row before any
+mismatch, so the 17.5 mW budget is not in reach by scaling iref alone.
 
 Gate filter
 -----------
 
 The follower's gate adds about 4.7 pF to CG, so CG is 11.2 pF and the corner
-is 9.9 kHz at tt, 8.2 kHz at slow_hot and 11.9 kHz at fast_cold (supply
-bench).
-With the first 16 pF it was 7.6 kHz.
+is 9.9 kHz at tt, 8.3 kHz at slow_hot and 12.0 kHz at fast_cold (supply
+bench, ``signoff run``). With the first 16 pF it was 7.6 kHz.
 
 Tool and kit traps met
 ----------------------
@@ -131,18 +248,47 @@ Tool and kit traps met
 * **Huge ideal elements in the fit's fixture** (1 F, 1 kH) spoiled the noise
   solution by 0.3 %. The fixture uses LC pairs tuned to 23 GHz instead.
 
+Failures met in the rail and bias rework
+----------------------------------------
+
+* **No divider ratio narrowed the rail.** Lowering k onto a VBE stack traded
+  supply range for temperature slope one for one (about 0.40 V of spread
+  either way). The stack became two hv NMOS diodes, which follow M1.
+* **A hv NMOS follower as the level shift put iref above the supply.** The
+  first try drove T1 from TOP1 through a sg13_hv_nmos source follower. Its
+  VGS with body effect is 0.9 V, so the iref pin reached 2.1 to 2.3 V at
+  2.25 V supply. MF1 and MF2 became lv NMOS diodes, and RS1 and RS2 drop
+  0.2 V rather than 0.48 V.
+* **A narrower lv diode failed at slow_hot.** At 0.5/2 um the base currents
+  of the low-beta corner put MF1 in strong inversion and TOP1 at 1.92 V. At
+  1/2 um it is 1.67 V.
+* **The reference loop rang.** With CT1 on T1 and nothing across MF1, a
+  20 uA step of iref rang at about 100 MHz with 60 % overshoot at T1
+  (scratch transient, tt). CF1 and CF2 (1 pF) bring it to 21 % at tt and
+  fast_cold and 28 % at slow_cold. The first cut gave 8 % at tt and 32 % at
+  fast_cold in the same run.
+* **Small split drops moved the currents.** The 35 mV between TOP1 and TOP2
+  grows with temperature (it is mostly the VBE step), while the drops of RS1
+  and RS2 do not. With plain rppd the stage-1 spread grew from -2.4..+3.6 %
+  to -3.8..+4.2 %. RP1 in rsil (+3100 ppm/K) carries the step.
+* **The r3_cmc resistors warn during the first operating point.** The
+  V(i1,c) > vmax and jmax warnings come from Newton iterations, not from the
+  bias point (vmax defaults to 9.9e9 V). They have no effect on the run.
+
 Design targets
 --------------
 
 ============================== ================ ==========================
 Target                         Where it stands  Run
 ============================== ================ ==========================
-S21 at least 21 dB at both     21.61 and        sparam, tt
-band edges at tt               20.70 dB, missed
+S21 at least 21 dB at both     21.55 and        sparam, tt
+band edges at tt               20.65 dB, missed
                                at 24 GHz
 NF near 2.5 dB at tt           1.99 dB          noise, tt
-Stage currents within 5 %      stage 2 +6.0 %   startup, fast_cold
-over corners                   at fast_cold
-VCE at most 1.4 V              1.335 V          startup, fast_cold
-Power near 17.5 mW             26.4 mW          startup, tt
+Stage currents within 5 %      -2.4 to +3.6 %   startup, five corners
+over corners                   and -2.0 to
+                               +2.1 %
+VCE at most 1.4 V              1.343 V          startup, fast_hot
+Least VCE at least 0.90 V      0.946 V          startup, slow_hot
+Power near 17.5 mW             26.0 mW          startup, tt
 ============================== ================ ==========================

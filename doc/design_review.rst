@@ -33,7 +33,8 @@ First review
        beta.
      - high
      - Each reference has an rppd of N times Rb, plus N(N+1)VT/Istage, in its
-       collector-to-base tie, and runs at its array's current density.
+       collector-to-base tie, and runs at its array's current density and,
+       through a cascode, near its array's VCE.
      - ic1_ma and ic2_ma from the startup bench at all five corners
    * - R3
      - Rb1 at b1 sees 50 + j70 ohm behind Lb and cannot meet both its noise
@@ -46,7 +47,8 @@ First review
        above vce_max and BVceo.
      - high
      - The follower's gate reference is a divider to two diode-connected
-       npn13G2, which track VGS over temperature.
+       sg13_hv_nmos, which track M1's VGS over process and temperature (two
+       npn13G2 in the first cut).
      - rows vce_min and vce_max, with rail_v, at every corner
    * - R5
      - The gain budget does not close at slow_hot (11 to 14.6 dB).

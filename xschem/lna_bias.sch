@@ -9,9 +9,9 @@ C {iopin.sym} -560 -380 0 0 {name=p2 lab=lb_in}
 C {iopin.sym} -560 -340 0 0 {name=p3 lab=b2}
 C {iopin.sym} -560 -300 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -560 -260 0 0 {name=p5 lab=vss}
-T {Bench iref = 0.657 mA (0.235 mA to QR1, 0.42 mA to QR2), fixed over temperature.
+T {Bench iref = 0.657 mA (about 0.24 mA to QR1, 0.42 mA to QR2), fixed over temperature.
 vdd feeds only the cascode gate divider.} -600 -560 0 0 0.25 0.25 {}
-T {Istage1 = 22 x 0.235 mA less the drop in Le, Istage2 = 12 x 0.42 mA.} -600 -510 0 0 0.25 0.25 {}
+T {Istage1 = 22 x 0.24 mA less the drop in Le, Istage2 = 12 x 0.42 mA.} -600 -510 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -620 0 0 {name=RS1
 w=2u
 l=6.3u
@@ -37,7 +37,7 @@ m=1
 }
 C {lab_pin.sym} -200 -490 0 0 {name=p30 sig_type=std_logic lab=s1}
 C {lab_pin.sym} -200 -430 0 0 {name=p31 sig_type=std_logic lab=top1}
-T {RP1 150 ohm rsil: the 35 mV step between TOP1 and
+T {RP1 150 ohm rsil: the 40 mV step between TOP1 and
 TOP2 (QR2 runs 1.8 times QR1's density) is PTAT, and
 rsil's +3100 ppm/K follows it. With plain rppd the
 stage currents moved 1 % more over the corners.} -140 -520 0 0 0.2 0.2 {}

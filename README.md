@@ -5,9 +5,9 @@ line-of-sight microwave link. Two common-emitter stages of npn13G2 arrays give a
 21 dB of gain and a 2 dB noise figure from 22 to 24 GHz. The input array is sized so
 that its optimum source impedance at the minimum-noise current density lies near
 50 ohm, so the noise match and the power match fall on the same point. The
-collectors run from an on-chip rail of 0.9 to 1.35 V made by a high-voltage NMOS
+collectors run from an on-chip rail of 0.99 to 1.36 V made by a high-voltage NMOS
 follower, so KLAMP shares the 2.5 V baseband supply (2.25 to 2.75 V, -40 to 85 C)
-while no HBT sees more than 1.34 V.
+while no HBT sees more than 1.35 V.
 
 This is the first cut: every block is transistors on the schematic, and the core
 is not drawn yet. The Verilog-A model, the compression run and the datasheet are
@@ -33,8 +33,8 @@ also still to come (see [Open items](#open-items)).
 |---|---|---|
 | lna_input | xschem | 22 npn13G2 (Nx=1) in parallel, CIN, de-Q RD1 across L1, wire loads |
 | lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, wire loads |
-| lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2 |
-| lna_rail | xschem | sg13_hv_nmos follower, divider to a two-diode stack, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
+| lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2; each reference cascoded to its array's VCE from a copy of the rail's gate reference |
+| lna_rail | xschem | sg13_hv_nmos follower, divider to a stack of two hv NMOS diodes, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together, the part to be drawn |
 | klamp | SPICE | klamp_core with klamp_inductors: Lb 126 pH, Le 95 pH, L1 245 pH and L2 346 pH (ind_q15, Q = 15 at 23 GHz) |
 
@@ -43,7 +43,7 @@ also still to come (see [Open items](#open-items)).
 | rfin | input | RF input, 50 ohm, DC-blocked on chip |
 | rfout | output | RF output, 50 ohm, DC-blocked by COUT |
 | vdd | supply | 2.5 V (2.25 to 2.75 V) |
-| iref | input | bias reference, 0.657 mA pushed in by the bench, fixed over temperature |
+| iref | input | bias reference, 0.657 mA pushed in by the bench, fixed over temperature; the pin sits at 1.49 to 1.95 V |
 | vss | ground | |
 
 ## Results
@@ -57,29 +57,31 @@ model yet.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 23 GHz (gain_typ) | at least 15 dB | 21.17 dB | | |
-| S21, 22 to 24 GHz (s21) | at least 15 dB | 20.70 dB | 17.95 dB | slow_hot |
-| S21 under mismatch (s21_mismatch) | at least 15 dB | | 17.45 dB | slow_hot sample 3 |
+| S21 at 23 GHz (gain_typ) | at least 15 dB | 21.12 dB | | |
+| S21, 22 to 24 GHz (s21) | at least 15 dB | 20.65 dB | 18.03 dB | slow_hot |
+| S21 under mismatch (s21_mismatch) | at least 15 dB | | 17.79 dB | slow_hot sample 1 |
 | Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 1.99 dB | 2.81 dB | slow_hot |
-| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 2.86 dB | slow_hot sample 9 |
+| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 2.85 dB | slow_hot sample 2 |
 | Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 1.97 dB | | |
-| S11, 22 to 24 GHz (s11) | at most -8 dB | -13.48 dB | -12.00 dB | slow_hot |
-| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -50.3 dB | -49.9 dB | slow_cold |
-| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.353 | 1.171 | slow_cold |
+| S11, 22 to 24 GHz (s11) | at most -8 dB | -13.28 dB | -11.79 dB | fast_hot |
+| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -50.2 dB | -49.9 dB | slow_cold |
+| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.355 | 1.170 | slow_cold |
 | mu, 1 to 60 GHz (mu) | above 1 | 1.0012 | 1.0009 | fast_cold |
-| Start-up settling (startup) | at most 200 us | 6.5 us | 16.2 us | fast_cold |
-| Power (power, tt only) | at most 35 mW | 26.4 mW | | |
-| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.091 V | 0.874 V | slow_hot |
-| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.115 V | 1.335 V | fast_cold |
-| Kick, late envelope over peak (kick) | at most 0.01 | 0.0016 | 0.0019 | slow_cold |
-| Kick, envelope growth per window (kick_growth) | at most 1 | 0.82 | 0.85 | fast_cold |
+| Start-up settling (startup) | at most 200 us | 6.4 us | 16.5 us | fast_cold |
+| Power (power, tt only) | at most 35 mW | 26.0 mW | | |
+| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.134 V | 0.946 V | slow_hot |
+| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.157 V | 1.343 V | fast_hot |
+| Kick, late envelope over peak (kick) | at most 0.01 | 0.0017 | 0.0020 | slow_cold |
+| Kick, envelope growth per window (kick_growth) | at most 1 | 0.83 | 0.86 | fast_cold |
 | Model S21 against the transistors (model_s21) | within 0.5 dB | not built | | |
 | Input P1dB (p1db, stretch) | at least -20 dBm | not built | | |
 
 K and mu are the worse of two runs, one with ind_q15 as it is and one with the
 inductors' Q held at 15 at 10 GHz. The kick rows come from a 5 ps pulse at rfin and
 one into the rail, watched for 40 ns on rail, c1, c2 and rfout. The design notes
-give the stage currents, rail voltages and the review runs.
+give the stage currents, rail voltages, the crossing runs, the power sweep and the
+review runs. The planted fault le_ten_times (Le entered as 950 pH) is caught by row
+s11 at all five corners (S11 of -4.20 to -3.31 dB).
 
 ## Use
 
@@ -90,6 +92,8 @@ give the stage currents, rail voltages and the review runs.
 | `make test` | the tcltest suite, ending in a line `N passed, N failed`, non-zero on a failure |
 | `make fit` | reruns the noise-match fit and rewrites fit/array.csv |
 | `make review` | comparison runs of the design review (noise with RB1 noiseless, stage 1's Zin with and without its load, S-parameters at slow_hot) |
+| `make powersweep` | S21 at slow_hot, noise figure and power at tt with iref from 0.6 to 1.0 times its value (`iref_scale` in spice/klamp.spice), one line a scale |
+| `make crossings` | sparam, noise and startup at the crossings of the specification's ranges, from benches/crossings.toml, outside CI; prints every figure and signoff's verdicts |
 | `make plots` | rewrites doc/klamp_tt.png (needs gnuplot) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or
@@ -112,14 +116,14 @@ parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
 |---|---|
 | xschem/ | the four leaf schematics, one block a file, with each size's reason beside the device |
 | spice/ | klamp_core, klamp and the lumped inductor ind_q15 |
-| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl), and table, plot and review scripts |
+| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl), table, plot, review, power sweep and crossing scripts, and the crossings configuration |
 | fit/ | the noise-match fit and fit/array.csv, which it writes |
 | signoff/ | the sign-off configuration, the copy of the locked rows, and signoff/pending |
-| tests/ | tcltest files, the runner all.tcl, and their inputs in tests/cases/ |
+| tests/ | tcltest files, the runner all.tcl, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review table, design notes, plot |
 
 ## Open items
 
 signoff/pending lists every row not met and every part not built: the Verilog-A
 model and row model_s21, the compression run (stretch row p1db), the drawn and
-extracted core, the crossing runs, the three planted faults and the datasheet.
+extracted core, the planted faults of the model and the layout, and the datasheet.
