@@ -15,10 +15,14 @@ xdut rfin rfout vdd 0 iref klamp
 
 * BARE: STAGE 1 WITH ITS COLLECTOR ON AN AC GROUND
 * The collector and RD1 sit on a stiff source at the tt rail, so stage 1 sees
-* none of L1, C12 or stage 2.
+* none of L1, C12 or stage 2. A second copy of stage 2, fed from the same
+* source, loads b2_bare as in the amplifier: its base currents flow through
+* MF2 and set the split of iref between the two mirrors.
 vbare rfin_bare 0 dc 0 ac 1 portnum 3 z0 50
 xinput rfin_bare lb_bare b1_bare e1_bare c1_bare c1_bare 0 lna_input
 xbias iref_bare lb_bare b2_bare vdd 0 lna_bias
+xsecond_bare 0 b2_bare c1_bare rfout_bare c1_bare 0 lna_second
+rout_bare rfout_bare 0 50
 xlb lb_bare b1_bare ind_q15 l={l_b}
 xle e1_bare 0 ind_q15 l={l_e}
 vcollector c1_bare 0 1.13

@@ -67,7 +67,7 @@ at tt and fast_cold with both inductor models. The committed values were
 then run through ``signoff run``. The textbook values (Le near 40 pH, Lb near
 500 pH) do not apply, since the Miller effect moves the input far off. The
 ``zin`` bench shows it (``make review``, tt, 23 GHz): stage 1 presents
-36.1 + j0.9 ohm with its load in place and 39.5 - j57.0 ohm with its
+35.8 + j0.7 ohm with its load in place and 39.3 - j56.7 ohm with its
 collector on an AC ground.
 
 Noise of the bias feed
@@ -75,7 +75,7 @@ Noise of the bias feed
 
 ``make review`` reruns the noise bench at tt in a copy of the project where
 RB1 is an ideal noiseless 2.2 kohm resistor. The noise figure falls by
-0.070 dB across the band (1.965 dB to 1.895 dB at 23 GHz), so the feed at
+0.070 dB across the band (1.970 dB to 1.901 dB at 23 GHz), so the feed at
 lb_in costs less than the 0.1 dB allowed for it.
 
 Rail
@@ -271,6 +271,11 @@ Failures met in the rail and bias rework
   grows with temperature (it is mostly the VBE step), while the drops of RS1
   and RS2 do not. With plain rppd the stage-1 spread grew from -2.4..+3.6 %
   to -3.8..+4.2 %. RP1 in rsil (+3100 ppm/K) carries the step.
+* **The zin bench's bare stage 1 lost its bias.** Its copy of lna_bias had
+  b2 open, so MF2 carried no base current, TOP2 fell and the split of iref
+  moved toward mirror 2. Zin with the collector on an AC ground read
+  35.0 - j50.1 ohm. The bench now loads b2 with a second copy of stage 2 and
+  reads 39.3 - j56.7 ohm (first cut 39.5 - j57.0 ohm).
 * **The r3_cmc resistors warn during the first operating point.** The
   V(i1,c) > vmax and jmax warnings come from Newton iterations, not from the
   bias point (vmax defaults to 9.9e9 V). They have no effect on the run.
