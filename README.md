@@ -15,6 +15,9 @@ also still to come (see [Open items](#open-items)).
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
 
+The plot is from the first cut and was not redrawn after the rail and bias
+rework (gnuplot was not at hand). S21 at tt has moved by less than 0.06 dB since.
+
 ## Block diagram
 
 ```
