@@ -9,12 +9,12 @@ C {iopin.sym} -560 -380 0 0 {name=p2 lab=lb_in}
 C {iopin.sym} -560 -340 0 0 {name=p3 lab=b2}
 C {iopin.sym} -560 -300 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -560 -260 0 0 {name=p5 lab=vss}
-T {Bench iref = 0.657 mA (about 0.24 mA to QR1, 0.42 mA to QR2), fixed over temperature.
-vdd feeds only the cascode gate divider.} -600 -560 0 0 0.25 0.25 {}
+T {Bench iref = 0.657 mA (about 0.24 mA to QR1, 0.41 mA to QR2), fixed over temperature.
+vdd feeds only the cascode gate divider and the replica MCR.} -600 -560 0 0 0.25 0.25 {}
 T {Istage1 = 22 x 0.24 mA less the drop in Le, Istage2 = 12 x 0.42 mA.} -600 -510 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -620 0 0 {name=RS1
 w=2u
-l=6.3u
+l=2.9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -22,42 +22,28 @@ b=0
 m=1
 }
 C {lab_pin.sym} -200 -650 0 0 {name=p6 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -200 -590 0 0 {name=p7 sig_type=std_logic lab=s1}
-T {RS1 0.85k and RS2 0.49k split iref in the ratio of
-the two references. The drops are only 0.2 V, so that
-iref stays below 1.95 V at 2.25 V.} -140 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -200 -460 0 0 {name=RP1
-w=2u
-l=43u
-model=rsil
-body=vss
-spiceprefix=X
-b=0
+C {lab_pin.sym} -200 -590 0 0 {name=p7 sig_type=std_logic lab=top1}
+T {RS1 0.41k and RS2 0.24k split iref in the ratio of
+the two references. TOP1 and TOP2 sit at one level,
+so the ratio alone sets the split. The 0.1 V drop
+keeps the iref pin at most 1.5 V.} -140 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -260 0 0 {name=MT1
+l=1u
+w=10u
+ng=2
 m=1
-}
-C {lab_pin.sym} -200 -490 0 0 {name=p30 sig_type=std_logic lab=s1}
-C {lab_pin.sym} -200 -430 0 0 {name=p31 sig_type=std_logic lab=top1}
-T {RP1 150 ohm rsil: the 40 mV step between TOP1 and
-TOP2 (QR2 runs 1.8 times QR1's density) is PTAT, and
-rsil's +3100 ppm/K follows it. With plain rppd the
-stage currents moved 1 % more over the corners.} -140 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -260 0 0 {name=MF1
-l=2u
-w=1u
-ng=1
-m=1
-as=0.34e-12
-ad=0.34e-12
-ps=2.68e-6
-pd=2.68e-6
-model=sg13_lv_nmos
+as=3.4e-12
+ad=1.9e-12
+ps=21.36e-6
+pd=10.76e-6
+model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} -140 -260 0 0 {name=p32 sig_type=std_logic lab=top1}
+C {lab_pin.sym} -140 -260 0 0 {name=p32 sig_type=std_logic lab=gt}
 C {lab_pin.sym} -100 -290 0 1 {name=p33 sig_type=std_logic lab=top1}
 C {lab_pin.sym} -100 -230 0 1 {name=p34 sig_type=std_logic lab=t1}
-C {lab_pin.sym} -100 -260 0 1 {name=p35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 -260 0 1 {name=p35 sig_type=std_logic lab=top1}
 C {sg13g2_pr/cap_cmim.sym} -200 -120 0 0 {name=CF1
 model=cap_cmim
 w=26u
@@ -66,13 +52,12 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} -200 -150 0 0 {name=p60 sig_type=std_logic lab=top1}
 C {lab_pin.sym} -200 -90 0 0 {name=p61 sig_type=std_logic lab=t1}
-T {CF1 1 pF across MF1: TOP1 and T1 move together above
-a few MHz, so CT1 stays the one dominant pole of the
-reference loop. Without it a step of iref rang at
-100 MHz with 60 % overshoot.} -440 -160 0 0 0.2 0.2 {}
-T {MF1 1/2 um: level shift from TOP1 down to T1, carrying the
-base currents. It must leave MC1 in saturation at the fast
-corners and keep iref low at the slow ones.} -40 -300 0 0 0.2 0.2 {}
+T {CF1 1 pF across MT1: TOP1 and T1 move together
+above a few MHz, and CT1 stays the one dominant
+pole of the reference loop.} -440 -160 0 0 0.2 0.2 {}
+T {MT1 10/1 um lv PMOS, common gate from GT, nwell on TOP1:
+carries the base currents from TOP1 into T1 and holds TOP1
+one VSG above GT, whatever T1 does. TOP1 then follows CR1.} -40 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -260 0 0 {name=MC1
 l=1u
 w=112u
@@ -129,7 +114,7 @@ C {lab_pin.sym} -100 210 0 1 {name=p13 sig_type=std_logic lab=cr1}
 C {lab_pin.sym} -100 270 0 1 {name=p14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -100 240 0 1 {name=p15 sig_type=std_logic lab=vss}
 T {QR1: reference at the array density, ratio N1 : 1 = 22 : 1,
-collector at the array's VCE through MC1. RT1 and MF1 form
+collector at the array's VCE through MC1. RT1 and MT1 form
 the collector-base tie.} -260 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 240 0 0 {name=RB1
 w=1u
@@ -146,7 +131,7 @@ T {RB1 2.2k into lb_in: a shunt this size on a
 50 ohm input costs under 0.1 dB of noise figure.} 160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 -620 0 0 {name=RS2
 w=2u
-l=3.5u
+l=1.57u
 model=rppd
 body=vss
 spiceprefix=X
@@ -155,23 +140,23 @@ m=1
 }
 C {lab_pin.sym} 1100 -650 0 0 {name=p18 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1100 -590 0 0 {name=p19 sig_type=std_logic lab=top2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -260 0 0 {name=MF2
-l=2u
-w=1u
-ng=1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -260 0 0 {name=MT2
+l=1u
+w=11.4u
+ng=2
 m=1
-as=0.34e-12
-ad=0.34e-12
-ps=2.68e-6
-pd=2.68e-6
-model=sg13_lv_nmos
+as=3.876e-12
+ad=2.166e-12
+ps=24.16e-6
+pd=12.16e-6
+model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 1160 -260 0 0 {name=p40 sig_type=std_logic lab=top2}
+C {lab_pin.sym} 1160 -260 0 0 {name=p40 sig_type=std_logic lab=gt}
 C {lab_pin.sym} 1200 -290 0 1 {name=p41 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 1200 -230 0 1 {name=p42 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1200 -260 0 1 {name=p43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 -260 0 1 {name=p43 sig_type=std_logic lab=top2}
 C {sg13g2_pr/cap_cmim.sym} 1100 -120 0 0 {name=CF2
 model=cap_cmim
 w=26u
@@ -181,7 +166,8 @@ spiceprefix=X}
 C {lab_pin.sym} 1100 -150 0 0 {name=p62 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 1100 -90 0 0 {name=p63 sig_type=std_logic lab=t2}
 T {CF2 1 pF as CF1.} 860 -130 0 0 0.2 0.2 {}
-T {MF2 as MF1: both carry nearly the same base current.} 1260 -300 0 0 0.2 0.2 {}
+T {MT2 as MT1, widened by the ratio of the base currents
+so that TOP2 sits at TOP1.} 1260 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -260 0 0 {name=MC2
 l=1u
 w=192u
@@ -312,5 +298,61 @@ lna_rail (RTOP, RBOT, MD2, MD1). VCAS equals the rail's
 gate voltage, and MC1 and MC2 put CR1 and CR2 one VGS of
 M1 below it. Keep the two in step when either changes.} 2400 -460 0 0 0.2 0.2 {}
 T {Changing a count N: RT = N*RB + N(N+1)VT/Istage, and the reference runs Istage/N.
-Keep RB2 = RB1 x Istage1/Istage2, so both ties drop the same, set RS2 for the VBE step between
-the references, and keep MC1 and MC2 at M1's current density.} -600 440 0 0 0.25 0.25 {}
+Keep RB2 = RB1 x Istage1/Istage2, so both ties drop the same, set RS1 : RS2 to the inverse of the
+branch currents and MT2 : MT1 to the ratio of the base currents, and keep MC1 and MC2 at M1's current density.} -600 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -420 0 0 {name=MCR
+l=1u
+w=4u
+ng=1
+m=1
+as=1.36e-12
+ad=1.36e-12
+ps=8.68e-6
+pd=8.68e-6
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2880 -420 0 0 {name=p64 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2920 -450 0 1 {name=p65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 -390 0 1 {name=p66 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2920 -420 0 1 {name=p67 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -200 0 0 {name=MPR
+l=1u
+w=80u
+ng=8
+m=1
+as=18.2e-12
+ad=15.2e-12
+ps=103.64e-6
+pd=83.04e-6
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2880 -200 0 0 {name=p68 sig_type=std_logic lab=gt}
+C {lab_pin.sym} 2920 -230 0 1 {name=p69 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2920 -170 0 1 {name=p70 sig_type=std_logic lab=gt}
+C {lab_pin.sym} 2920 -200 0 1 {name=p71 sig_type=std_logic lab=rep}
+C {sg13g2_pr/rhigh.sym} 2920 -20 0 0 {name=RSR
+w=0.5u
+l=40u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2920 -50 0 0 {name=p72 sig_type=std_logic lab=gt}
+C {lab_pin.sym} 2920 10 0 0 {name=p73 sig_type=std_logic lab=vss}
+T {MCR 4/1 um: a copy of MC1 and MC2 near their density,
+so REP sits at the level of CR1 and CR2 and follows the
+rail over supply, process and temperature.} 3000 -460 0 0 0.2 0.2 {}
+T {MPR 80/1 um: GT is one VSG below REP. MT1 and MT2 run
+several times its density, so TOP1 and TOP2 sit 0.08 to
+0.3 V above the collectors and the iref pin tracks the rail
+rather than VBE plus a diode.} 3000 -240 0 0 0.2 0.2 {}
+T {RSR 130k rhigh to ground rather than a mirror from GMID:
+while vdd is low it holds GT down, so MT1 and MT2 take iref
+at once. With a mirror, GT floated up with TOP1 at start-up
+and the iref pin ran to 11 V on the startup bench.} 3000 -60 0 0 0.2 0.2 {}
