@@ -120,50 +120,77 @@ Each mirror reference now works at its array's VCE. MC1 and MC2 (sg13_hv_nmos,
 112/1 um and 192/1 um) cascode QR1 and QR2 and run at M1's current density.
 Their gate VCAS comes from RG1, RG2, MG2 and MG1, a copy of the rail's gate
 reference inside lna_bias, so the collectors CR1 and CR2 sit one VGS of M1
-below the rail's gate voltage, which is the rail itself. The tie from the
-cascode drain TOP1 down to T1 is MF1, an lv NMOS diode (1/2 um) that carries
-the base currents exactly as RT1 did, so the compensation of the first cut
-(RT = N Rb + N(N+1)VT/Istage) is unchanged. CF1 (1 pF) across MF1 makes
-TOP1 and T1 one node for the loop, and CT1 stays its dominant pole.
+below the rail's gate voltage, which is the rail itself.
 
-========= ======= ======= ======= ======= ======= ========
-corner    CR1 V   c1 V    CR2 V   c2 V    iref V  settle us
-========= ======= ======= ======= ======= ======= ========
-tt        1.157   1.139   1.157   1.157   1.674   6.4
-slow_cold 0.978   0.956   0.977   0.972   1.795   9.9
-slow_hot  0.988   0.950   0.985   0.977   1.947   10.6
-fast_cold 1.244   1.326   1.264   1.337   1.510   16.5
-fast_hot  1.204   1.322   1.237   1.343   1.490   16.0
-========= ======= ======= ======= ======= ======= ========
+The tie from the cascode drain TOP1 down to T1 is MT1, an lv PMOS (10/1 um) in
+common gate with its nwell on TOP1. It carries the base currents exactly as
+RT1 did, so the compensation of the first cut (RT = N Rb + N(N+1)VT/Istage)
+is unchanged. Its gate GT comes from a replica of the collectors:
 
-CR1, c1, CR2 and c2 come from scratch operating-point runs of the same
-netlists (not kept), which agree with the startup bench to 1 mV. The iref pin
-and the settling time come from the startup bench (``signoff run``). Stage 1's
-emitter sits 4.5 mV above ground.
+* MCR (sg13_hv_nmos, 4/1 um) from vdd, gated by VCAS, runs near the density
+  of MC1, so its source REP sits at the level of CR1 and CR2.
+* MPR (lv PMOS, 80/1 um, nwell on REP) puts GT one VSG below REP.
+* RSR (130 kohm rhigh) sinks the 5 to 8 uA of the replica to ground.
 
-At the fast corners MC1 and MC2 run out of drain voltage (TOP1 is only about
-60 mV above CR1), so the references sit 0.08 to 0.11 V under their arrays
-there. A larger level shift in MF1 would lift the iref pin at the slow
-corners, where it already stands at 1.95 V against a 2.25 V supply. The first
-cut had it at 1.3 to 1.4 V. A real reference source needs that headroom, so
-this is the limit we traded against.
+MT1 runs several times MPR's density, so TOP1 settles 0.08 to 0.29 V above
+CR1 and follows the rail over supply, process and temperature, whatever VBE
+and the base currents do. MT2 is MT1 widened to 11.4 um by the ratio of the
+base currents, and TOP2 sits within 3 mV of TOP1. RS1 and RS2 (0.41 and
+0.24 kohm) then split iref by their ratio alone, with a drop of 0.1 V. CF1
+(1 pF) across MT1 makes TOP1 and T1 one node for the loop, and CT1 stays its
+dominant pole.
+
+========= ======= ======= ======= ======= ======= ======= ======= ========
+corner    CR1 V   c1 V    CR2 V   c2 V    TOP1 V  T1 V    iref V  settle us
+========= ======= ======= ======= ======= ======= ======= ======= ========
+tt        1.146   1.139   1.144   1.157   1.306   0.831   1.405   6.4
+slow_cold 0.969   0.956   0.967   0.972   1.165   0.899   1.272   9.9
+slow_hot  0.981   0.951   0.976   0.977   1.274   0.812   1.381   10.6
+fast_cold 1.285   1.326   1.288   1.337   1.363   0.872   1.455   16.6
+fast_hot  1.287   1.324   1.289   1.344   1.384   0.763   1.475   16.4
+========= ======= ======= ======= ======= ======= ======= ======= ========
+
+CR1, c1, CR2, c2, TOP1 and T1 come from scratch transient runs of the startup
+deck on the same netlists (not kept), which agree with the startup bench to
+1 mV. The iref pin and the settling time come from the startup bench
+(``signoff run``). With iref 10 % high (same scratch runs, ``iref_scale``
+1.1) the pin rises by 13 to 24 mV, to at most 1.493 V at fast_hot, so at
+least 0.84 V is left for the reference source at 2.25 V. The references sit
+0.04 to 0.06 V under their arrays at the fast corners, where MC1 and MC2 keep
+0.08 to 0.10 V of drain voltage, and at most 0.03 V over them at slow_hot.
+Stage 1's emitter sits 4.5 mV above ground.
+
+A 20 uA step of iref overshoots at T1 by 15 % at tt, 18 % at slow_cold and
+26 % at fast_cold (scratch transients of the startup deck, not kept). With
+the diode tie it was 22 %, 29 % and 21 %.
+
+A 100/1 um sg13_hv_pmos mirror from vdd in place of the bench's ideal source,
+fed by an ideal 0.657 mA, delivers 651.2 uA at slow_hot (-0.9 %) and 714.8 uA
+with iref 10 % high (-1.1 %). At the other four corners it is within 0.5 %.
+These are scratch transient runs of the startup deck with the mirror in
+place (not kept). With the diode tie of the rework the same mirror delivered
+579 uA at slow_hot (-11.9 %).
 
 Stage currents and power from the startup bench (``signoff run``):
 
 ========= ======= ======= ======== ========
 corner    ic1 mA  ic2 mA  ic1 %    ic2 %
 ========= ======= ======= ======== ========
-tt        4.780   4.940    0.0      0.0
-slow_cold 4.752   4.955   -0.6     +0.3
-slow_hot  4.817   4.839   +0.8     -2.0
-fast_cold 4.666   5.038   -2.4     +2.0
-fast_hot  4.953   5.046   +3.6     +2.1
+tt        4.783   4.945    0.0      0.0
+slow_cold 4.764   4.952   -0.4     +0.1
+slow_hot  4.755   4.877   -0.6     -1.4
+fast_cold 4.700   4.967   -1.7     +0.4
+fast_hot  4.893   4.988   +2.3     +0.9
 ========= ======= ======= ======== ========
 
-The first cut ran stage 2 from -3.6 % to +6.0 %. Power at tt is 25.99 mW
-against 26.36 mW before. The references now draw more current at a given VBE
-(Early effect at 1.16 V rather than 0.84 V), so with iref unchanged both
-stages run 1.5 % lower than in the first cut.
+The first cut ran stage 2 from -3.6 % to +6.0 %, and the diode tie ran stage 1
+from -2.4 % to +3.6 %. Power at tt is 26.03 mW against 26.36 mW in the first
+cut. The references draw more current at a given VBE than in the first cut
+(Early effect at 1.15 V rather than 0.84 V), so with iref unchanged both stages
+run about 1.5 % lower.
+
+The crossings and power-sweep tables below were run with the diode tie and
+were not rerun after the change to MT1 and MT2.
 
 Stage 1 keeps a temperature slope of its own. Le's 0.92 ohm of series
 resistance drops about 4.5 mV in the emitter, and 4.5 mV is a larger share of
@@ -276,6 +303,28 @@ Failures met in the rail and bias rework
   moved toward mirror 2. Zin with the collector on an AC ground read
   35.0 - j50.1 ohm. The bench now loads b2 with a second copy of stage 2 and
   reads 39.3 - j56.7 ohm (first cut 39.5 - j57.0 ohm).
+* **The diode tie left too little headroom for the reference source.** MF1 and
+  MF2, lv NMOS diodes of 1/2 um, stacked a VGS that grows with the base
+  currents of the low-beta corners on top of VBE, and RS1 and RS2 dropped
+  0.2 V more. At slow_hot the iref pin stood at 1.95 V (2.01 V with iref
+  10 % high), and a 100/1 um hv PMOS mirror from vdd lost 11.9 % of its
+  current. At fast_cold the same diode gave only 0.43 V and left MC1 55 mV
+  of drain voltage. A MOS diode falls at ff while the rail rises with vdd, so
+  no size of it serves both ends. The tie became MT1 and MT2, common-gate
+  PMOS whose gate follows a replica of CR1, and the pin now tracks the rail.
+* **A mirrored sink let the tie gate float at start-up.** GT was first sunk
+  by an hv NMOS mirrored from GMID. While vdd ramped GMID was low and
+  nothing held GT and REP down, so they rose with TOP1 (GT at 9.7 V with
+  TOP1 at 10.9 V) and the startup bench's ideal iref drove the pin to 11 V.
+  Scratch runs with a PMOS mirror as the source stopped with "Timestep too
+  small" at slow_cold and fast_hot. RSR, a resistor to ground, holds GT low from the start. The pin
+  now peaks at 1.98 to 2.11 V in that bench (4.3 to 5.5 V with the diode tie),
+  and the mirror runs complete at the five corners.
+* **Equal PMOS ties unbalanced the split.** With MT2 the size of MT1, TOP2
+  sat 5 mV above TOP1, which is 5 % of the 0.1 V split drop, and stage 2 ran
+  2 % low at tt. MT2 is wider by the ratio of the base currents (1.14).
+  RP1 (rsil) carried the PTAT step between TOP1 and TOP2 of the diode tie.
+  With the PMOS tie that step is gone, so RP1 was removed.
 * **The r3_cmc resistors warn during the first operating point.** The
   V(i1,c) > vmax and jmax warnings come from Newton iterations, not from the
   bias point (vmax defaults to 9.9e9 V). They have no effect on the run.
@@ -290,10 +339,10 @@ S21 at least 21 dB at both     21.55 and        sparam, tt
 band edges at tt               20.65 dB, missed
                                at 24 GHz
 NF near 2.5 dB at tt           1.99 dB          noise, tt
-Stage currents within 5 %      -2.4 to +3.6 %   startup, five corners
-over corners                   and -2.0 to
-                               +2.1 %
-VCE at most 1.4 V              1.343 V          startup, fast_hot
+Stage currents within 5 %      -1.7 to +2.3 %   startup, five corners
+over corners                   and -1.4 to
+                               +0.9 %
+VCE at most 1.4 V              1.344 V          startup, fast_hot
 Least VCE at least 0.90 V      0.946 V          startup, slow_hot
 Power near 17.5 mW             26.0 mW          startup, tt
 ============================== ================ ==========================

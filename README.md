@@ -36,7 +36,7 @@ rework (gnuplot was not at hand). S21 at tt has moved by less than 0.06 dB since
 |---|---|---|
 | lna_input | xschem | 22 npn13G2 (Nx=1) in parallel, CIN, de-Q RD1 across L1, wire loads |
 | lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, wire loads |
-| lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2; each reference cascoded to its array's VCE from a copy of the rail's gate reference |
+| lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2; each reference cascoded to its array's VCE from a copy of the rail's gate reference, with a common-gate PMOS tie whose gate follows a replica of the reference collectors |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a stack of two hv NMOS diodes, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together, the part to be drawn |
 | klamp | SPICE | klamp_core with klamp_inductors: Lb 126 pH, Le 95 pH, L1 245 pH and L2 346 pH (ind_q15, Q = 15 at 23 GHz) |
@@ -46,7 +46,7 @@ rework (gnuplot was not at hand). S21 at tt has moved by less than 0.06 dB since
 | rfin | input | RF input, 50 ohm, DC-blocked on chip |
 | rfout | output | RF output, 50 ohm, DC-blocked by COUT |
 | vdd | supply | 2.5 V (2.25 to 2.75 V) |
-| iref | input | bias reference, 0.657 mA pushed in by the bench, fixed over temperature; the pin sits at 1.49 to 1.95 V |
+| iref | input | bias reference, 0.657 mA pushed in by the bench, fixed over temperature; the pin sits at 1.27 to 1.48 V (at most 1.49 V with iref 10 % high) |
 | vss | ground | |
 
 ## Results
