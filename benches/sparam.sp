@@ -34,13 +34,15 @@ print s21_22_db s21_23_db s21_24_db s21_min_db
 print s11_22_db s11_23_db s11_24_db s11_max_db s22_max_db
 
 * STABILITY, Q = 15 AT 23 GHZ
-sp lin 119 1e9 60e9
+sp lin 237 1e9 60e9
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let k = real((1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1)))
 let mu = real((1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1)))
 let k_min_q15 = vecmin(k)
 let mu_min_q15 = vecmin(mu)
-print k_min_q15 mu_min_q15
+let k_ghz_q15 = vecmax(real(frequency)*(k eq k_min_q15))/1e9
+let mu_ghz_q15 = vecmax(real(frequency)*(mu eq mu_min_q15))/1e9
+print k_min_q15 k_ghz_q15 mu_min_q15 mu_ghz_q15
 let s21_wide = db(s_2_1)
 let s11_wide = db(s_1_1)
 let s22_wide = db(s_2_2)
@@ -51,24 +53,29 @@ wrdata sparam_wide.dat s21_wide s11_wide s22_wide k mu
 set k_q15 = "$&k_min_q15"
 set mu_q15 = "$&mu_min_q15"
 
-* STABILITY, Q = 15 AT 10 GHZ
-alterparam ind_fq=10e9
+* STABILITY, Q = 50 AT 23 GHZ
+* The same series-R model with a third of the loss, standing in for a drawn
+* spiral, which beats the Q = 15 model well below the band.
+alterparam ind_q15 q=50
 reset
-sp lin 119 1e9 60e9
+sp lin 237 1e9 60e9
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let k = real((1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1)))
 let mu = real((1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1)))
-let k_min_lowloss = vecmin(k)
-let mu_min_lowloss = vecmin(mu)
+let k_min_q50 = vecmin(k)
+let mu_min_q50 = vecmin(mu)
+let k_ghz_q50 = vecmax(real(frequency)*(k eq k_min_q50))/1e9
+let mu_ghz_q50 = vecmax(real(frequency)*(mu eq mu_min_q50))/1e9
+print k_min_q50 k_ghz_q50 mu_min_q50 mu_ghz_q50
 
 let k_min = $k_q15
-if k_min_lowloss < k_min
-  let k_min = k_min_lowloss
+if k_min_q50 < k_min
+  let k_min = k_min_q50
 end
 let mu_min = $mu_q15
-if mu_min_lowloss < mu_min
-  let mu_min = mu_min_lowloss
+if mu_min_q50 < mu_min
+  let mu_min = mu_min_q50
 end
-print k_min_lowloss mu_min_lowloss k_min mu_min
+print k_min mu_min
 .endc
 .end

@@ -71,7 +71,7 @@ set pi 3.14159265358979
 # KNOWN ANSWERS
 
 test sparam-pad {a matched 6 dB pad: S21 -6.02 dB, K 2.125 and mu 4 exactly} -body {
-    set figures [run_bench sparam standin_pad.spice 27 {s21_22_db s21_23_db s21_24_db s21_min_db k_min mu_min k_min_q15 k_min_lowloss}]
+    set figures [run_bench sparam standin_pad.spice 27 {s21_22_db s21_23_db s21_24_db s21_min_db k_min mu_min k_min_q15 k_min_q50}]
     list [close_to [db 0.25] [dict get $figures s21_23_db] 1e-3] \
         [close_to [db 0.25] [dict get $figures s21_min_db] 1e-3] \
         [close_to 2.125 [dict get $figures k_min] 1e-3] \
@@ -94,6 +94,42 @@ test noise-source-hot {at 85 C the source stays at 290 K} -body {
     set figures [run_bench noise standin_pad.spice 85 {nf_23_db}]
     close_to [db [expr {1.0 + 3.0*358.15/290.0}]] [dict get $figures nf_23_db] 1e-3
 } -result 1
+
+# Rollett K and mu of a series resistor and then a shunt resistor r at rfout,
+# between 50 ohm ports, from the ABCD matrix [1 + R/r, R; 1/r, 1].
+proc series_shunt_stability {series shunt} {
+    set a [expr {1.0 + double($series)/$shunt}]
+    set b [expr {double($series)}]
+    set c [expr {1.0/$shunt}]
+    set d 1.0
+    set sum [expr {$a + $b/50.0 + 50.0*$c + $d}]
+    set s11 [expr {($a + $b/50.0 - 50.0*$c - $d)/$sum}]
+    set s22 [expr {(-$a + $b/50.0 - 50.0*$c + $d)/$sum}]
+    set s21 [expr {2.0/$sum}]
+    set delta [expr {$s11*$s22 - $s21*$s21}]
+    set k [expr {(1.0 - $s11*$s11 - $s22*$s22 + $delta*$delta)/(2.0*$s21*$s21)}]
+    set mu [expr {(1.0 - $s11*$s11)/(abs($s22 - $delta*$s11) + $s21*$s21)}]
+    return [list $k $mu]
+}
+
+# WORST OF THE TWO INDUCTOR RUNS, BOTH ORDERS
+
+test sparam-q50-worse {loss falling with q: the q = 50 rerun gives k_min and mu_min} -body {
+    set figures [run_bench sparam standin_q_loss.spice 27 {k_min_q15 k_min_q50 k_min mu_min_q50 mu_min}]
+    lassign [series_shunt_stability [expr {2*$pi*23e9*0.5e-9/15}] 500.0] k15
+    lassign [series_shunt_stability [expr {2*$pi*23e9*0.5e-9/50}] 500.0] k50 mu50
+    list [close_to $k15 [dict get $figures k_min_q15] 1e-4] [close_to $k50 [dict get $figures k_min_q50] 1e-4] \
+        [close_to $k50 [dict get $figures k_min] 1e-4] [close_to $mu50 [dict get $figures mu_min] 1e-4] \
+        [expr {$k50 < $k15}]
+} -result {1 1 1 1 1}
+
+test sparam-q15-worse {loss growing with q: the q = 15 run gives k_min and mu_min} -body {
+    set figures [run_bench sparam standin_q_reversed.spice 27 {k_min_q15 mu_min_q15 k_min_q50 k_min mu_min}]
+    lassign [series_shunt_stability 1.5 500.0] k15 mu15
+    lassign [series_shunt_stability 5.0 500.0] k50
+    list [close_to $k15 [dict get $figures k_min] 1e-4] [close_to $mu15 [dict get $figures mu_min] 1e-4] \
+        [close_to $k50 [dict get $figures k_min_q50] 1e-4] [expr {$k15 < $k50}]
+} -result {1 1 1 1}
 
 # WORST ACROSS THE BAND, BOTH ORDERS
 

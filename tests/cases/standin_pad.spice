@@ -1,5 +1,4 @@
 * Stand-in for klamp: a matched 6 dB pi attenuator, loss exactly 4
-.param ind_fq=23e9
 .param iref_bias=10u
 
 .subckt klamp rfin rfout vdd vss iref

@@ -1,5 +1,4 @@
 * Stand-in for klamp: 0.5 nH in series, then 500 ohm to vss at rfout
-.param ind_fq=23e9
 .param iref_bias=10u
 
 .subckt klamp rfin rfout vdd vss iref
