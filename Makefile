@@ -7,7 +7,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots
+.PHONY: all netlist fit test check review plots qsweep noiseparams
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -30,6 +30,12 @@ plots: netlist
 
 review: netlist
 	tclsh benches/review.tcl
+
+qsweep: netlist
+	tclsh benches/qsweep.tcl
+
+noiseparams: netlist
+	tclsh benches/noiseparams.tcl
 
 test: netlist
 	tclsh tests/all.tcl
