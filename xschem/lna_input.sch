@@ -4,38 +4,32 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -700 -400 0 0 {name=p1 lab=rfin}
-C {iopin.sym} -700 -360 0 0 {name=p2 lab=lb_in}
-C {iopin.sym} -700 -320 0 0 {name=p3 lab=b1}
-C {iopin.sym} -700 -280 0 0 {name=p4 lab=e1}
-C {iopin.sym} -700 -240 0 0 {name=p5 lab=c1}
-C {iopin.sym} -700 -200 0 0 {name=p6 lab=rail}
-C {iopin.sym} -700 -160 0 0 {name=p7 lab=vss}
-T {Stage 1: 22 npn13G2 in parallel, sized for 0.24 mA each, the least-Fmin density of the fit. Their Zopt is about 50 + j60 ohm.} -700 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=CIN
+T {Stage 1: 22 npn13G2 in parallel, sized for 0.24 mA each, the least-Fmin density of the fit. Their Zopt is about 50 + j60 ohm.} -660 -420 0 0 0.3 0.3 {}
+C {ipin.sym} -660 0 0 0 {name=p1 lab=rfin}
+C {iopin.sym} -280 0 0 0 {name=p2 lab=lb_in}
+C {iopin.sym} -200 0 0 1 {name=p3 lab=b1}
+C {iopin.sym} -60 80 0 1 {name=p4 lab=e1}
+C {iopin.sym} 320 -100 0 0 {name=p5 lab=c1}
+C {iopin.sym} 320 -260 0 0 {name=p6 lab=rail}
+C {iopin.sym} 320 200 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -450 0 3 0 {name=CIN
 model=cap_cmim
 w=42.04u
 l=42.04u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -400 -30 0 0 {name=p8 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} -400 30 0 0 {name=p9 sig_type=std_logic lab=lb_in}
 T {CIN 2.66 pF: DC block, 2.6 ohm at 23 GHz.
-Part of the input match with Lb and Le.} -340 40 0 0 0.2 0.2 {}
+Part of the input match with Lb and Le.} -520 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[21:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 20 -30 0 1 {name=p10 sig_type=std_logic lab=c1}
-C {lab_pin.sym} -20 0 0 0 {name=p11 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 20 30 0 1 {name=p12 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 20 0 0 1 {name=p13 sig_type=std_logic lab=vss}
 T {Q1 x22, Nx=1: N1 from fit/array.csv
 (Re Zopt of one device / 50 ohm).
-Repeated, never m, for mismatch.} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RD1
+Repeated, never m, for mismatch.} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -190 2 0 {name=RD1
 w=4u
 l=1.69u
 model=rppd
@@ -44,48 +38,72 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 400 -30 0 0 {name=p14 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 400 30 0 0 {name=p15 sig_type=std_logic lab=rail}
 T {RD1 127 ohm across L1: de-Q of the c1
 tank against stage 2's Miller term.
-Least K 0.62 without it (fast_cold).} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW1
+Least K 0.62 without it (fast_cold).} 50 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -580 90 0 0 {name=CW1
 model=cparasitic
 C=5f
 spiceprefix=X
 }
-C {lab_pin.sym} 800 -30 0 0 {name=p16 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 800 30 0 0 {name=p17 sig_type=std_logic lab=vss}
-T {5f: pad feed} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW2
+T {5f: pad feed} -640 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -340 90 0 0 {name=CW2
 model=cparasitic
 C=5f
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 -30 0 0 {name=p18 sig_type=std_logic lab=lb_in}
-C {lab_pin.sym} 1000 30 0 0 {name=p19 sig_type=std_logic lab=vss}
-T {5f: Cin to Lb} 1060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW3
+T {5f: CIN to Lb} -400 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -120 90 0 0 {name=CW3
 model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 -30 0 0 {name=p20 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1200 30 0 0 {name=p21 sig_type=std_logic lab=vss}
-T {10f: base strap, 22 devices} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW4
+T {10f: base strap,
+22 devices} -180 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 110 0 0 {name=CW4
 model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {lab_pin.sym} 1400 -30 0 0 {name=p22 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 1400 30 0 0 {name=p23 sig_type=std_logic lab=vss}
-T {10f: emitter strap} 1460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW5
+T {10f: emitter strap} 110 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 240 -70 0 0 {name=CW5
 model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {lab_pin.sym} 1600 -30 0 0 {name=p24 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1600 30 0 0 {name=p25 sig_type=std_logic lab=vss}
-T {10f: collector strap and C12} 1660 40 0 0 0.2 0.2 {}
+T {10f: collector
+strap and C12} 250 -40 0 0 0.15 0.15 {}
+T {Lb (off this block)} -280 -40 0 0 0.18 0.18 {}
+T {Le to vss (off this block)} -60 100 0 0 0.15 0.15 {}
+T {L1 to rail (off this block)} 180 -140 0 0 0.15 0.15 {}
+N -660 0 -580 0 {lab=rfin}
+N -580 0 -480 0 {lab=rfin}
+N -580 0 -580 60 {lab=rfin}
+N -420 0 -340 0 {lab=lb_in}
+N -340 0 -280 0 {lab=lb_in}
+N -340 0 -340 60 {lab=lb_in}
+N -200 0 -120 0 {lab=b1}
+N -120 0 -20 0 {lab=b1}
+N -120 0 -120 60 {lab=b1}
+N 20 30 20 80 {lab=e1}
+N -60 80 20 80 {lab=e1}
+N 20 80 100 80 {lab=e1}
+N 20 -30 20 -100 {lab=c1}
+N 20 -100 20 -160 {lab=c1}
+N 20 -100 240 -100 {lab=c1}
+N 240 -100 320 -100 {lab=c1}
+N 20 -220 20 -260 {lab=rail}
+N 20 -260 320 -260 {lab=rail}
+N 20 0 160 0 {lab=vss}
+N 160 0 160 200 {lab=vss}
+N 240 -40 240 200 {lab=vss}
+N -580 120 -580 200 {lab=vss}
+N -340 120 -340 200 {lab=vss}
+N -120 120 -120 200 {lab=vss}
+N 100 140 100 200 {lab=vss}
+N -580 200 -340 200 {lab=vss}
+N -340 200 -120 200 {lab=vss}
+N -120 200 100 200 {lab=vss}
+N 100 200 160 200 {lab=vss}
+N 160 200 240 200 {lab=vss}
+N 240 200 320 200 {lab=vss}

@@ -4,25 +4,23 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -700 -400 0 0 {name=p1 lab=c1}
-C {iopin.sym} -700 -360 0 0 {name=p2 lab=b2}
-C {iopin.sym} -700 -320 0 0 {name=p3 lab=c2}
-C {iopin.sym} -700 -280 0 0 {name=p4 lab=rfout}
-C {iopin.sym} -700 -240 0 0 {name=p5 lab=rail}
-C {iopin.sym} -700 -200 0 0 {name=p6 lab=vss}
-T {Stage 2: 12 npn13G2 in parallel at 0.417 mA each. Resistive feedback and two de-Q resistors hold K above 1.} -700 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=C12
+T {Stage 2: 12 npn13G2 in parallel at 0.417 mA each. Resistive feedback and two de-Q resistors hold K above 1.} -680 -460 0 0 0.3 0.3 {}
+C {iopin.sym} -660 0 0 1 {name=p1 lab=c1}
+C {iopin.sym} -300 80 0 1 {name=p2 lab=b2}
+C {iopin.sym} 240 -140 0 0 {name=p3 lab=c2}
+C {iopin.sym} 580 -60 0 0 {name=p4 lab=rfout}
+C {iopin.sym} 580 -300 0 0 {name=p5 lab=rail}
+C {iopin.sym} 580 200 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -530 0 3 0 {name=C12
 model=cap_cmim
 w=28.24u
 l=28.24u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -400 -30 0 0 {name=p7 sig_type=std_logic lab=c1}
-C {lab_pin.sym} -400 30 0 0 {name=p8 sig_type=std_logic lab=b2s}
 T {C12 1.2 pF: interstage block. With L1 it
-forms the high-pass match into b2.} -340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} -200 0 0 0 {name=RS2
+forms the high-pass match into b2.} -620 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} -410 0 3 0 {name=RS2
 w=10u
 l=0.5u
 model=rsil
@@ -31,23 +29,17 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -200 -30 0 0 {name=p9 sig_type=std_logic lab=b2s}
-C {lab_pin.sym} -200 30 0 0 {name=p10 sig_type=std_logic lab=b2}
 T {RS2 1.25 ohm, the shortest rsil: damps
-the b2 loop, K +0.05 at fast_cold.} -140 40 0 0 0.2 0.2 {}
+the b2 loop, K +0.05 at fast_cold.} -470 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2[11:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 20 -30 0 1 {name=p11 sig_type=std_logic lab=c2}
-C {lab_pin.sym} -20 0 0 0 {name=p12 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 20 30 0 1 {name=p13 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=p14 sig_type=std_logic lab=vss}
 T {Q2 x12, Nx=1 at 5 mA: more gain per mA
 than 16 or 20 devices at the same
-current. Repeated, never m.} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RF2
+current. Repeated, never m.} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 -160 1 0 {name=RF2
 w=2u
 l=7.87u
 model=rppd
@@ -56,21 +48,17 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 300 -30 0 0 {name=p15 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 300 30 0 0 {name=p16 sig_type=std_logic lab=fb2}
 T {RF2 1.05 kohm: shunt feedback, the main
-stabiliser of stage 2 (K 0.65 without).} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CF2
+stabiliser of stage 2 (K 0.65 without).} -20 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -160 1 0 {name=CF2
 model=cap_cmim
 w=25.8u
 l=25.8u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 500 -30 0 0 {name=p17 sig_type=std_logic lab=fb2}
-C {lab_pin.sym} 500 30 0 0 {name=p18 sig_type=std_logic lab=b2}
-T {CF2 1 pF: DC block of the feedback.} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=RD2
+T {CF2 1 pF: DC block of the feedback.} -200 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 160 -230 2 0 {name=RD2
 w=2u
 l=2.27u
 model=rppd
@@ -79,42 +67,73 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 700 -30 0 0 {name=p19 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 700 30 0 0 {name=p20 sig_type=std_logic lab=rail}
 T {RD2 330 ohm across L2: de-Q of the
-output tank (K 0.76 without).} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=COUT
+output tank (K 0.76 without).} 190 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 330 -60 3 0 {name=COUT
 model=cap_cmim
 w=16.27u
 l=16.27u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 900 -30 0 0 {name=p21 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 900 30 0 0 {name=p22 sig_type=std_logic lab=rfout}
 T {COUT 0.4 pF: series C of the L-match
-with L2; also the DC block.} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW1
+with L2; also the DC block.} 280 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 90 0 0 {name=CW1
 model=cparasitic
 C=8f
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 -30 0 0 {name=p23 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1200 30 0 0 {name=p24 sig_type=std_logic lab=vss}
-T {8f: base strap, 12 devices} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW2
+T {8f: base strap,
+12 devices} -230 130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 240 -30 0 0 {name=CW2
 model=cparasitic
 C=8f
 spiceprefix=X
 }
-C {lab_pin.sym} 1400 -30 0 0 {name=p25 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1400 30 0 0 {name=p26 sig_type=std_logic lab=vss}
-T {8f: collector strap} 1460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW3
+T {8f: collector strap} 250 10 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 420 -30 0 0 {name=CW3
 model=cparasitic
 C=5f
 spiceprefix=X
 }
-C {lab_pin.sym} 1600 -30 0 0 {name=p27 sig_type=std_logic lab=rfout}
-C {lab_pin.sym} 1600 30 0 0 {name=p28 sig_type=std_logic lab=vss}
-T {5f: pad feed} 1660 40 0 0 0.2 0.2 {}
+T {5f: pad feed} 430 10 0 0 0.15 0.15 {}
+T {L2 to rail (off this block)} 250 -180 0 0 0.15 0.15 {}
+T {RB2 from lna_bias} -380 100 0 0 0.15 0.15 {}
+N -660 0 -560 0 {lab=c1}
+N -500 0 -470 0 {lab=b2s}
+N -470 0 -440 0 {lab=b2s}
+C {lab_wire.sym} -470 0 0 0 {name=l1 sig_type=std_logic lab=b2s}
+N -380 0 -300 0 {lab=b2}
+N -300 0 -240 0 {lab=b2}
+N -240 0 -160 0 {lab=b2}
+N -160 0 -20 0 {lab=b2}
+N -300 0 -300 80 {lab=b2}
+N -240 0 -240 60 {lab=b2}
+N -160 0 -160 -160 {lab=b2}
+N -160 -160 -130 -160 {lab=b2}
+N -70 -160 -20 -160 {lab=fb2}
+N -20 -160 30 -160 {lab=fb2}
+C {lab_wire.sym} -20 -160 0 0 {name=l2 sig_type=std_logic lab=fb2}
+N 90 -160 160 -160 {lab=c2}
+N 160 -160 160 -200 {lab=c2}
+N 160 -60 160 -160 {lab=c2}
+N 20 -30 20 -60 {lab=c2}
+N 20 -60 160 -60 {lab=c2}
+N 160 -60 240 -60 {lab=c2}
+N 240 -60 300 -60 {lab=c2}
+N 240 -60 240 -140 {lab=c2}
+N 160 -260 160 -300 {lab=rail}
+N 160 -300 580 -300 {lab=rail}
+N 360 -60 420 -60 {lab=rfout}
+N 420 -60 580 -60 {lab=rfout}
+N 420 200 580 200 {lab=vss}
+N 20 30 20 200 {lab=vss}
+N 20 0 60 0 {lab=vss}
+N 60 0 60 200 {lab=vss}
+N -240 120 -240 200 {lab=vss}
+N 240 0 240 200 {lab=vss}
+N 420 0 420 200 {lab=vss}
+N -240 200 20 200 {lab=vss}
+N 20 200 60 200 {lab=vss}
+N 60 200 240 200 {lab=vss}
+N 240 200 420 200 {lab=vss}
