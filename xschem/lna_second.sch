@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Stage 2: 12 npn13G2 in parallel at 0.417 mA each. Resistive feedback and two de-Q resistors hold K above 1.} -680 -460 0 0 0.3 0.3 {}
+T {Stage 2: 12 npn13G2 in parallel at 0.417 mA each. Shunt feedback, the de-Q resistors and ROUT hold K and mu above 1 for inductor Q from 10 to 50.} -680 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -660 0 0 1 {name=p1 lab=c1}
 C {iopin.sym} -300 80 0 1 {name=p2 lab=b2}
 C {iopin.sym} 240 -140 0 0 {name=p3 lab=c2}
@@ -13,12 +13,12 @@ C {iopin.sym} 580 -300 0 0 {name=p5 lab=rail}
 C {iopin.sym} 580 200 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -530 0 3 0 {name=C12
 model=cap_cmim
-w=28.24u
-l=28.24u
+w=46.62u
+l=46.62u
 m=1
 spiceprefix=X
 }
-T {C12 1.2 pF: interstage block. With L1 it
+T {C12 3.3 pF: interstage block. With L1 it
 forms the high-pass match into b2.} -620 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} -410 0 3 0 {name=RS2
 w=10u
@@ -29,8 +29,8 @@ spiceprefix=X
 b=0
 m=1
 }
-T {RS2 1.25 ohm, the shortest rsil: damps
-the b2 loop, K +0.05 at fast_cold.} -470 -80 0 0 0.2 0.2 {}
+T {RS2 1.25 ohm, the shortest rsil:
+damps the b2 loop.} -470 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2[11:0]
 model=npn13G2
 spiceprefix=X
@@ -41,15 +41,16 @@ than 16 or 20 devices at the same
 current. Repeated, never m.} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 -160 1 0 {name=RF2
 w=2u
-l=7.87u
+l=3.49u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {RF2 1.05 kohm: shunt feedback, the main
-stabiliser of stage 2 (K 0.65 without).} -20 -230 0 0 0.2 0.2 {}
+T {RF2 490 ohm: shunt feedback, flattens S21
+over 20 to 24 GHz and stabilises stage 2
+(K 0.89 with the first 1.05 kohm).} -20 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -160 1 0 {name=CF2
 model=cap_cmim
 w=25.8u
@@ -60,24 +61,24 @@ spiceprefix=X
 T {CF2 1 pF: DC block of the feedback.} -200 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 160 -230 2 0 {name=RD2
 w=2u
-l=2.27u
+l=8.24u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {RD2 330 ohm across L2: de-Q of the
-output tank (K 0.76 without).} 190 -260 0 0 0.2 0.2 {}
+T {RD2 1.1 kohm across L2: light de-Q
+of the output tank.} 190 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 330 -60 3 0 {name=COUT
 model=cap_cmim
-w=16.27u
-l=16.27u
+w=9.15u
+l=9.15u
 m=1
 spiceprefix=X
 }
-T {COUT 0.4 pF: series C of the L-match
-with L2; also the DC block.} 280 -130 0 0 0.2 0.2 {}
+T {COUT 0.13 pF: series C of the output
+match with L2; also the DC block.} 280 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -240 90 0 0 {name=CW1
 model=cparasitic
 C=8f
@@ -97,6 +98,19 @@ C=5f
 spiceprefix=X
 }
 T {5f: pad feed} 430 10 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 500 -30 0 0 {name=ROUT
+w=2u
+l=7.43u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {ROUT 1 kohm: loss at rfout, which COUT's
+reactance makes the main output loss below
+the band. Least K 0.15 at 5 GHz without it
+(fast_cold, inductor Q 50). 0.15 dB of S21.} 520 60 0 0 0.2 0.2 {}
 T {L2 to rail (off this block)} 250 -180 0 0 0.15 0.15 {}
 T {RB2 from lna_bias} -380 100 0 0 0.15 0.15 {}
 N -660 0 -560 0 {lab=c1}
@@ -125,8 +139,11 @@ N 240 -60 240 -140 {lab=c2}
 N 160 -260 160 -300 {lab=rail}
 N 160 -300 580 -300 {lab=rail}
 N 360 -60 420 -60 {lab=rfout}
-N 420 -60 580 -60 {lab=rfout}
-N 420 200 580 200 {lab=vss}
+N 420 -60 500 -60 {lab=rfout}
+N 500 -60 580 -60 {lab=rfout}
+N 500 0 500 200 {lab=vss}
+N 420 200 500 200 {lab=vss}
+N 500 200 580 200 {lab=vss}
 N 20 30 20 200 {lab=vss}
 N 20 0 60 0 {lab=vss}
 N 60 0 60 200 {lab=vss}
