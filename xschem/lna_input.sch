@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Stage 1: 20 npn13G2 in parallel at 0.24 mA each, the least-Fmin density of the fit. Twenty rather than the fit's 22 lift the whole amplifier's Re(Zopt) from 40 to 47 ohm.} -660 -420 0 0 0.3 0.3 {}
+T {Stage 1: 22 npn13G2 in parallel, sized for 0.24 mA each, the least-Fmin density of the fit. Their Zopt is about 50 + j60 ohm.} -660 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -660 0 0 0 {name=p1 lab=rfin}
 C {iopin.sym} -280 0 0 0 {name=p2 lab=lb_in}
 C {iopin.sym} -200 0 0 1 {name=p3 lab=b1}
@@ -14,32 +14,32 @@ C {iopin.sym} 320 -260 0 0 {name=p6 lab=rail}
 C {iopin.sym} 320 200 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -450 0 3 0 {name=CIN
 model=cap_cmim
-w=15.04u
-l=15.04u
+w=21.96u
+l=21.96u
 m=1
 spiceprefix=X
 }
-T {CIN 0.34 pF: DC block and the series C
-of the input match with Lb (-20 ohm at 23 GHz).} -520 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[19:0]
+T {CIN 0.73 pF: DC block and the series C
+of the input match with Lb (-9.5 ohm at 23 GHz).} -520 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[21:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
 }
-T {Q1 x20, Nx=1: 0.24 mA each from the mirror,
-inside the flat minimum of fit/array.csv.
+T {Q1 x22, Nx=1: N1 from fit/array.csv
+(Re Zopt of one device / 50 ohm).
 Repeated, never m, for mismatch.} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -190 2 0 {name=RD1
 w=6u
-l=1.96u
+l=2.75u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {RD1 96 ohm across L1: de-Q of the c1
-tank. Least K 0.01 without it
+T {RD1 131 ohm across L1: de-Q of the c1
+tank. Least K 0.76 without it
 (fast_cold, inductor Q 50).} 50 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -580 90 0 0 {name=CW1
 model=cparasitic
@@ -59,7 +59,7 @@ C=10f
 spiceprefix=X
 }
 T {10f: base strap,
-20 devices} -180 130 0 0 0.15 0.15 {}
+22 devices} -180 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 100 110 0 0 {name=CW4
 model=cparasitic
 C=10f
