@@ -1,11 +1,14 @@
 Design notes
 ============
 
-These notes record how the first cut was sized, what failed on the way and
-where it stands against the design targets. Every figure is from the
-schematic. Figures from ``signoff run signoff/klamp.toml`` cover the five
-corners of the specification; figures from ``make review`` or
-``signoff sim`` name their bench and corner.
+These notes record how KLAMP was sized, what failed on the way and where it
+stands against the design targets. Every figure is from the schematic with
+ind_q15 standing in for the inductors. Figures from
+``signoff run signoff/klamp.toml`` cover the five corners of the
+specification; figures from ``make review``, ``make qsweep``,
+``make noiseparams`` or ``signoff sim`` name their bench and corner. Scratch
+runs named below were decks on the built netlists with one part changed, and
+were not kept.
 
 Noise match
 -----------
@@ -32,79 +35,192 @@ Stability
 
 * **Stage 2 alone is potentially unstable.** With 16 devices and an inductive
   load, its least K was 0.12 near 11 GHz in the first sizing runs (scratch
-  decks of stage 2 alone with an ideal bias and rail, not kept). Cmu against
-  an inductive load gives a negative input conductance of about
-  -w^2 Cmu gm L2. A series base resistor, a de-Q resistor or fewer devices
-  alone raised K only to 0.3 to 0.6. The fix is RF2 and CF2 (1.05 kohm shunt
-  feedback from c2 to b2), de-Q resistors RD1 (127 ohm) across L1 and RD2
-  (330 ohm) across L2, a 1.25 ohm base resistor RS2, and 12 devices at 5 mA,
-  which gave more gain than 16 or 20 at the same current. On the final
-  netlist (scratch runs of the sparam deck at tt and fast_cold, both inductor
-  models) the least K is 1.25, and it falls to 0.65 without RF2, 0.62 without
-  RD1, 0.76 without RD2 and 1.20 without RS2.
+  decks of stage 2 alone with an ideal bias and rail). Cmu against an
+  inductive load gives a negative input conductance of about
+  -w^2 Cmu gm L2. RF2 and CF2 (shunt feedback from c2 to b2), the de-Q
+  resistors RD1 across L1 and RD2 across L2, the base resistor RS2 and 12
+  devices at 5 mA hold it. On the present netlist at fast_cold with q = 50
+  (scratch runs) the least K falls to 0.76 without RD1 and to 0.89 with the
+  first cut's 1.05 kohm for RF2. RD2 now matters little (K 1.18 without it).
 * **A shared rail closed a loop from c2 back to c1.** With the real follower
-  and its 40 pF in place, K with the low-loss inductors fell to 0.60 at 8 GHz
-  (sparam bench, tt), while the same netlist with an ideal rail gave 1.24 (a
-  scratch run). At 8 GHz the rail is about 0.5 ohm, and stage
-  2's collector current through L2 drove stage 1's collector through L1. The fix
-  is a separate branch for stage 1: RISO (5 ohm rsil) from the rail to rail1,
-  with CL1 (2 pF) on rail1. Larger CL1 tuned with L1 near 17 GHz and lowered K
-  again. rail1 is a new port of lna_rail, lna_input and klamp_core, and L1 and
-  RD1 now end on it. RISO drops 26 mV at tt, which comes out of stage 1's VCE.
-* After both fixes the least K over all corners is 1.17 (slow_cold, low-loss
-  inductors) and the least mu is 1.0009 (fast_cold). mu falls toward 1 at
-  1 GHz only because both ports reflect almost fully below the band.
+  and its 40 pF in place, K with low-loss inductors fell to 0.60 at 8 GHz
+  (sparam bench, tt), while the same netlist with an ideal rail gave 1.24.
+  The fix is a separate branch for stage 1: RISO (5 ohm rsil) from the rail to
+  rail1, with CL1 (2 pF) on rail1. rail1 is a port of lna_rail, lna_input and
+  klamp_core, and L1 and RD1 end on it. RISO drops 26 mV at tt.
+* **The first cut was stable only through the inductor model's loss.**
+  ind_q15 is a fixed series R, so its Q falls in proportion to frequency
+  (2.5 at 4 GHz for q = 15). With q = 50 the first cut's least K was 0.61 at
+  3.8 GHz and its least mu 0.9965 at 5.5 GHz, at fast_cold, and K was below 1
+  from 2.7 to 6.3 GHz. Below the band L2 is nearly a short at c2 (9 ohm at
+  4 GHz) and COUT is a large series reactance, so the output port was almost
+  lossless (\|S22\| 0.996 at 4 GHz) and a fraction of an ohm of negative
+  resistance from stage 2 at c2 was enough. The 3.3 ohm in series with L2 in
+  the q = 15 model had hidden it. In scratch runs at fast_cold with q = 50, a
+  10 ohm RS2 gave K 0.69, RD2 near 140 ohm gave 1.10 for 1.2 dB of gain, RF2
+  near 550 ohm gave 0.99 for 1.3 dB, a series 100 ohm and 1 pF from c2 to the
+  rail gave 1.54 for 2.6 dB, and a series R-C from b2 to vss cost 0.45 dB of
+  noise figure. The fix is ROUT, a 1 kohm rppd from rfout to vss. Whatever
+  passive load sits on rfout, c2 sees ROUT through COUT, and below the band
+  COUT's reactance makes ROUT the dominant loss at the output. In the band it
+  is 1 kohm beside 50 ohm and costs 0.15 dB of S21. It also gives rfout a DC
+  path, and with the smaller COUT the supply-to-output transfer falls from
+  -50 to -56 dB. Without ROUT the retuned netlist has K 0.42 at 5.25 GHz
+  (fast_cold, q = 50).
+* A 2 kohm ROUT was enough for the first cut, but at one point of the retune
+  (Lb 400 pH, CIN 0.25 pF) the least K at fast_cold with q = 50 was 1.07 at
+  10 GHz with mu 1.009, from the high-Q input resonance. 1 kohm gave 1.41
+  there for 0.1 dB more loss. On the final netlist 2 kohm would give K 1.22
+  and mu 1.04, and we kept 1 kohm for its margin in mu.
+* ``make qsweep`` reruns K and mu at every corner for q = 10, 15, 20, 30, 40
+  and 50. The least K is 1.140 (slow_cold, q = 50, 18.25 GHz) and the least mu
+  1.064 (slow_cold, q = 50, 13.75 GHz). K falls monotonically with q at every
+  corner, and above 20 GHz its minimum is the in-band peaking of the tanks.
+
+========= ===== ===== ===== ===== ===== ===== ======
+corner    q 10  q 15  q 20  q 30  q 40  q 50  mu min
+========= ===== ===== ===== ===== ===== ===== ======
+tt        1.944 1.696 1.564 1.426 1.353 1.309 1.0815
+slow_cold 1.741 1.510 1.386 1.253 1.184 1.140 1.0643
+slow_hot  2.229 1.887 1.708 1.523 1.428 1.369 1.0761
+fast_cold 1.687 1.514 1.419 1.316 1.261 1.227 1.0839
+fast_hot  2.095 1.848 1.718 1.582 1.511 1.468 1.0943
+========= ===== ===== ===== ===== ===== ===== ======
+
+The table gives the least K from 1 to 60 GHz for each q, and the least mu over
+all six runs of the corner, always at q = 50 (``make qsweep``).
 
 Tuning
 ------
 
-Le, Lb, L1, L2, CIN, C12, COUT and the stabilising resistors were tuned
-together on the whole amplifier, with the real bias and rail networks and the
-wire loads, by a scratch search (not kept in the project) that ran the
-sparam and noise decks on the built netlists and held the least K above 1.25
-at tt and fast_cold with both inductor models. The committed values were
-then run through ``signoff run``. The textbook values (Le near 40 pH, Lb near
-500 pH) do not apply, since the Miller effect moves the input far off. The
-``zin`` bench shows it (``make review``, tt, 23 GHz): stage 1 presents
-36.1 + j0.9 ohm with its load in place and 39.5 - j57.0 ohm with its
-collector on an AC ground.
+The first cut had S21 peaking near 18 GHz (22.3 dB) and S11 deepest near
+27 GHz, so the band sat on the falling slope of the gain with 16 dB still at
+10 GHz. Lb, L1, L2, CIN, C12, COUT, RD1, RD2 and RF2 were retuned together
+on the whole amplifier by a scratch search on the built netlists, with Le
+held for the power (see Power). Each step ran an S-parameter deck with noise
+(``sp ... donoise``) at tt and the q = 50 stability runs at fast_cold and
+slow_cold. It weighed the noise figure at 23 GHz, S21 at 22 and 24 GHz within
+0.9 dB of the peak, S11 deepest between 23.5 and 24 GHz, S11 and S22 in the
+band and K above 1.2 at q = 50.
+
+* The response is staggered. The c1 node peaks near 19 GHz, heavily loaded
+  (32 ohm at its peak), and the c2 tank resonates near 27 GHz, so S21 is flat
+  within 0.8 dB from 20 to 24 GHz and falls to 5 dB at 10 GHz. RF2 at
+  600 ohm flattens it further.
+* At tt S21 peaks at 21.0 GHz (20.76 dB) and is 20.66, 20.40 and 20.04 dB at
+  22, 23 and 24 GHz. S11 is deepest at 23.75 GHz (-12.8 dB), about 3 % above
+  the band centre, because the layout's capacitance will pull the input
+  resonance down (sparam bench, tt).
+* The gain peak is not aimed high. Its slope comes from the transistors' fT,
+  and the c2 tank already sits 17 % above the band centre. S21 at 25 GHz is
+  19.6 dB, 1.1 dB under the peak. If the layout pulls the tanks down by 4 %,
+  the 24 GHz edge lands near that point, so the flatness target will be
+  missed by about 0.1 dB unless L2 is retuned after extraction.
+* S21 is 0.8 dB lower than the first cut at 23 GHz and slow_hot keeps 17.4 dB
+  (17.2 dB under mismatch). S11 is flatter and shallower than before, at
+  most -12.3 dB at tt and -10.8 dB at slow_hot, against -13.5 and -12.0 dB.
+  S22 is -10.1 dB at worst at tt, against -12.5 dB in the first cut, and
+  -8.5 dB at fast_hot.
+
+The ``zin`` bench shows the Miller effect that makes the textbook values
+(Le near 40 pH, Lb near 500 pH) a poor start. In the first cut stage 1
+presented 36.1 + j0.9 ohm with its load in place and 39.5 - j57.0 ohm with its
+collector on an AC ground (``make review``, tt, 23 GHz).
+
+Noise and power match
+---------------------
+
+``make noiseparams`` fits the whole amplifier's noise parameters at 23 GHz
+with the fit's own solver, from six source impedances on the noiseparams
+bench, and sets them beside Zin from the same bench.
+
+========================== ============== ============== ============== ==============
+Figure                     tt, first cut  tt             slow_hot,      slow_hot
+                                                         first cut
+========================== ============== ============== ============== ==============
+NFmin                      1.739 dB       1.924 dB       2.533 dB       2.786 dB
+Rn                         11.06 ohm      10.62 ohm      14.39 ohm      13.92 ohm
+Zopt                       40.1 + j27.5   44.6 + j16.7   36.2 + j21.2   40.5 + j8.3
+\|Gamma_opt\|              0.310          0.182          0.285          0.139
+Zin                        36.1 + j0.9    41.3 + j19.8   33.2 + j2.2    37.5 + j20.8
+S11                        -15.9 dB       -12.7 dB       -13.8 dB       -11.4 dB
+\|Gamma_opt - S11*\|       0.353          0.408          0.319          0.358
+NF(50 ohm) - NFmin         0.226 dB       0.079 dB       0.246 dB       0.059 dB
+========================== ============== ============== ============== ==============
+
+NF at 50 ohm is now within 0.1 dB of NFmin at both corners, but
+\|Gamma_opt - S11*\| stays near 0.4, against a target of 0.15. A lossless
+network ahead of the input (Lb, CIN, the reactive part of Le) moves Zopt and
+Zin* together, and the distance between Gamma_opt and S11* measured on the
+Smith chart does not change. It only decides whether the mismatch shows in
+NF or in S11. What sets the distance is that Im(Zopt) + Im(Zin) is about
++30 ohm. In the first cut stage 1 alone, with its collector on an AC ground,
+sat about 30 ohm the other way, and the Miller effect of its load moved Zin
+by about +58 ohm (zin bench, tt). Less stage-1 gain would shrink that shift,
+but every step of RD1 that we tried cost more noise figure than the match
+gave back (RD1 near 80 ohm: distance 0.28, NF 2.19 dB in a scratch run of
+the first cut). A Cbe across the array lowered the distance to 0.22 at
+200 fF for 1.2 dB of NFmin, and N1 from 18 to 22 left it unchanged. We chose
+the split that meets NF(50 ohm) - NFmin and keeps S11 under -10.7 dB at
+every corner.
+
+The cost is NFmin. Lb is now 285 pH, and its ind_q15 loss (2.7 ohm at
+q = 15) is ahead of the array, so NFmin is 0.19 dB above the first cut and
+the noise figure at 50 ohm is 2.00 dB at 23 GHz instead of 1.97 dB. With Lb
+alone at q = 50 it is 1.83 dB, against 1.89 dB for the first cut with the
+same change (scratch runs, tt), so a drawn Lb of higher Q gives it back.
+
+Power
+-----
+
+Power at tt is 26.36 mW from the startup bench, as in the first cut. Le's DC
+resistance in ind_q15 sets part of stage 1's current, so Le stays at 95 pH.
+We tried two retunes with a smaller Le. With 22 devices and Le at 56 pH the
+noise figure at 23 GHz was 1.97 dB and S11 -12.8 dB at tt, but the power rose
+to 26.8 mW (scratch operating point). With 20 devices and Le at 66 pH the
+power was 25.9 mW and S11 -14.1 dB at tt and -11.5 dB at slow_hot, for a noise
+figure of 2.04 dB, but N1 then leaves the fit's chosen row and its flat
+minimum (20 devices match the 0.16 mA row, 0.013 dB above the least Fmin),
+which tests/array.test refuses.
 
 Noise of the bias feed
 ----------------------
 
-``make review`` reruns the noise bench at tt in a copy of the project where
-RB1 is an ideal noiseless 2.2 kohm resistor. The noise figure falls by
-0.070 dB across the band (1.965 dB to 1.895 dB at 23 GHz), so the feed at
-lb_in costs less than the 0.1 dB allowed for it.
+``make review`` reran the noise bench of the first cut at tt in a copy of the
+project where RB1 is an ideal noiseless 2.2 kohm resistor. The noise figure
+fell by 0.070 dB across the band (1.965 dB to 1.895 dB at 23 GHz), so the
+feed at lb_in costs less than the 0.1 dB allowed for it. This was not rerun
+after the retune.
 
 Corners
 -------
 
-The sparam bench at slow_hot gives 18.92, 18.45 and 17.95 dB at 22, 23 and
-24 GHz, with S11 at most -12.0 dB and K at least 1.43. Mismatch at slow_hot
-takes the least S21 to 17.45 dB (sample 3).
+The sparam bench at slow_hot gives 18.10, 17.81 and 17.43 dB at 22, 23 and
+24 GHz, with S11 at most -10.8 dB and K at least 1.37. Mismatch at slow_hot
+takes the least S21 to 17.16 dB and the greatest noise figure to 2.92 dB
+(both sample 1).
 
 Stage currents and rail from the startup bench, at the end of the run:
 
 ========= ======= ======= ======== =========
 corner    rail V  ic1 mA  ic2 mA   settle us
 ========= ======= ======= ======== =========
-tt        1.131   4.855   5.021    6.5
-slow_cold 0.952   4.764   4.960    10.3
-slow_hot  0.921   4.841   4.842    11.6
-fast_cold 1.353   4.808   5.322    16.2
-fast_hot  1.314   5.025   5.197    10.2
+tt        1.131   4.855   5.023    6.4
+slow_cold 0.952   4.763   4.962    10.1
+slow_hot  0.921   4.840   4.843    11.5
+fast_cold 1.353   4.808   5.332    16.0
+fast_hot  1.314   5.025   5.205    10.1
 ========= ======= ======= ======== =========
 
 Stage 1 stays within -1.9 to +3.5 % of its tt value. Stage 2 runs -3.6 % at
-slow_hot and +6.0 % at fast_cold, which misses the 5 % target. At the fast
+slow_hot and +6.1 % at fast_cold, which misses the 5 % target. At the fast
 corners the arrays sit at a VCE of about 1.3 V while the references sit at
 their VBE, so the arrays run hotter and their base current drops with
 avalanche. The tie then overcompensates. A reference biased at the rail's VCE
 would remove most of the spread. This is left for the corner step.
 
 The references and the diode stack run at VCE = VBE (0.66 to 0.88 V). Row
-vce_min covers the two amplifying arrays, which hold 0.874 V or more.
+vce_min covers the two amplifying arrays, which hold 0.875 V or more.
 
 Gate filter
 -----------
@@ -130,19 +246,34 @@ Tool and kit traps met
   without that port. The leaves have no symbols, since klamp_core is SPICE.
 * **Huge ideal elements in the fit's fixture** (1 F, 1 kH) spoiled the noise
   solution by 0.3 %. The fixture uses LC pairs tuned to 23 GHz instead.
+* **alterparam on a missing subcircuit is silent.** ``alterparam ind_q15
+  q=50`` does nothing in a deck without ind_q15, so the stand-ins that test
+  the q = 50 rerun define their own ind_q15, one with its loss rising with q.
+* **xschem names a net from a label symbol or a pin only.** The lab attribute
+  of a wire is not enough, and b2s and fb2 came out as net1 and net2 until
+  lab_wire labels were placed on them.
+* **A one-point .noise makes no integrated-noise plot.** Its spectrum plot is
+  left current, so the noiseparams bench reads inoise_spectrum right after
+  each run and keeps its counter in the const plot.
 
 Design targets
 --------------
 
-============================== ================ ==========================
-Target                         Where it stands  Run
-============================== ================ ==========================
-S21 at least 21 dB at both     21.61 and        sparam, tt
-band edges at tt               20.70 dB, missed
-                               at 24 GHz
-NF near 2.5 dB at tt           1.99 dB          noise, tt
-Stage currents within 5 %      stage 2 +6.0 %   startup, fast_cold
-over corners                   at fast_cold
-VCE at most 1.4 V              1.335 V          startup, fast_cold
-Power near 17.5 mW             26.4 mW          startup, tt
-============================== ================ ==========================
+================================= ================= ==========================
+Target                            Where it stands   Run
+================================= ================= ==========================
+S21 at least 21 dB at both band   20.66 and         sparam, tt
+edges at tt                       20.04 dB, missed
+S21 at 22 and 24 GHz within 1 dB  0.10 and 0.72 dB  sparam, tt
+of its peak                       under 20.76 dB
+S11 deepest inside 22 to 24 GHz   23.75 GHz         sparam, tt
+K and mu above 1 for inductor q   K 1.140,          make qsweep, slow_cold
+from 10 to 50                     mu 1.064
+\|Gamma_opt - S11*\| at most 0.15  0.408, missed     make noiseparams, tt
+NF(50 ohm) - NFmin at most 0.1 dB 0.079 dB          make noiseparams, tt
+NF near 2.5 dB at tt              2.03 dB           noise, tt
+Stage currents within 5 %         stage 2 +6.1 %    startup, fast_cold
+over corners                      at fast_cold
+VCE at most 1.4 V                 1.342 V           startup, fast_cold
+Power near 17.5 mW                26.4 mW           startup, tt
+================================= ================= ==========================

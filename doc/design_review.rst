@@ -137,3 +137,53 @@ Second review
        coupling capacitances at each corner, c1 once, outside the LVS
        netlist.
      - row model_s21, pending with the model
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - With the same series-R inductors at q = 50, K falls to 0.61 at 3.8 GHz
+       at fast_cold. The q = 15 model has a Q of 2.5 at 4 GHz, which any drawn
+       spiral beats, so the first cut was stable only through the model's
+       loss below the band. The rerun of R10 at 10 GHz did not show it.
+     - high
+     - ROUT (1 kohm) from rfout to vss gives the output loss below the band,
+       where COUT's reactance leaves c2 otherwise almost unloaded. The sparam
+       bench reruns with q = 50 at 23 GHz and prints the worse of both runs.
+     - rows rollett_k and mu at every corner; ``make qsweep`` (q from 10 to
+       50 at every corner)
+   * - T2
+     - S21 peaks near 18 GHz and S11 is deepest near 27 GHz, so the band sits
+       on the falling slope of the gain, and the layout's capacitance will
+       pull both lower.
+     - medium
+     - Retuned on the whole amplifier with staggered tanks. S21 is within
+       0.8 dB of its peak from 20 to 24 GHz, and S11 is deepest at
+       23.75 GHz, about 3 % high. The gain peak itself stays at 21 GHz,
+       where the transistors' fT sets the slope.
+     - sparam bench at tt; design targets in the design notes
+   * - T3
+     - The whole amplifier's Zopt is 40 + j28 ohm while Zin is 36 + j1 ohm,
+       so a 50 ohm source costs 0.23 dB over NFmin.
+     - medium
+     - Lb and CIN retuned with the rest of the amplifier. NF at 50 ohm is
+       within 0.1 dB of NFmin, but \|Gamma_opt - S11*\| stays near 0.4. A lossless
+       input network cannot change it, and the Miller shift that sets it
+       costs more noise to reduce than it gives back (design notes, Noise and
+       power match).
+     - ``make noiseparams`` at tt and slow_hot
+   * - T4
+     - lna_input and lna_second are rows of devices joined by labels only.
+     - low
+     - Both redrawn with wires, the signal left to right, the rail above and
+       vss below. The redraw left both netlists unchanged.
+     - ``make netlist`` and a diff of build/ against the previous netlists

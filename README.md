@@ -2,18 +2,22 @@
 
 KLAMP is a 23 GHz low-noise amplifier IP on IHP SG13G2 for the receive path of a
 line-of-sight microwave link. Two common-emitter stages of npn13G2 arrays give about
-21 dB of gain and a 2 dB noise figure from 22 to 24 GHz. The input array is sized so
+20.4 dB of gain and a 2 dB noise figure from 22 to 24 GHz. The input array is sized so
 that its optimum source impedance at the minimum-noise current density lies near
-50 ohm, so the noise match and the power match fall on the same point. The
+50 ohm, and the input network holds the noise figure from a 50 ohm source within
+0.1 dB of NFmin. The
 collectors run from an on-chip rail of 0.9 to 1.35 V made by a high-voltage NMOS
 follower, so KLAMP shares the 2.5 V baseband supply (2.25 to 2.75 V, -40 to 85 C)
 while no HBT sees more than 1.34 V.
 
-This is the first cut: every block is transistors on the schematic, and the core
-is not drawn yet. The Verilog-A model, the compression run and the datasheet are
-also still to come (see [Open items](#open-items)).
+Every block is transistors on the schematic, and the core is not drawn yet. The
+Verilog-A model, the compression run and the datasheet are also still to come (see
+[Open items](#open-items)).
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
+
+The plot still shows the first cut (S21 peaking near 18 GHz) and is to be
+redrawn with `make plots` on a machine with gnuplot.
 
 ## Block diagram
 
@@ -24,19 +28,19 @@ also still to come (see [Open items](#open-items)).
        └─ RISO 5 ohm ─ rail1 (2 pF) ─┐        L2       RD2         │
                                      L1 ∥ RD1 │          │         │
  rfin ─ CIN ─ lb_in ─ Lb ─ b1 ─ Q1 x22 ─ c1 ─ C12 ─ RS2 ─ b2 ─ Q2 x12 ─ c2 ─ COUT ─ rfout
-              │                   │                      │  └ RF2, CF2 ┘
-              │                   Le ─ vss               │
+              │                   │                      │  └ RF2, CF2 ┘         │
+              │                   Le ─ vss               │              ROUT ─ vss
               └──── RB1 ─────── lna_bias (two compensated mirrors) ── RB2
 ```
 
 | Block | Form | Contents |
 |---|---|---|
 | lna_input | xschem | 22 npn13G2 (Nx=1) in parallel, CIN, de-Q RD1 across L1, wire loads |
-| lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, wire loads |
+| lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, ROUT (1 kohm from rfout to vss, output loss below the band), wire loads |
 | lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2 |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a two-diode stack, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together, the part to be drawn |
-| klamp | SPICE | klamp_core with klamp_inductors: Lb 126 pH, Le 95 pH, L1 245 pH and L2 346 pH (ind_q15, Q = 15 at 23 GHz) |
+| klamp | SPICE | klamp_core with klamp_inductors: Lb 285 pH, Le 95 pH, L1 220 pH and L2 215 pH (ind_q15, a series-R model with q = 15 at 23 GHz) |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -57,29 +61,34 @@ model yet.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 23 GHz (gain_typ) | at least 15 dB | 21.17 dB | | |
-| S21, 22 to 24 GHz (s21) | at least 15 dB | 20.70 dB | 17.95 dB | slow_hot |
-| S21 under mismatch (s21_mismatch) | at least 15 dB | | 17.45 dB | slow_hot sample 3 |
-| Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 1.99 dB | 2.81 dB | slow_hot |
-| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 2.86 dB | slow_hot sample 9 |
-| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 1.97 dB | | |
-| S11, 22 to 24 GHz (s11) | at most -8 dB | -13.48 dB | -12.00 dB | slow_hot |
-| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -50.3 dB | -49.9 dB | slow_cold |
-| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.353 | 1.171 | slow_cold |
-| mu, 1 to 60 GHz (mu) | above 1 | 1.0012 | 1.0009 | fast_cold |
-| Start-up settling (startup) | at most 200 us | 6.5 us | 16.2 us | fast_cold |
+| S21 at 23 GHz (gain_typ) | at least 15 dB | 20.40 dB | | |
+| S21, 22 to 24 GHz (s21) | at least 15 dB | 20.04 dB | 17.43 dB | slow_hot |
+| S21 under mismatch (s21_mismatch) | at least 15 dB | | 17.16 dB | slow_hot sample 1 |
+| Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 2.03 dB | 2.89 dB | slow_hot |
+| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 2.92 dB | slow_hot sample 1 |
+| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 2.00 dB | | |
+| S11, 22 to 24 GHz (s11) | at most -8 dB | -12.26 dB | -10.76 dB | slow_hot |
+| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -56.9 dB | -56.4 dB | slow_cold |
+| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.309 | 1.140 | slow_cold |
+| mu, 1 to 60 GHz (mu) | above 1 | 1.0815 | 1.0643 | slow_cold |
+| Start-up settling (startup) | at most 200 us | 6.4 us | 16.0 us | fast_cold |
 | Power (power, tt only) | at most 35 mW | 26.4 mW | | |
-| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.091 V | 0.874 V | slow_hot |
-| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.115 V | 1.335 V | fast_cold |
-| Kick, late envelope over peak (kick) | at most 0.01 | 0.0016 | 0.0019 | slow_cold |
-| Kick, envelope growth per window (kick_growth) | at most 1 | 0.82 | 0.85 | fast_cold |
+| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.092 V | 0.875 V | slow_hot |
+| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.121 V | 1.342 V | fast_cold |
+| Kick, late envelope over peak (kick) | at most 0.01 | 0.0026 | 0.0028 | slow_cold |
+| Kick, envelope growth per window (kick_growth) | at most 1 | 0.87 | 0.89 | fast_cold |
 | Model S21 against the transistors (model_s21) | within 0.5 dB | not built | | |
 | Input P1dB (p1db, stretch) | at least -20 dBm | not built | | |
 
-K and mu are the worse of two runs, one with ind_q15 as it is and one with the
-inductors' Q held at 15 at 10 GHz. The kick rows come from a 5 ps pulse at rfin and
-one into the rail, watched for 40 ns on rail, c1, c2 and rfout. The design notes
-give the stage currents, rail voltages and the review runs.
+K and mu are the worse of two runs, one with ind_q15 as it is (q = 15 at 23 GHz)
+and one with q = 50 at 23 GHz, which stands in for a drawn spiral below the band.
+`make qsweep` runs q from 10 to 50 at every corner, and its least K is 1.140 and
+least mu 1.064, both at slow_cold with q = 50. At tt S21 peaks at 21.0 GHz
+(20.76 dB) and S11 is deepest at 23.75 GHz, about 3 % above the band centre to
+leave room for the layout's capacitance. The kick rows come from a 5 ps pulse at
+rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout. The
+design notes give the stage currents, rail voltages, noise parameters and the
+review runs.
 
 ## Use
 
@@ -90,6 +99,8 @@ give the stage currents, rail voltages and the review runs.
 | `make test` | the tcltest suite, ending in a line `N passed, N failed`, non-zero on a failure |
 | `make fit` | reruns the noise-match fit and rewrites fit/array.csv |
 | `make review` | comparison runs of the design review (noise with RB1 noiseless, stage 1's Zin with and without its load, S-parameters at slow_hot) |
+| `make qsweep` | least K and mu from 1 to 60 GHz at every corner for inductor q of 10, 15, 20, 30, 40 and 50 at 23 GHz |
+| `make noiseparams` | the whole amplifier's NFmin, Rn, Zopt and Gamma_opt at 23 GHz beside Zin and S11, at tt and slow_hot, fitted by the solver of the noise fit |
 | `make plots` | rewrites doc/klamp_tt.png (needs gnuplot) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or
@@ -112,7 +123,7 @@ parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
 |---|---|
 | xschem/ | the four leaf schematics, one block a file, with each size's reason beside the device |
 | spice/ | klamp_core, klamp and the lumped inductor ind_q15 |
-| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl), and table, plot and review scripts |
+| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin, qsweep, noiseparams), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl, qsweep.tcl and noiseparams.tcl), and table, plot and review scripts |
 | fit/ | the noise-match fit and fit/array.csv, which it writes |
 | signoff/ | the sign-off configuration, the copy of the locked rows, and signoff/pending |
 | tests/ | tcltest files, the runner all.tcl, and their inputs in tests/cases/ |
