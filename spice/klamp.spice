@@ -4,10 +4,10 @@
 * INDUCTORS
 * Tuned with both stages, the bias and the rail in place; the textbook input
 * match (Le near 40 pH, Lb near 500 pH) is far off once Cmu sees stage 1's gain.
-.param l_b=285p   $ with CIN, least S11 near 23.8 GHz and Zopt near 45 + j17 ohm, so NF at 50 ohm is within 0.1 dB of NFmin
-.param l_e=95p    $ Re(Zin) near 41 ohm; ind_q15's DC resistance here also sets stage 1's current, so less would raise the power
-.param l_1=220p   $ c1 tank near 19 GHz, staggered below the output to flatten S21 over 20 to 24 GHz
-.param l_2=215p   $ shunt L of the output match with COUT, c2 tank near 27 GHz
+.param l_b=268p   $ with CIN, least S11 near 23.8 GHz and Zopt near 44 + j18 ohm, so NF at 50 ohm is within 0.1 dB of NFmin
+.param l_e=95p    $ Re(Zin) near 45 ohm; ind_q15's DC resistance here also sets stage 1's current, so less would raise the power
+.param l_1=224p   $ c1 tank near 19 GHz, staggered below the output to flatten S21 over 20 to 24 GHz
+.param l_2=221p   $ shunt L of the output match with COUT, c2 tank near 26 GHz
 
 * BENCH REFERENCE
 * 0.24 mA for QR1 and 0.417 mA for QR2, the two arrays' current densities

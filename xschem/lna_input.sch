@@ -14,13 +14,13 @@ C {iopin.sym} 320 -260 0 0 {name=p6 lab=rail}
 C {iopin.sym} 320 200 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -450 0 3 0 {name=CIN
 model=cap_cmim
-w=21.96u
-l=21.96u
+w=22.49u
+l=22.49u
 m=1
 spiceprefix=X
 }
-T {CIN 0.73 pF: DC block and the series C
-of the input match with Lb (-9.5 ohm at 23 GHz).} -520 30 0 0 0.2 0.2 {}
+T {CIN 0.76 pF: DC block and the series C
+of the input match with Lb (-9.1 ohm at 23 GHz).} -520 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[21:0]
 model=npn13G2
 spiceprefix=X
@@ -30,15 +30,15 @@ T {Q1 x22, Nx=1: N1 from fit/array.csv
 (Re Zopt of one device / 50 ohm).
 Repeated, never m, for mismatch.} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 -190 2 0 {name=RD1
-w=6u
-l=2.75u
+w=4u
+l=1.69u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {RD1 131 ohm across L1: de-Q of the c1
+T {RD1 127 ohm across L1: de-Q of the c1
 tank. Least K 0.76 without it
 (fast_cold, inductor Q 50).} 50 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -580 90 0 0 {name=CW1

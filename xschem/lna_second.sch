@@ -13,12 +13,12 @@ C {iopin.sym} 580 -300 0 0 {name=p5 lab=rail}
 C {iopin.sym} 580 200 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -530 0 3 0 {name=C12
 model=cap_cmim
-w=38.9u
-l=38.9u
+w=42.9u
+l=42.9u
 m=1
 spiceprefix=X
 }
-T {C12 2.3 pF: interstage block. With L1 it
+T {C12 2.8 pF: interstage block. With L1 it
 forms the high-pass match into b2.} -620 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} -410 0 3 0 {name=RS2
 w=10u
@@ -41,14 +41,14 @@ than 16 or 20 devices at the same
 current. Repeated, never m.} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 -160 1 0 {name=RF2
 w=2u
-l=4.36u
+l=4.25u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {RF2 600 ohm: shunt feedback, flattens S21
+T {RF2 580 ohm: shunt feedback, flattens S21
 over 20 to 24 GHz and stabilises stage 2
 (K 0.89 with the first 1.05 kohm).} -20 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -160 1 0 {name=CF2
@@ -72,12 +72,12 @@ T {RD2 1.1 kohm across L2: light de-Q
 of the output tank.} 190 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 330 -60 3 0 {name=COUT
 model=cap_cmim
-w=10.63u
-l=10.63u
+w=10.06u
+l=10.06u
 m=1
 spiceprefix=X
 }
-T {COUT 0.17 pF: series C of the output
+T {COUT 0.15 pF: series C of the output
 match with L2; also the DC block.} 280 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -240 90 0 0 {name=CW1
 model=cparasitic
@@ -109,8 +109,8 @@ m=1
 }
 T {ROUT 1 kohm: loss at rfout, which COUT's
 reactance makes the main output loss below
-the band. Least K 0.42 at 5 GHz without it
-(fast_cold, inductor Q 50). 0.15 dB of S21.} 520 60 0 0 0.2 0.2 {}
+the band. Least K 0.37 at 5 GHz without it
+(fast_cold, inductor Q 50). 0.17 dB of S21.} 520 60 0 0 0.2 0.2 {}
 T {L2 to rail (off this block)} 250 -180 0 0 0.15 0.15 {}
 T {RB2 from lna_bias} -380 100 0 0 0.15 0.15 {}
 N -660 0 -560 0 {lab=c1}
