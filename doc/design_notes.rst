@@ -41,7 +41,7 @@ Stability
   resistors RD1 across L1 and RD2 across L2, the base resistor RS2 and 12
   devices at 5 mA hold it. On the present netlist at fast_cold with q = 50
   (scratch runs) the least K falls to 0.76 without RD1 and to 0.89 with the
-  first cut's 1.05 kohm for RF2. RD2 now matters little (K 1.18 without it).
+  first cut's 1.05 kohm for RF2. RD2 now matters little (K 1.20 without it).
 * **A shared rail closed a loop from c2 back to c1.** With the real follower
   and its 40 pF in place, K with low-loss inductors fell to 0.60 at 8 GHz
   (sparam bench, tt), while the same netlist with an ideal rail gave 1.24.
@@ -63,28 +63,28 @@ Stability
   noise figure. The fix is ROUT, a 1 kohm rppd from rfout to vss. Whatever
   passive load sits on rfout, c2 sees ROUT through COUT, and below the band
   COUT's reactance makes ROUT the dominant loss at the output. In the band it
-  is 1 kohm beside 50 ohm and costs 0.15 dB of S21. It also gives rfout a DC
+  is 1 kohm beside 50 ohm and costs 0.17 dB of S21. It also gives rfout a DC
   path, and with the smaller COUT the supply-to-output transfer falls from
-  -50 to -56 dB. Without ROUT the retuned netlist has K 0.42 at 5.25 GHz
+  -50 to -57 dB. Without ROUT the retuned netlist has K 0.37 at 5.25 GHz
   (fast_cold, q = 50).
 * A 2 kohm ROUT was enough for the first cut, but at one point of the retune
   (Lb 400 pH, CIN 0.25 pF) the least K at fast_cold with q = 50 was 1.07 at
   10 GHz with mu 1.009, from the high-Q input resonance. 1 kohm gave 1.41
-  there for 0.1 dB more loss. On the final netlist 2 kohm would give K 1.22
+  there for 0.1 dB more loss. On the final netlist 2 kohm would give K 1.23
   and mu 1.04, and we kept 1 kohm for its margin in mu.
 * ``make qsweep`` reruns K and mu at every corner for q = 10, 15, 20, 30, 40
-  and 50. The least K is 1.140 (slow_cold, q = 50, 18.25 GHz) and the least mu
-  1.064 (slow_cold, q = 50, 13.75 GHz). K falls monotonically with q at every
+  and 50. The least K is 1.155 (slow_cold, q = 50, 18.25 GHz) and the least mu
+  1.070 (slow_cold, q = 50, 13.5 GHz). K falls monotonically with q at every
   corner, and above 20 GHz its minimum is the in-band peaking of the tanks.
 
 ========= ===== ===== ===== ===== ===== ===== ======
 corner    q 10  q 15  q 20  q 30  q 40  q 50  mu min
 ========= ===== ===== ===== ===== ===== ===== ======
-tt        1.944 1.696 1.564 1.426 1.353 1.309 1.0815
-slow_cold 1.741 1.510 1.386 1.253 1.184 1.140 1.0643
-slow_hot  2.229 1.887 1.708 1.523 1.428 1.369 1.0761
-fast_cold 1.687 1.514 1.419 1.316 1.261 1.227 1.0839
-fast_hot  2.095 1.848 1.718 1.582 1.511 1.468 1.0943
+tt        1.952 1.708 1.578 1.443 1.372 1.329 1.0860
+slow_cold 1.746 1.519 1.396 1.266 1.197 1.155 1.0698
+slow_hot  2.236 1.901 1.726 1.544 1.451 1.394 1.0797
+fast_cold 1.694 1.524 1.430 1.329 1.275 1.242 1.0903
+fast_hot  2.105 1.863 1.736 1.603 1.535 1.493 1.0988
 ========= ===== ===== ===== ===== ===== ===== ======
 
 The table gives the least K from 1 to 60 GHz for each q, and the least mu over
@@ -104,23 +104,22 @@ slow_cold. It weighed the noise figure at 23 GHz, S21 at 22 and 24 GHz within
 band and K above 1.2 at q = 50.
 
 * The response is staggered. The c1 node peaks near 19 GHz, heavily loaded
-  (32 ohm at its peak), and the c2 tank resonates near 27 GHz, so S21 is flat
+  (33 ohm at its peak), and the c2 tank resonates near 26 GHz, so S21 is flat
   within 0.8 dB from 20 to 24 GHz and falls to 5 dB at 10 GHz. RF2 at
-  600 ohm flattens it further.
-* At tt S21 peaks at 21.0 GHz (20.76 dB) and is 20.66, 20.40 and 20.04 dB at
-  22, 23 and 24 GHz. S11 is deepest at 23.75 GHz (-12.8 dB), about 3 % above
+  580 ohm flattens it further.
+* At tt S21 peaks at 20.75 GHz (20.84 dB) and is 20.71, 20.43 and 20.05 dB at
+  22, 23 and 24 GHz. S11 is deepest at 23.75 GHz (-14.3 dB), about 3 % above
   the band centre, because the layout's capacitance will pull the input
   resonance down (sparam bench, tt).
 * The gain peak is not aimed high. Its slope comes from the transistors' fT,
-  and the c2 tank already sits 17 % above the band centre. S21 at 25 GHz is
-  19.6 dB, 1.1 dB under the peak. If the layout pulls the tanks down by 4 %,
+  and the c2 tank already sits 13 % above the band centre. S21 at 25 GHz is
+  19.6 dB, 1.2 dB under the peak. If the layout pulls the tanks down by 4 %,
   the 24 GHz edge lands near that point, so the flatness target will be
-  missed by about 0.1 dB unless L2 is retuned after extraction.
-* S21 is 0.8 dB lower than the first cut at 23 GHz and slow_hot keeps 17.4 dB
-  (17.2 dB under mismatch). S11 is flatter and shallower than before, at
-  most -12.3 dB at tt and -10.8 dB at slow_hot, against -13.5 and -12.0 dB.
-  S22 is -10.1 dB at worst at tt, against -12.5 dB in the first cut, and
-  -8.5 dB at fast_hot.
+  missed by about 0.2 dB unless L2 is retuned after extraction.
+* S21 is 0.75 dB lower than the first cut at 23 GHz and slow_hot keeps
+  17.5 dB (17.2 dB under mismatch). S11 is at most -13.6 dB at tt and
+  -11.9 dB at slow_hot, against -13.5 and -12.0 dB before. S22 is -10.9 dB at
+  worst at tt, against -12.5 dB in the first cut, and -8.9 dB at fast_hot.
 
 The ``zin`` bench shows the Miller effect that makes the textbook values
 (Le near 40 pH, Lb near 500 pH) a poor start. In the first cut stage 1
@@ -138,14 +137,14 @@ bench, and sets them beside Zin from the same bench.
 Figure                     tt, first cut  tt             slow_hot,      slow_hot
                                                          first cut
 ========================== ============== ============== ============== ==============
-NFmin                      1.739 dB       1.924 dB       2.533 dB       2.786 dB
-Rn                         11.06 ohm      10.62 ohm      14.39 ohm      13.92 ohm
-Zopt                       40.1 + j27.5   44.6 + j16.7   36.2 + j21.2   40.5 + j8.3
-\|Gamma_opt\|              0.310          0.182          0.285          0.139
-Zin                        36.1 + j0.9    41.3 + j19.8   33.2 + j2.2    37.5 + j20.8
-S11                        -15.9 dB       -12.7 dB       -13.8 dB       -11.4 dB
-\|Gamma_opt - S11*\|       0.353          0.408          0.319          0.358
-NF(50 ohm) - NFmin         0.226 dB       0.079 dB       0.246 dB       0.059 dB
+NFmin                      1.739 dB       1.911 dB       2.533 dB       2.772 dB
+Rn                         11.06 ohm      10.70 ohm      14.39 ohm      13.94 ohm
+Zopt                       40.1 + j27.5   44.1 + j18.2   36.2 + j21.2   40.0 + j10.1
+\|Gamma_opt\|              0.310          0.200          0.285          0.157
+Zin                        36.1 + j0.9    44.5 + j18.0   33.2 + j2.2    39.8 + j18.3
+S11                        -15.9 dB       -14.2 dB       -13.8 dB       -12.8 dB
+\|Gamma_opt - S11*\|       0.353          0.392          0.319          0.342
+NF(50 ohm) - NFmin         0.226 dB       0.095 dB       0.246 dB       0.075 dB
 ========================== ============== ============== ============== ==============
 
 NF at 50 ohm is now within 0.1 dB of NFmin at both corners, but
@@ -161,13 +160,13 @@ but every step of RD1 that we tried cost more noise figure than the match
 gave back (RD1 near 80 ohm: distance 0.28, NF 2.19 dB in a scratch run of
 the first cut). A Cbe across the array lowered the distance to 0.22 at
 200 fF for 1.2 dB of NFmin, and N1 from 18 to 22 left it unchanged. We chose
-the split that meets NF(50 ohm) - NFmin and keeps S11 under -10.7 dB at
+the split that meets NF(50 ohm) - NFmin and keeps S11 under -11.9 dB at
 every corner.
 
-The cost is NFmin. Lb is now 285 pH, and its ind_q15 loss (2.7 ohm at
-q = 15) is ahead of the array, so NFmin is 0.19 dB above the first cut and
-the noise figure at 50 ohm is 2.00 dB at 23 GHz instead of 1.97 dB. With Lb
-alone at q = 50 it is 1.83 dB, against 1.89 dB for the first cut with the
+The cost is NFmin. Lb is now 268 pH, and its ind_q15 loss (2.6 ohm at
+q = 15) is ahead of the array, so NFmin is 0.17 dB above the first cut and
+the noise figure at 50 ohm is 2.01 dB at 23 GHz instead of 1.97 dB. With Lb
+alone at q = 50 it is 1.84 dB, against 1.89 dB for the first cut with the
 same change (scratch runs, tt), so a drawn Lb of higher Q gives it back.
 
 Power
@@ -195,9 +194,9 @@ after the retune.
 Corners
 -------
 
-The sparam bench at slow_hot gives 18.10, 17.81 and 17.43 dB at 22, 23 and
-24 GHz, with S11 at most -10.8 dB and K at least 1.37. Mismatch at slow_hot
-takes the least S21 to 17.16 dB and the greatest noise figure to 2.92 dB
+The sparam bench at slow_hot gives 18.19, 17.88 and 17.47 dB at 22, 23 and
+24 GHz, with S11 at most -11.9 dB and K at least 1.39. Mismatch at slow_hot
+takes the least S21 to 17.22 dB and the greatest noise figure to 2.92 dB
 (both sample 1).
 
 Stage currents and rail from the startup bench, at the end of the run:
@@ -208,8 +207,8 @@ corner    rail V  ic1 mA  ic2 mA   settle us
 tt        1.131   4.855   5.023    6.4
 slow_cold 0.952   4.763   4.962    10.1
 slow_hot  0.921   4.840   4.843    11.5
-fast_cold 1.353   4.808   5.332    16.0
-fast_hot  1.314   5.025   5.205    10.1
+fast_cold 1.353   4.808   5.331    15.8
+fast_hot  1.314   5.025   5.205    9.9
 ========= ======= ======= ======== =========
 
 Stage 1 stays within -1.9 to +3.5 % of its tt value. Stage 2 runs -3.6 % at
@@ -262,18 +261,18 @@ Design targets
 ================================= ================= ==========================
 Target                            Where it stands   Run
 ================================= ================= ==========================
-S21 at least 21 dB at both band   20.66 and         sparam, tt
-edges at tt                       20.04 dB, missed
-S21 at 22 and 24 GHz within 1 dB  0.10 and 0.72 dB  sparam, tt
-of its peak                       under 20.76 dB
+S21 at least 21 dB at both band   20.71 and         sparam, tt
+edges at tt                       20.05 dB, missed
+S21 at 22 and 24 GHz within 1 dB  0.13 and 0.79 dB  sparam, tt
+of its peak                       under 20.84 dB
 S11 deepest inside 22 to 24 GHz   23.75 GHz         sparam, tt
-K and mu above 1 for inductor q   K 1.140,          make qsweep, slow_cold
-from 10 to 50                     mu 1.064
-\|Gamma_opt - S11*\| at most 0.15  0.408, missed     make noiseparams, tt
-NF(50 ohm) - NFmin at most 0.1 dB 0.079 dB          make noiseparams, tt
+K and mu above 1 for inductor q   K 1.155,          make qsweep, slow_cold
+from 10 to 50                     mu 1.070
+\|Gamma_opt - S11*\| at most 0.15  0.392, missed     make noiseparams, tt
+NF(50 ohm) - NFmin at most 0.1 dB 0.095 dB          make noiseparams, tt
 NF near 2.5 dB at tt              2.03 dB           noise, tt
 Stage currents within 5 %         stage 2 +6.1 %    startup, fast_cold
 over corners                      at fast_cold
-VCE at most 1.4 V                 1.342 V           startup, fast_cold
+VCE at most 1.4 V                 1.341 V           startup, fast_cold
 Power near 17.5 mW                26.4 mW           startup, tt
 ================================= ================= ==========================

@@ -40,7 +40,7 @@ redrawn with `make plots` on a machine with gnuplot.
 | lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2 |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a two-diode stack, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together, the part to be drawn |
-| klamp | SPICE | klamp_core with klamp_inductors: Lb 285 pH, Le 95 pH, L1 220 pH and L2 215 pH (ind_q15, a series-R model with q = 15 at 23 GHz) |
+| klamp | SPICE | klamp_core with klamp_inductors: Lb 268 pH, Le 95 pH, L1 224 pH and L2 221 pH (ind_q15, a series-R model with q = 15 at 23 GHz) |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -61,30 +61,30 @@ model yet.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| S21 at 23 GHz (gain_typ) | at least 15 dB | 20.40 dB | | |
-| S21, 22 to 24 GHz (s21) | at least 15 dB | 20.04 dB | 17.43 dB | slow_hot |
-| S21 under mismatch (s21_mismatch) | at least 15 dB | | 17.16 dB | slow_hot sample 1 |
+| S21 at 23 GHz (gain_typ) | at least 15 dB | 20.43 dB | | |
+| S21, 22 to 24 GHz (s21) | at least 15 dB | 20.05 dB | 17.47 dB | slow_hot |
+| S21 under mismatch (s21_mismatch) | at least 15 dB | | 17.22 dB | slow_hot sample 1 |
 | Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 2.03 dB | 2.89 dB | slow_hot |
 | Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 2.92 dB | slow_hot sample 1 |
-| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 2.00 dB | | |
-| S11, 22 to 24 GHz (s11) | at most -8 dB | -12.26 dB | -10.76 dB | slow_hot |
-| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -56.9 dB | -56.4 dB | slow_cold |
-| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.309 | 1.140 | slow_cold |
-| mu, 1 to 60 GHz (mu) | above 1 | 1.0815 | 1.0643 | slow_cold |
-| Start-up settling (startup) | at most 200 us | 6.4 us | 16.0 us | fast_cold |
+| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 2.01 dB | | |
+| S11, 22 to 24 GHz (s11) | at most -8 dB | -13.58 dB | -11.94 dB | slow_hot |
+| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -57.9 dB | -57.4 dB | slow_cold |
+| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.329 | 1.155 | slow_cold |
+| mu, 1 to 60 GHz (mu) | above 1 | 1.0860 | 1.0699 | slow_cold |
+| Start-up settling (startup) | at most 200 us | 6.4 us | 15.8 us | fast_cold |
 | Power (power, tt only) | at most 35 mW | 26.4 mW | | |
 | Least VCE of the arrays (vce_min) | at least 0.85 V | 1.092 V | 0.875 V | slow_hot |
-| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.121 V | 1.342 V | fast_cold |
-| Kick, late envelope over peak (kick) | at most 0.01 | 0.0026 | 0.0028 | slow_cold |
-| Kick, envelope growth per window (kick_growth) | at most 1 | 0.87 | 0.89 | fast_cold |
+| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.121 V | 1.341 V | fast_cold |
+| Kick, late envelope over peak (kick) | at most 0.01 | 0.0030 | 0.0031 | slow_cold |
+| Kick, envelope growth per window (kick_growth) | at most 1 | 0.88 | 0.90 | fast_cold |
 | Model S21 against the transistors (model_s21) | within 0.5 dB | not built | | |
 | Input P1dB (p1db, stretch) | at least -20 dBm | not built | | |
 
 K and mu are the worse of two runs, one with ind_q15 as it is (q = 15 at 23 GHz)
 and one with q = 50 at 23 GHz, which stands in for a drawn spiral below the band.
-`make qsweep` runs q from 10 to 50 at every corner, and its least K is 1.140 and
-least mu 1.064, both at slow_cold with q = 50. At tt S21 peaks at 21.0 GHz
-(20.76 dB) and S11 is deepest at 23.75 GHz, about 3 % above the band centre to
+`make qsweep` runs q from 10 to 50 at every corner, and its least K is 1.155 and
+least mu 1.070, both at slow_cold with q = 50. At tt S21 peaks at 20.75 GHz
+(20.84 dB) and S11 is deepest at 23.75 GHz, about 3 % above the band centre to
 leave room for the layout's capacitance. The kick rows come from a 5 ps pulse at
 rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout. The
 design notes give the stage currents, rail voltages, noise parameters and the
