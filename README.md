@@ -2,21 +2,26 @@
 
 KLAMP is a 23 GHz low-noise amplifier IP on IHP SG13G2 for the receive path of a
 line-of-sight microwave link. Two common-emitter stages of npn13G2 arrays give about
-21 dB of gain and a 2 dB noise figure from 22 to 24 GHz. The input array is sized so
+20.4 dB of gain and a 2 dB noise figure from 22 to 24 GHz. The input array is sized so
 that its optimum source impedance at the minimum-noise current density lies near
 50 ohm, so the noise match and the power match fall on the same point. The
 collectors run from an on-chip rail of 0.99 to 1.36 V made by a high-voltage NMOS
+50 ohm, and the input network holds the noise figure from a 50 ohm source within
+0.1 dB of NFmin. The
+collectors run from an on-chip rail of 0.9 to 1.35 V made by a high-voltage NMOS
 follower, so KLAMP shares the 2.5 V baseband supply (2.25 to 2.75 V, -40 to 85 C)
 while no HBT sees more than 1.35 V.
 
-This is the first cut: every block is transistors on the schematic, and the core
-is not drawn yet. The Verilog-A model, the compression run and the datasheet are
-also still to come (see [Open items](#open-items)).
+Every block is transistors on the schematic, and the core is not drawn yet. The
+Verilog-A model, the compression run and the datasheet are also still to come (see
+[Open items](#open-items)).
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
 
 The plot is from the first cut and was not redrawn after the rail and bias
 rework (gnuplot was not at hand). S21 at tt has moved by less than 0.06 dB since.
+The plot still shows the first cut (S21 peaking near 18 GHz) and is to be
+redrawn with `make plots` on a machine with gnuplot.
 
 ## Block diagram
 
@@ -27,8 +32,8 @@ rework (gnuplot was not at hand). S21 at tt has moved by less than 0.06 dB since
        └─ RISO 5 ohm ─ rail1 (2 pF) ─┐        L2       RD2         │
                                      L1 ∥ RD1 │          │         │
  rfin ─ CIN ─ lb_in ─ Lb ─ b1 ─ Q1 x22 ─ c1 ─ C12 ─ RS2 ─ b2 ─ Q2 x12 ─ c2 ─ COUT ─ rfout
-              │                   │                      │  └ RF2, CF2 ┘
-              │                   Le ─ vss               │
+              │                   │                      │  └ RF2, CF2 ┘         │
+              │                   Le ─ vss               │              ROUT ─ vss
               └──── RB1 ─────── lna_bias (two compensated mirrors) ── RB2
 ```
 
@@ -38,8 +43,11 @@ rework (gnuplot was not at hand). S21 at tt has moved by less than 0.06 dB since
 | lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, wire loads |
 | lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2; each reference cascoded to its array's VCE from a copy of the rail's gate reference, with a common-gate PMOS tie whose gate follows a replica of the reference collectors |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a stack of two hv NMOS diodes, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
+| lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, ROUT (1 kohm from rfout to vss, output loss below the band), wire loads |
+| lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2 |
+| lna_rail | xschem | sg13_hv_nmos follower, divider to a two-diode stack, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together, the part to be drawn |
-| klamp | SPICE | klamp_core with klamp_inductors: Lb 126 pH, Le 95 pH, L1 245 pH and L2 346 pH (ind_q15, Q = 15 at 23 GHz) |
+| klamp | SPICE | klamp_core with klamp_inductors: Lb 268 pH, Le 95 pH, L1 224 pH and L2 221 pH (ind_q15, a series-R model with q = 15 at 23 GHz) |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -85,6 +93,34 @@ one into the rail, watched for 40 ns on rail, c1, c2 and rfout. The design notes
 give the stage currents, rail voltages, the crossing runs, the power sweep and the
 review runs. The planted fault le_ten_times (Le entered as 950 pH) is caught by row
 s11 at all five corners (S11 of -4.20 to -3.31 dB).
+| S21 at 23 GHz (gain_typ) | at least 15 dB | 20.43 dB | | |
+| S21, 22 to 24 GHz (s21) | at least 15 dB | 20.05 dB | 17.47 dB | slow_hot |
+| S21 under mismatch (s21_mismatch) | at least 15 dB | | 17.22 dB | slow_hot sample 1 |
+| Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 2.03 dB | 2.89 dB | slow_hot |
+| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 2.92 dB | slow_hot sample 1 |
+| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 2.01 dB | | |
+| S11, 22 to 24 GHz (s11) | at most -8 dB | -13.58 dB | -11.94 dB | slow_hot |
+| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -57.9 dB | -57.4 dB | slow_cold |
+| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.329 | 1.155 | slow_cold |
+| mu, 1 to 60 GHz (mu) | above 1 | 1.0860 | 1.0699 | slow_cold |
+| Start-up settling (startup) | at most 200 us | 6.4 us | 15.8 us | fast_cold |
+| Power (power, tt only) | at most 35 mW | 26.4 mW | | |
+| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.092 V | 0.875 V | slow_hot |
+| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.121 V | 1.341 V | fast_cold |
+| Kick, late envelope over peak (kick) | at most 0.01 | 0.0030 | 0.0031 | slow_cold |
+| Kick, envelope growth per window (kick_growth) | at most 1 | 0.88 | 0.90 | fast_cold |
+| Model S21 against the transistors (model_s21) | within 0.5 dB | not built | | |
+| Input P1dB (p1db, stretch) | at least -20 dBm | not built | | |
+
+K and mu are the worse of two runs, one with ind_q15 as it is (q = 15 at 23 GHz)
+and one with q = 50 at 23 GHz, which stands in for a drawn spiral below the band.
+`make qsweep` runs q from 10 to 50 at every corner, and its least K is 1.155 and
+least mu 1.070, both at slow_cold with q = 50. At tt S21 peaks at 20.75 GHz
+(20.84 dB) and S11 is deepest at 23.75 GHz, about 3 % above the band centre to
+leave room for the layout's capacitance. The kick rows come from a 5 ps pulse at
+rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout. The
+design notes give the stage currents, rail voltages, noise parameters and the
+review runs.
 
 ## Use
 
@@ -97,6 +133,8 @@ s11 at all five corners (S11 of -4.20 to -3.31 dB).
 | `make review` | comparison runs of the design review (noise with RB1 noiseless, stage 1's Zin with and without its load, S-parameters at slow_hot) |
 | `make powersweep` | S21 at slow_hot, noise figure and power at tt with iref from 0.6 to 1.0 times its value (`iref_scale` in spice/klamp.spice), one line a scale |
 | `make crossings` | sparam, noise and startup at the crossings of the specification's ranges, from benches/crossings.toml, outside CI; prints every figure and signoff's verdicts |
+| `make qsweep` | least K and mu from 1 to 60 GHz at every corner for inductor q of 10, 15, 20, 30, 40 and 50 at 23 GHz |
+| `make noiseparams` | the whole amplifier's NFmin, Rn, Zopt and Gamma_opt at 23 GHz beside Zin and S11, at tt and slow_hot, fitted by the solver of the noise fit |
 | `make plots` | rewrites doc/klamp_tt.png (needs gnuplot) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or
@@ -120,6 +158,7 @@ parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
 | xschem/ | the four leaf schematics, one block a file, with each size's reason beside the device |
 | spice/ | klamp_core, klamp and the lumped inductor ind_q15 |
 | benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl), table, plot, review, power sweep and crossing scripts, and the crossings configuration |
+| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin, qsweep, noiseparams), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl, qsweep.tcl and noiseparams.tcl), and table, plot and review scripts |
 | fit/ | the noise-match fit and fit/array.csv, which it writes |
 | signoff/ | the sign-off configuration, the copy of the locked rows, and signoff/pending |
 | tests/ | tcltest files, the runner all.tcl, their inputs in tests/cases/, and the planted faults in tests/faults/ |
