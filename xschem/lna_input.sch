@@ -49,43 +49,3 @@ C {lab_pin.sym} 400 30 0 0 {name=p15 sig_type=std_logic lab=rail}
 T {RD1 127 ohm across L1: de-Q of the c1
 tank against stage 2's Miller term.
 Least K 0.62 without it (fast_cold).} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 -30 0 0 {name=p16 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 800 30 0 0 {name=p17 sig_type=std_logic lab=vss}
-T {5f: pad feed} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW2
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 -30 0 0 {name=p18 sig_type=std_logic lab=lb_in}
-C {lab_pin.sym} 1000 30 0 0 {name=p19 sig_type=std_logic lab=vss}
-T {5f: Cin to Lb} 1060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 -30 0 0 {name=p20 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1200 30 0 0 {name=p21 sig_type=std_logic lab=vss}
-T {10f: base strap, 22 devices} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW4
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 -30 0 0 {name=p22 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 1400 30 0 0 {name=p23 sig_type=std_logic lab=vss}
-T {10f: emitter strap} 1460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW5
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 -30 0 0 {name=p24 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1600 30 0 0 {name=p25 sig_type=std_logic lab=vss}
-T {10f: collector strap and C12} 1660 40 0 0 0.2 0.2 {}

@@ -94,27 +94,3 @@ C {lab_pin.sym} 900 -30 0 0 {name=p21 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 900 30 0 0 {name=p22 sig_type=std_logic lab=rfout}
 T {COUT 0.4 pF: series C of the L-match
 with L2; also the DC block.} 960 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW1
-model=cparasitic
-C=8f
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 -30 0 0 {name=p23 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 1200 30 0 0 {name=p24 sig_type=std_logic lab=vss}
-T {8f: base strap, 12 devices} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW2
-model=cparasitic
-C=8f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 -30 0 0 {name=p25 sig_type=std_logic lab=c2}
-C {lab_pin.sym} 1400 30 0 0 {name=p26 sig_type=std_logic lab=vss}
-T {8f: collector strap} 1460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW3
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 -30 0 0 {name=p27 sig_type=std_logic lab=rfout}
-C {lab_pin.sym} 1600 30 0 0 {name=p28 sig_type=std_logic lab=vss}
-T {5f: pad feed} 1660 40 0 0 0.2 0.2 {}

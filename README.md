@@ -31,8 +31,8 @@ also still to come (see [Open items](#open-items)).
 
 | Block | Form | Contents |
 |---|---|---|
-| lna_input | xschem | 22 npn13G2 (Nx=1) in parallel, CIN, de-Q RD1 across L1, wire loads |
-| lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, wire loads |
+| lna_input | xschem | 22 npn13G2 (Nx=1) in parallel, CIN, de-Q RD1 across L1 |
+| lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT |
 | lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2 |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a two-diode stack, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together, the part to be drawn |
