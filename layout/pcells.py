@@ -1,0 +1,119 @@
+import glob
+import math
+import os
+import re
+import sys
+
+kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
+sys.path += [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+BUILD = "build/layout"
+LEAVES = ["lna_input", "lna_second", "lna_bias", "lna_rail"]
+FINGERS_PER_ROW = 100  # the follower is split into rows of at most this many gates
+
+PCELL = {"rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim",
+         "sg13_hv_nmos": "nmosHV", "npn13G2": "npn13G2"}
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)([a-z]*)", text.lower())
+    value = float(match.group(1))
+    return value * scale.get(match.group(2)[:1], 1.0)
+
+
+def microns(value):
+    return "%gu" % round(value * 1e6, 4)
+
+
+def tag(value):
+    return ("%g" % round(value * 1e6, 4)).replace(".", "p")
+
+
+# NETLISTS
+def read_leaf(path):
+    lines, devices = [], []
+    for raw in open(path):
+        raw = raw.rstrip("\n")
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        plain = [w for w in words if "=" not in w]
+        devices.append({"name": plain[0], "nets": plain[1:-1], "model": plain[-1], "params": params})
+    return devices
+
+
+def variant(device):
+    model, p = device["model"], device["params"]
+    if model in ("rppd", "rsil"):
+        w, l, b = number(p["w"]), number(p["l"]), int(p.get("b", "0"))
+        return "%s_w%s_l%s_b%d" % (model, tag(w), tag(l), b), {"w": microns(w), "l": microns(l), "b": str(b)}, 1
+    if model == "cap_cmim":
+        w, l = number(p["w"]), number(p["l"])
+        return "cmim_w%s_l%s" % (tag(w), tag(l)), {"w": microns(w), "l": microns(l)}, 1
+    if model == "sg13_hv_nmos":
+        w, l, ng = number(p["w"]), number(p["l"]), int(p.get("ng", "1"))
+        rows = math.ceil(ng / FINGERS_PER_ROW)
+        while ng % rows:
+            rows += 1
+        gates = ng // rows
+        width = w * gates / ng
+        name = "nmosHV_w%s_l%s_ng%d" % (tag(width), tag(l), gates)
+        return name, {"w": microns(width), "l": microns(l), "ng": str(gates)}, rows
+    if model == "npn13G2":
+        nx = int(p.get("Nx", "1"))
+        return "npn13G2_nx%d" % nx, {"Nx": str(nx)}, 1
+    raise SystemExit("no layout for model %s of %s" % (model, device["name"]))
+
+
+# PCELLS
+pcell_layout = db.Layout()
+out = db.Layout()
+out.dbu = pcell_layout.dbu
+made = {}
+table = []
+
+for leaf in LEAVES:
+    entries = []
+    for device in read_leaf("build/%s.spice" % leaf):
+        name, params, rows = variant(device)
+        if name not in made:
+            # one at a time: the kit's PCells share state between instances
+            source = pcell_layout.create_cell(PCELL[device["model"]], "SG13_dev", params)
+            if source is None:
+                raise SystemExit("PCell %s refused %s" % (device["model"], params))
+            target = out.create_cell(name)
+            target.copy_tree(source)
+            target.flatten(True)
+            made[name] = target
+        entries.append("{%s %s {%s} %d}" % (device["name"].replace("[", "(").replace("]", ")"),
+                                            name, " ".join(device["nets"]), rows))
+    table.append("set leaf(%s) {\n    %s\n}" % (leaf, "\n    ".join(entries)))
+
+os.makedirs(BUILD, exist_ok=True)
+out.write(BUILD + "/devices.gds")
+
+# TABLE FOR THE MAGIC SCRIPT
+pin_layers = [out.layer(8, 2), out.layer(10, 2)]
+with open(BUILD + "/devices.tcl", "w") as handle:
+    for name, cell in sorted(made.items()):
+        box = cell.bbox()
+        handle.write("set cell_box(%s) {%g %g %g %g}\n" % (name, box.left * out.dbu, box.bottom * out.dbu,
+                                                          box.right * out.dbu, box.top * out.dbu))
+        pins = []
+        for layer in pin_layers:
+            for shape in cell.shapes(layer).each():
+                pin = shape.bbox()
+                pins.append("{%g %g %g %g}" % (pin.left * out.dbu, pin.bottom * out.dbu,
+                                               pin.right * out.dbu, pin.top * out.dbu))
+        handle.write("set cell_pins(%s) {%s}\n" % (name, " ".join(sorted(pins))))
+    handle.write("\n".join(table) + "\n")
