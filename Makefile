@@ -7,7 +7,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots
+.PHONY: all netlist fit test check review plots layout layout-plot
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -21,6 +21,21 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+# LAYOUT
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/klamp_core.gds
+
+build/layout/devices.gds: layout/pcells.py $(NETLISTS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/pcells.py
+
+# Magic exits 0 after a script error, so the recipe checks its log as well.
+build/klamp_core.gds: layout/klamp_core.tcl build/layout/devices.gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/klamp_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@if grep -q "^Error\|error while" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
 
 fit:
 	tclsh fit/noise_fit.tcl

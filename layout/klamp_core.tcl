@@ -1,0 +1,646 @@
+# Run from the project root by `make layout`; sizes and counts come from the
+# leaf netlists through build/layout/devices.tcl, which layout/pcells.py writes.
+
+source build/layout/devices.tcl
+
+gds readonly true
+gds read build/layout/devices.gds
+load klamp_core
+units microns
+
+# HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Metal pads on every level from low to high, and vias between them. Magic cuts
+# via1 to via4 5 nm inside the region, so the pads grow 0.1 um for the end
+# enclosure; TopMetal1 grows 0.35 um over a TopVia1 region for its 0.42 um.
+proc stack {low high x1 y1 x2 y2} {
+    for {set k $low} {$k <= $high} {incr k} {
+        set grow 0.1
+        if {$k == 6} {set grow [expr {$low <= 5 ? 0.35 : 0.0}]}
+        if {$k == 7} {set grow 0.0}
+        rect m$k [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    for {set k $low} {$k < $high} {incr k} {
+        rect via$k $x1 $y1 $x2 $y2
+    }
+}
+
+# relative to the origin set by `at`
+proc at {x y} {
+    set ::ox $x
+    set ::oy $y
+}
+proc r {layer x1 y1 x2 y2} {
+    rect $layer [expr {$::ox + $x1}] [expr {$::oy + $y1}] [expr {$::ox + $x2}] [expr {$::oy + $y2}]
+}
+proc s {low high x1 y1 x2 y2} {
+    stack $low $high [expr {$::ox + $x1}] [expr {$::oy + $y1}] [expr {$::ox + $x2}] [expr {$::oy + $y2}]
+}
+
+proc place {cell x y} {
+    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+    getcell $cell child 0 0
+}
+
+proc entry {leaf name} {
+    foreach item $::leaf($leaf) {
+        if {[lindex $item 0] eq $name} {return $item}
+    }
+    error "no $name in $leaf"
+}
+proc cell {leaf name} {lindex [entry $leaf $name] 1}
+proc members {leaf prefix} {
+    set cells {}
+    foreach item $::leaf($leaf) {
+        if {[string match "${prefix}(*" [lindex $item 0]]} {lappend cells [lindex $item 1]}
+    }
+    return $cells
+}
+
+# MIM size from the cell's Metal5 box, which is 0.6 um larger on every side
+proc mim_w {cell} {expr {[lindex $::cell_box($cell) 2] - 0.6}}
+proc mim_l {cell} {expr {[lindex $::cell_box($cell) 3] - 0.6}}
+proc top {cell} {lindex $::cell_box($cell) 3}
+proc wide {cell} {lindex $::cell_box($cell) 2}
+
+# lower edge of a straight resistor's far pin
+proc pin_top {cell} {
+    expr {[top $cell] - ([string match rsil* $cell] ? 0.46 : 0.48)}
+}
+
+proc tap {x y} {
+    rect psd $x $y [expr {$x + 2}] [expr {$y + 2}]
+    rect m1 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + 5}] [expr {$y + 1.9}]
+    rect psc [expr {$x + 0.6}] [expr {$y + 0.6}] [expr {$x + 1.4}] [expr {$y + 1.4}]
+    stack 1 5 [expr {$x + 3.1}] [expr {$y + 0.3}] [expr {$x + 4.7}] [expr {$y + 1.7}]
+}
+
+proc pin {name index x1 y1 x2 y2} {
+    rect m7 $x1 $y1 $x2 $y2
+    label $name c m7
+    port make $index
+}
+
+# FLOORPLAN
+set P 7.0                                   ;# array pitch
+set n1 [llength [members lna_input XQ1]]
+set n2 [llength [members lna_second XQ2]]
+set npn [lindex [members lna_input XQ1] 0]
+
+set CT1 [cell lna_bias XCT1]
+set CT2 [cell lna_bias XCT2]
+set y_bias_cap 4
+set y_track [expr {$y_bias_cap + max([mim_l $CT1], [mim_l $CT2]) + 7}]
+set track(t1) $y_track
+set track(t2) [expr {$y_track + 2.5}]
+set track(br1) [expr {$y_track + 5}]
+set track(br2) [expr {$y_track + 7.5}]
+set Yv0 [expr {$y_track + 13}]               ;# vss strap
+set Yv1 [expr {$Yv0 + 16}]
+set YR [expr {$Yv1 + 18}]                    ;# centre line of both arrays
+
+set CIN [cell lna_input XCIN]
+set x_cin 14
+set y_cin [expr {$YR + 30}]
+set Yr0 [expr {$y_cin + [mim_l $CIN] + 4}]   ;# rail strap
+set Yr1 [expr {$Yr0 + 16}]
+
+set x_riser 60                               ;# b1 riser
+set x1 [expr {$x_riser + 14}]
+set x1_last [expr {$x1 + ($n1 - 1) * $P}]
+set x_qr1 [expr {$x1_last + 2 * $P}]
+set C12 [cell lna_second XC12]
+set x_c12 [expr {$x_qr1 + 11}]
+set RS2 [cell lna_second XRS2]
+set x_rs2 [expr {$x_c12 + [mim_w $C12] + 4}]
+set CF2 [cell lna_second XCF2]
+set x_cf2 [expr {$x_rs2 + [wide $RS2] + 4}]
+set x2 [expr {$x_cf2 + [mim_w $CF2] + 8.2}]
+set x2_last [expr {$x2 + ($n2 - 1) * $P}]
+set x_rb2 [expr {$x2_last + 6.5}]
+set x_qr2 [expr {$x2_last + 3 * $P}]
+set COUT [cell lna_second XCOUT]
+set x_cout [expr {$x_qr2 + 8}]
+
+# ARRAYS
+# One column: emitter from the device's Metal2 up to a TopMetal1 island under
+# the TopMetal2 emitter strap, collector up to the TopMetal1 strap above the
+# row, base down to the TopMetal1 strap below it. Every device gets the same.
+proc column {x y} {
+    at $x $y
+    r m3 -1.0 -0.7 1.0 0.7
+    r m4 -1.0 -0.7 1.0 0.7
+    r m5 -1.1 -0.7 1.1 0.7
+    r via2 -0.85 -0.6 0.85 0.6
+    r via3 -0.85 -0.6 0.85 0.6
+    r via4 -0.85 -0.6 0.85 0.6
+    r m6 -1.45 -1.0 1.45 1.0
+    r via5 -1.0 -0.5 1.0 0.5
+
+    r m1 -0.925 1.01 0.925 3.8
+    s 1 5 -0.8 1.55 0.8 3.7
+    r via5 -0.8 3.0 0.8 3.7
+
+    r m1 -0.975 -3.8 0.975 -1.02
+    s 1 5 -0.8 -3.7 0.8 -1.55
+    r via5 -0.8 -3.7 0.8 -3.0
+}
+proc emitter_via {x y} {
+    at $x $y
+    r via6 -0.95 -0.95 0.95 0.95
+}
+
+proc straps {x_first x_last y} {
+    rect m6 [expr {$x_first - 3.5}] [expr {$y - 14}] [expr {$x_last + 3.5}] [expr {$y - 2.64}]
+    rect m6 [expr {$x_first - 3.5}] [expr {$y + 2.64}] [expr {$x_last + 3.5}] [expr {$y + 14}]
+    rect m7 [expr {$x_first - 1.5}] [expr {$y - 2}] [expr {$x_last + 1.5}] [expr {$y + 2}]
+}
+
+# stage 1
+for {set i 0} {$i < $n1} {incr i} {
+    set x [expr {$x1 + $i * $P}]
+    place $npn $x $YR
+    column $x $YR
+    emitter_via $x $YR
+}
+straps $x1 $x1_last $YR
+
+# stage 2
+for {set i 0} {$i < $n2} {incr i} {
+    set x [expr {$x2 + $i * $P}]
+    place $npn $x $YR
+    column $x $YR
+    emitter_via $x $YR
+}
+straps $x2 $x2_last $YR
+rect m7 [expr {$x2 - 3.5}] [expr {$Yv1 - 1}] [expr {$x2 + 0.5}] $YR
+rect m7 [expr {$x2_last - 0.5}] [expr {$Yv1 - 1}] [expr {$x2_last + 3.5}] $YR
+
+# MIRROR REFERENCES
+# Collector, base and emitter leave the row on Metal2 and run down across the
+# vss strap to the bias tracks.
+set crossings {}
+proc reference {x y collector_track base_track} {
+    global Yv0 Yv1 crossings
+    place $::npn $x $y
+    at $x $y
+    r m1 -0.925 1.01 0.925 2.9
+    s 1 2 -0.8 1.55 0.8 2.8
+    r m2 -4.5 1.45 0 2.9
+    r m2 -4.5 [expr {$collector_track - $y}] -3.7 2.9
+    s 2 3 -4.5 [expr {$collector_track - $y}] -3.7 [expr {$collector_track - $y + 1}]
+
+    r m1 -0.975 -3.0 0.975 -1.02
+    s 1 2 -0.8 -2.9 0.8 -1.6
+    r m2 -0.9 [expr {$base_track - $y}] 0.9 -1.5
+    s 2 3 -0.9 [expr {$base_track - $y}] 0.9 [expr {$base_track - $y + 1}]
+
+    r m2 0.9 -0.5 4.5 0.5
+    r m2 3.7 [expr {$Yv0 + 5 - $y}] 4.5 0.5
+    s 2 5 3.7 [expr {$Yv0 + 5.1 - $y}] 4.5 [expr {$Yv1 - 2 - $y}]
+    lappend crossings [expr {$x - 4.1}] $x [expr {$x + 4.1}]
+}
+reference $x_qr1 $YR $track(t1) $track(br1)
+reference $x_qr2 $YR $track(t2) $track(br2)
+
+# INPUT
+place $CIN $x_cin $y_cin
+set w [mim_w $CIN]
+set y_rfin [expr {$y_cin + [mim_l $CIN] / 2}]
+rect m7 0 [expr {$y_rfin - 5}] [expr {$x_cin + $w - 1}] [expr {$y_rfin + 5}]
+rect via6 [expr {$x_cin + 1}] [expr {$y_rfin - 4.5}] [expr {$x_cin + $w - 1.5}] [expr {$y_rfin + 4.5}]
+pin rfin 1 0 [expr {$y_rfin - 5}] 4 [expr {$y_rfin + 5}]
+
+# lb_in: the bottom plate out to its pin and to RB1
+set RB1 [cell lna_bias XRB1]
+set x_rb1 20
+set y_rb1 [expr {$YR + 16}]
+
+rect m5 5.4 [expr {$YR + 20}] [expr {$x_rb1 + 1.5}] [expr {$y_cin + 0.5}]
+stack 5 7 5.5 [expr {$YR + 20.5}] 9.5 [expr {$YR + 25.5}]
+rect m7 0 [expr {$YR + 20.5}] 9.5 [expr {$YR + 25.5}]
+pin lb_in 6 0 [expr {$YR + 20.5}] 4 [expr {$YR + 25.5}]
+place $RB1 $x_rb1 $y_rb1
+set top_pin [pin_top $RB1]
+at $x_rb1 $y_rb1
+r m1 0.02 $top_pin 0.98 [expr {$top_pin + 1.4}]
+s 1 5 0.1 [expr {$top_pin + 0.1}] 0.9 [expr {$top_pin + 1.3}]
+r m1 0.02 -1.7 0.98 -0.13
+s 1 2 0.1 -1.6 0.9 -0.5
+r m2 0.0 [expr {$track(t1) - $y_rb1}] 1.0 -0.5
+s 2 3 0.0 [expr {$track(t1) - $y_rb1}] 1.0 [expr {$track(t1) - $y_rb1 + 1}]
+lappend crossings [expr {$x_rb1 + 0.5}]
+
+# b1: TopMetal1 riser from the base strap, out on TopMetal2
+rect m6 $x_riser [expr {$YR - 14}] [expr {$x_riser + 6}] [expr {$YR + 14}]
+rect m6 $x_riser [expr {$YR - 14}] [expr {$x1 - 3.5}] [expr {$YR - 2.64}]
+rect m7 0 [expr {$YR + 8}] [expr {$x_riser + 6}] [expr {$YR + 14}]
+rect via6 [expr {$x_riser + 0.5}] [expr {$YR + 8.5}] [expr {$x_riser + 5.5}] [expr {$YR + 13.5}]
+pin b1 7 0 [expr {$YR + 8}] 4 [expr {$YR + 14}]
+
+# e1: the stage-1 emitter strap runs on to the edge
+rect m7 0 [expr {$YR - 2}] $x1 [expr {$YR + 2}]
+pin e1 8 0 [expr {$YR - 2}] 4 [expr {$YR + 2}]
+
+# INTERSTAGE
+# C12 top plate joins the c1 strap, which runs over QR1
+place $C12 $x_c12 [expr {$YR - 14}]
+rect m6 [expr {$x1_last + 3}] [expr {$YR + 2.64}] [expr {$x_c12 + 1}] [expr {$YR + 14}]
+
+set y_rs2 [expr {$YR - 10}]
+place $RS2 $x_rs2 $y_rs2
+set rs2_top [pin_top $RS2]
+at $x_rs2 $y_rs2
+r m1 0.02 -2.5 3.0 -0.07
+s 1 5 0.2 -2.4 2.8 -1.0
+r m5 [expr {$x_c12 + [mim_w $C12] - $x_rs2}] -2.5 2.9 -0.9
+r m1 [expr {[wide $RS2] - 3.2}] $rs2_top [expr {[wide $RS2] - 0.2}] [expr {$rs2_top + 2.4}]
+s 1 5 [expr {[wide $RS2] - 3.0}] [expr {$rs2_top + 0.6}] [expr {[wide $RS2] - 0.4}] [expr {$rs2_top + 2.2}]
+r m5 [expr {[wide $RS2] - 3.1}] [expr {$rs2_top + 0.5}] [expr {$x_cf2 - $x_rs2}] [expr {$rs2_top + 2.3}]
+
+# CF2 bottom plate is b2: Metal5 on to a TopVia1 under the stage-2 base strap
+set y_cf2 [expr {$YR - 13}]
+place $CF2 $x_cf2 $y_cf2
+rect m5 [expr {$x_cf2 + [mim_w $CF2]}] [expr {$YR - 13.1}] [expr {$x2 - 1.4}] [expr {$YR - 9.4}]
+rect via5 [expr {$x2 - 3.0}] [expr {$YR - 13}] [expr {$x2 - 1.5}] [expr {$YR - 9.5}]
+
+# RF2 from the CF2 top plate (fb2) up and over to the c2 strap
+set RF2 [cell lna_second XRF2]
+set x_rf2 [expr {$x_cf2 + 8}]
+set y_rf2 [expr {$y_cf2 + [mim_l $CF2] + 4.2}]
+place $RF2 $x_rf2 $y_rf2
+set rf2_top [pin_top $RF2]
+at $x_rf2 $y_rf2
+r m1 0.02 -2.6 1.98 -0.13
+s 1 6 0.1 -2.4 1.9 -0.3
+r m6 -0.25 [expr {$y_cf2 + [mim_l $CF2] - 0.5 - $y_rf2}] 2.25 -2.0
+r m1 0.02 $rf2_top 1.98 [expr {$rf2_top + 2.2}]
+s 1 6 0.1 [expr {$rf2_top + 0.2}] 1.9 [expr {$rf2_top + 2.1}]
+r m6 -0.25 [expr {$rf2_top - 0.15}] [expr {$x2 + 3 - $x_rf2}] [expr {$rf2_top + 2.45}]
+r m6 [expr {$x2 - 3.5 - $x_rf2}] [expr {$YR + 13 - $y_rf2}] [expr {$x2 + 3 - $x_rf2}] [expr {$rf2_top + 2.45}]
+
+# RB2 at the end of the stage-2 base strap
+set RB2 [cell lna_bias XRB2]
+set y_rb2 [expr {$YR - 14}]
+place $RB2 $x_rb2 $y_rb2
+set top_pin [pin_top $RB2]
+at $x_rb2 $y_rb2
+r m1 0.02 $top_pin 0.98 [expr {$top_pin + 1.6}]
+s 1 6 0.1 [expr {$top_pin + 0.2}] 0.9 [expr {$top_pin + 1.5}]
+r m6 -0.5 0 1.5 [expr {$top_pin + 1.85}]
+r m1 0.02 -1.9 0.98 -0.13
+s 1 2 0.1 -1.8 0.9 -0.5
+r m2 0.0 [expr {$track(t2) - $y_rb2}] 1.0 -0.5
+s 2 3 0.0 [expr {$track(t2) - $y_rb2}] 1.0 [expr {$track(t2) - $y_rb2 + 1}]
+lappend crossings [expr {$x_rb2 + 0.5}]
+rect m6 [expr {$x2_last + 3}] [expr {$YR - 14}] [expr {$x_rb2 + 1.5}] [expr {$YR - 2.64}]
+
+# RD2 from the c2 strap up to the rail strap
+set RD2 [cell lna_second XRD2]
+set x_rd2 [expr {$x2_last - 20}]
+set y_rd2 [expr {$YR + 22}]
+place $RD2 $x_rd2 $y_rd2
+set top_pin [pin_top $RD2]
+at $x_rd2 $y_rd2
+r m1 0.02 -3.0 1.98 -0.13
+s 1 6 0.1 -2.9 1.9 -0.9
+r m6 -0.25 [expr {$YR + 13 - $y_rd2}] 2.25 -1.5
+r m1 0.02 $top_pin 1.98 [expr {$top_pin + 1.5}]
+s 1 3 0.1 [expr {$top_pin + 0.1}] 1.9 [expr {$top_pin + 1.4}]
+r m3 0.0 $top_pin 2.0 [expr {$Yr0 + 4 - $y_rd2}]
+s 3 6 0.0 [expr {$Yr0 + 2 - $y_rd2}] 2.0 [expr {$Yr0 + 4 - $y_rd2}]
+
+# OUTPUT
+place $COUT $x_cout [expr {$YR - 2}]
+set w [mim_w $COUT]
+rect m6 [expr {$x2_last + 3}] [expr {$YR + 2.64}] [expr {$x_cout + 1}] [expr {$YR + 14}]
+set x_out [expr {$x_cout + $w}]
+rect m5 $x_out $YR [expr {$x_out + 6.6}] [expr {$YR + 4.1}]
+stack 5 7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] [expr {$x_out + 6.5}] [expr {$YR + 4}]
+
+# TOP BAND
+set y_row1 [expr {$Yr1 + 4}]
+set gap 2.6
+set CD [members lna_rail XCD]
+set CG [members lna_rail XCG]
+set CL1 [cell lna_rail XCL1]
+
+# left of the channel: two rail decoupling caps and a gate filter cap
+set x 6
+set row1_left {}
+foreach c [list [lindex $CD 0] [lindex $CD 1] [lindex $CG 0]] {
+    place $c $x $y_row1
+    lappend row1_left $x $c
+    set x [expr {$x + [mim_w $c] + 1.2 + $gap}]
+}
+set x_left_end [expr {$x - $gap - 0.6}]
+set row1_top [expr {$y_row1 + [mim_l [lindex $CD 0]] + 0.6}]
+rect m5 0 [expr {$y_row1 - 0.6}] $x_left_end $row1_top
+foreach {x c} [lrange $row1_left 0 3] {
+    rect m6 [expr {$x + 2}] $Yr1 [expr {$x + [mim_w $c] - 2}] $y_row1
+}
+
+# channel for c1 and rail1 up to the top edge
+set x_ch [expr {$x_left_end + 4}]
+if {$x_ch + 6 > $x_c12 + [mim_w $C12]} {error "the c1 channel left the c1 strap"}
+rect m6 $x_ch [expr {$YR + 13}] [expr {$x_ch + 6}] [expr {$Yr0 - 2.4}]
+rect via5 [expr {$x_ch + 0.4}] [expr {$Yr0 - 4.6}] [expr {$x_ch + 5.6}] [expr {$Yr0 - 2.5}]
+rect m5 [expr {$x_ch + 0.3}] [expr {$Yr0 - 4.7}] [expr {$x_ch + 5.7}] [expr {$Yr1 + 5.1}]
+stack 5 7 [expr {$x_ch + 0.4}] [expr {$Yr1 + 2.6}] [expr {$x_ch + 5.6}] [expr {$Yr1 + 5}]
+
+set RISO [cell lna_rail XRISO]
+set x_iso [expr {$x_ch + 10}]
+set y_iso [expr {$Yr1 + 1.5}]
+place $RISO $x_iso $y_iso
+set iso_top [pin_top $RISO]
+at $x_iso $y_iso
+r m1 0.02 [expr {-5.5}] [expr {[wide $RISO] - 0.2}] -0.07
+s 1 6 0.4 -5.2 [expr {[wide $RISO] - 0.6}] -2.8
+r m1 0.02 $iso_top [expr {[wide $RISO] - 0.2}] [expr {$iso_top + 2.6}]
+stack 1 7 [expr {$x_ch + 14.2}] [expr {$y_iso + $iso_top + 0.2}] [expr {$x_ch + 19.8}] [expr {$y_iso + $iso_top + 2.5}]
+
+set RD1 [cell lna_input XRD1]
+set x_rd1 [expr {$x_ch + 8.5}]
+set y_rd1 [expr {$y_iso + $iso_top + 9}]
+place $RD1 $x_rd1 $y_rd1
+set top_pin [pin_top $RD1]
+at $x_rd1 $y_rd1
+r m1 [expr {$x_ch + 0.3 - $x_rd1}] -1.9 [expr {[wide $RD1] - 0.2}] -0.13
+stack 1 7 [expr {$x_ch + 0.4}] [expr {$y_rd1 - 1.8}] [expr {$x_ch + 5.6}] [expr {$y_rd1 + 0.3}]
+r m1 0.02 $top_pin [expr {$x_ch + 19.9 - $x_rd1}] [expr {$top_pin + 2.4}]
+stack 1 7 [expr {$x_ch + 14.2}] [expr {$y_rd1 + $top_pin + 0.2}] [expr {$x_ch + 19.8}] [expr {$y_rd1 + $top_pin + 2.3}]
+
+# right of the channel: CL1 and the other rail decoupling caps
+set x [expr {$x_ch + 28}]
+place $CL1 $x $y_row1
+set x_cl1 $x
+rect m6 [expr {$x_ch + 14}] [expr {$y_iso + $iso_top}] [expr {$x + 2}] [expr {$y_iso + $iso_top + 2.8}]
+set x [expr {$x + [mim_w $CL1] + 1.2 + $gap}]
+set row1_right {}
+foreach c [lrange $CD 2 end-1] {
+    place $c $x $y_row1
+    lappend row1_right $x $c
+    rect m6 [expr {$x + 2}] $Yr1 [expr {$x + [mim_w $c] - 2}] $y_row1
+    set x [expr {$x + [mim_w $c] + 1.2 + $gap}]
+}
+set x_right_end [expr {$x - $gap - 0.6}]
+rect m5 [expr {$x_cl1 - 0.6}] [expr {$y_row1 - 0.6}] $x_right_end $row1_top
+
+# ROW 2 LEFT: FOLLOWER AND THE SECOND GATE FILTER CAP
+set row2 [expr {$row1_top + 8}]
+set M1 [entry lna_rail XM1]
+set follower [lindex $M1 1]
+set rows [lindex $M1 3]
+regexp {_ng([0-9]+)$} $follower -> ng
+set X 12
+set pitch 15
+set x_end [expr {$X + 0.23 + 1.38 * $ng}]
+for {set row 0} {$row < $rows} {incr row} {
+    set Y [expr {$row2 + 4 + $row * $pitch}]
+    place $follower $X $Y
+    at $X $Y
+    for {set k 0} {$k < $ng} {incr k} {
+        set xg [expr {0.34 + 1.38 * $k}]
+        r poly $xg -1.2 [expr {$xg + 1.0}] -0.18
+        r pc [expr {$xg + 0.15}] -1.05 [expr {$xg + 0.85}] -0.55
+    }
+    r m1 -0.27 -1.3 [expr {$x_end - $X + 3.2}] -0.4
+    s 1 3 [expr {$x_end - $X + 1.4}] -1.2 [expr {$x_end - $X + 3.1}] -0.5
+    for {set k 0} {$k <= $ng} {incr k} {
+        set xs [expr {0.07 + 1.38 * $k}]
+        if {$k % 2 == 0} {
+            r m1 [expr {$xs - 0.07}] 0.3 [expr {$xs + 0.23}] 1.3
+            r via1 [expr {$xs - 0.025}] 0.4 [expr {$xs + 0.185}] 1.2
+            r m2 [expr {$xs - 0.07}] -3.5 [expr {$xs + 0.23}] 1.3
+        } else {
+            r m1 [expr {$xs - 0.07}] 6.7 [expr {$xs + 0.23}] 7.7
+            r via1 [expr {$xs - 0.025}] 6.8 [expr {$xs + 0.185}] 7.6
+            r m2 [expr {$xs - 0.07}] 6.7 [expr {$xs + 0.23}] 10.6
+        }
+    }
+    r m2 -3.0 -3.5 [expr {$x_end - $X}] -1.7
+    s 2 3 -3.0 -3.4 -1.0 -1.8
+    r m2 -6.0 8.8 [expr {$x_end - $X}] 10.6
+    s 2 3 -6.0 8.9 -4.0 10.5
+}
+set y_top_row [expr {$row2 + 4 + ($rows - 1) * $pitch}]
+rect m3 [expr {$X - 6}] [expr {$row2 + 12.8}] [expr {$X - 4}] [expr {$y_top_row + 10.6}]
+rect m3 [expr {$X - 3}] [expr {$row2 - 5}] [expr {$X - 1}] [expr {$y_top_row - 1.7}]
+rect m3 [expr {$x_end + 1.4}] [expr {$row2 - 5}] [expr {$x_end + 3.1}] [expr {$y_top_row - 0.4}]
+
+# rail: source column down to a TopMetal1 tab on the first decoupling cap
+stack 3 6 [expr {$X - 3}] [expr {$row2 - 5}] [expr {$X - 1}] [expr {$row2 - 3}]
+rect m6 [expr {$X - 3.35}] [expr {$row1_top - 4}] [expr {$X - 0.65}] [expr {$row2 - 2.65}]
+
+# vdd: the top drain bus grows into a stack up to the pin
+set y_vdd [expr {$y_top_row + 8.8}]
+rect m2 [expr {$X + 100}] $y_vdd [expr {$X + 112}] [expr {$y_vdd + 2.6}]
+stack 2 7 [expr {$X + 100.2}] [expr {$y_vdd + 0.2}] [expr {$X + 111.8}] [expr {$y_vdd + 2.4}]
+
+# g: gate column to the second gate cap, which bridges to the first
+set CG1 [lindex $CG 1]
+set x_cg1 [expr {$x_end + 9}]
+place $CG1 $x_cg1 $row2
+stack 3 6 [expr {$x_end + 1.4}] [expr {$row2 - 5}] [expr {$x_end + 3.1}] [expr {$row2 - 3}]
+rect m6 [expr {$x_end + 1.05}] [expr {$row2 - 5.35}] [expr {$x_cg1 + 2}] [expr {$row2 - 2.65}]
+rect m6 [expr {$x_cg1 + 1}] [expr {$row2 - 5.35}] [expr {$x_cg1 + 6}] [expr {$row2 + 1}]
+lassign [lrange $row1_left 4 5] x_cg0 CG0
+rect m6 [expr {max($x_cg0, $x_cg1) + 8}] [expr {$y_row1 + [mim_l $CG0] - 1}] [expr {min($x_cg0 + [mim_w $CG0], $x_cg1 + [mim_w $CG1]) - 8}] [expr {$row2 + 1}]
+rect m5 [expr {$x_cg1 - 0.6}] [expr {$row1_top - 1}] [expr {$x_cg1 + [mim_w $CG1] + 0.6}] $row2
+
+# ROW 2 RIGHT: DIVIDER, DIODE STACK, GATE RESISTOR, LAST DECOUPLING CAP
+set RF [cell lna_rail XRF]
+set RTOP [cell lna_rail XRTOP]
+set RBOT [cell lna_rail XRBOT]
+set y2 [expr {$row2 + 2}]
+set x_rf [expr {$x_ch + 30}]
+place $RF $x_rf $y2
+set x_rtop [expr {$x_rf + [wide $RF] + 4}]
+place $RTOP $x_rtop $y2
+set x_rbot [expr {$x_rtop + 5}]
+place $RBOT $x_rbot $y2
+set x_qd2 [expr {$x_rbot + 12}]
+set x_qd1 [expr {$x_qd2 + 10}]
+set y_qd [expr {$y2 + 6}]
+place [cell lna_rail XQD2] $x_qd2 $y_qd
+place [cell lna_rail XQD1] $x_qd1 $y_qd
+
+# vref: RF, RTOP and RBOT on one Metal2 line under their feet
+set vref [list $x_rf $x_rtop $x_rbot]
+foreach x $vref {
+    rect m1 [expr {$x + 0.02}] [expr {$y2 - 3.1}] [expr {$x + 0.48}] [expr {$y2 - 0.13}]
+    stack 1 2 [expr {$x + 0.1}] [expr {$y2 - 3.0}] [expr {$x + 0.4}] [expr {$y2 - 2.4}]
+}
+rect m2 $x_rf [expr {$y2 - 3.1}] [expr {$x_rbot + 0.5}] [expr {$y2 - 2.3}]
+
+# stk: RBOT's far end to the diode-connected QD2
+set x_stk [expr {$x_rbot + [wide $RBOT] - 0.45}]
+rect m1 [expr {$x_stk - 0.24}] [expr {$y2 - 1.7}] [expr {$x_stk + 0.22}] [expr {$y2 - 0.13}]
+stack 1 2 [expr {$x_stk - 0.16}] [expr {$y2 - 1.6}] [expr {$x_stk + 0.14}] [expr {$y2 - 1.0}]
+rect m2 [expr {$x_stk - 0.26}] [expr {$y2 - 1.7}] [expr {$x_qd2 - 1.9}] [expr {$y2 - 0.9}]
+rect m2 [expr {$x_qd2 - 2.6}] [expr {$y2 - 1.7}] [expr {$x_qd2 - 1.9}] [expr {$y_qd + 0.5}]
+
+proc diode {x y} {
+    at $x $y
+    r m1 -2.6 1.01 0.925 2.0
+    r m1 -2.6 -2.0 0.975 -1.02
+    r m1 -2.6 -2.0 -1.9 2.0
+    r via1 -2.5 -0.35 -2.0 0.35
+}
+diode $x_qd2 $y_qd
+diode $x_qd1 $y_qd
+# mid: QD2 emitter to QD1's diode
+rect m2 $x_qd2 [expr {$y_qd - 0.5}] [expr {$x_qd1 - 1.9}] [expr {$y_qd + 0.5}]
+# QD1 emitter to the Metal5 plane below
+at $x_qd1 $y_qd
+r m2 0 -0.5 3.5 0.5
+s 2 5 2.5 -0.5 3.5 0.5
+r m5 2.4 [expr {$row1_top - 1 - $y_qd}] 3.6 0.6
+
+# g: RF's far end on Metal3 across the channel to the gate column
+set x_g [expr {$x_rf + [wide $RF] - 0.45}]
+rect m1 [expr {$x_g - 0.24}] [expr {$y2 - 1.8}] [expr {$x_g + 0.22}] [expr {$y2 - 0.13}]
+stack 1 3 [expr {$x_g - 0.16}] [expr {$y2 - 1.7}] [expr {$x_g + 0.14}] [expr {$y2 - 0.9}]
+rect m3 [expr {$x_end + 1.4}] [expr {$y2 - 1.8}] [expr {$x_g + 0.24}] [expr {$y2 - 0.8}]
+
+# vdd: RTOP's top on Metal4 to the follower's drain stack
+set rtop_top [expr {$y2 + [pin_top $RTOP]}]
+rect m1 [expr {$x_rtop + 0.02}] $rtop_top [expr {$x_rtop + 0.48}] [expr {$rtop_top + 1.2}]
+stack 1 4 [expr {$x_rtop + 0.1}] [expr {$rtop_top + 0.1}] [expr {$x_rtop + 0.4}] [expr {$rtop_top + 1.1}]
+rect m4 $x_rtop $rtop_top [expr {$x_rtop + 0.5}] [expr {$y_vdd + 2.5}]
+rect m4 [expr {$X + 100.1}] [expr {$y_vdd + 0.1}] [expr {$x_rtop + 0.5}] [expr {$y_vdd + 2.5}]
+
+set CD4 [lindex $CD end]
+set x_cd4 [expr {$x_qd1 + 10}]
+place $CD4 $x_cd4 $row2
+set x_cd4_end [expr {$x_cd4 + [mim_w $CD4] + 0.6}]
+rect m5 [expr {$x_cd4 - 0.6}] [expr {$row1_top - 1}] [expr {min($x_cd4_end, $x_right_end)}] $row2
+lassign [lrange $row1_right end-1 end] x_below c_below
+rect m6 [expr {max($x_cd4, $x_below) + 2}] [expr {$row1_top - 2}] [expr {min($x_cd4 + [mim_w $CD4], $x_below + [mim_w $c_below]) - 2}] [expr {$row2 + 1}]
+
+# BIAS BAND
+set x_ct1 100
+set x_ct2 [expr {$x2}]
+place $CT1 $x_ct1 $y_bias_cap
+place $CT2 $x_ct2 $y_bias_cap
+foreach {x c net} [list $x_ct1 $CT1 t1 $x_ct2 $CT2 t2] {
+    set plate_top [expr {$y_bias_cap + [mim_l $c]}]
+    rect m5 $x [expr {$plate_top - 1}] [expr {$x + 20}] [expr {$Yv0 + 1}]
+    set xt [expr {$x + [mim_w $c] - 10}]
+    rect m6 $xt [expr {$plate_top - 1}] [expr {$xt + 6}] [expr {$plate_top + 3.5}]
+    stack 2 6 [expr {$xt + 0.4}] [expr {$plate_top + 1.5}] [expr {$xt + 5.6}] [expr {$plate_top + 3.2}]
+    rect m2 [expr {$xt + 0.3}] [expr {$plate_top + 1.4}] [expr {$xt + 1.3}] [expr {$track($net) + 1}]
+    stack 2 3 [expr {$xt + 0.3}] $track($net) [expr {$xt + 1.3}] [expr {$track($net) + 1}]
+}
+
+# resistor with pins at its foot (b odd) or at both ends; nets by track or wire
+proc foot {x y} {
+    rect m1 [expr {$x + 0.02}] [expr {$y - 2.2}] [expr {$x + 0.98}] [expr {$y - 0.13}]
+    stack 1 2 [expr {$x + 0.1}] [expr {$y - 2.1}] [expr {$x + 0.9}] [expr {$y - 1.0}]
+}
+proc up_to {x y net} {
+    global track
+    rect m2 [expr {$x + 0.0}] [expr {$y - 2.2}] [expr {$x + 1.0}] [expr {$track($net) + 1}]
+    stack 2 3 $x $track($net) [expr {$x + 1.0}] [expr {$track($net) + 1}]
+}
+
+set RT1 [cell lna_bias XRT1]
+set RT2 [cell lna_bias XRT2]
+set y_rt 8
+set x_rt1 [expr {$x_qr1 - 20}]
+set x_rt2 [expr {$x_qr2 - 20}]
+foreach {x c a b} [list $x_rt1 $RT1 t1 br1 $x_rt2 $RT2 t2 br2] {
+    place $c $x $y_rt
+    set xb [expr {$x + [wide $c] - 1.18}]
+    foot $x $y_rt
+    foot $xb $y_rt
+    up_to $x $y_rt $a
+    up_to $xb $y_rt $b
+}
+
+# iref pin and the two series resistors
+set RS1 [cell lna_bias XRS1]
+set RS2B [cell lna_bias XRS2]
+set x_rs1 [expr {$x_ct1 + [mim_w $CT1] + 12}]
+set x_rs2b [expr {$x_rs1 + 6}]
+set y_rs 20
+place $RS1 $x_rs1 $y_rs
+place $RS2B $x_rs2b $y_rs
+foot $x_rs1 $y_rs
+foot $x_rs2b $y_rs
+rect m2 $x_rs1 [expr {$y_rs - 2.2}] [expr {$x_rs2b + 1}] [expr {$y_rs - 1.0}]
+set x_iref [expr {$x_rs1 + 1}]
+stack 2 7 $x_iref 0.5 [expr {$x_iref + 4}] 3.5
+rect m2 $x_iref 0.4 [expr {$x_iref + 1}] [expr {$y_rs - 1.0}]
+pin iref 5 $x_iref 0 [expr {$x_iref + 4}] 3.5
+foreach {x c net} [list $x_rs1 $RS1 t1 $x_rs2b $RS2B t2] {
+    set y_top [expr {$y_rs + [pin_top $c]}]
+    rect m1 [expr {$x + 0.02}] $y_top [expr {$x + 0.98}] [expr {$y_top + 1.2}]
+    stack 1 2 [expr {$x + 0.1}] [expr {$y_top + 0.1}] [expr {$x + 0.9}] [expr {$y_top + 1.1}]
+    rect m2 $x $y_top [expr {$x + 1}] [expr {$track($net) + 1}]
+    stack 2 3 $x $track($net) [expr {$x + 1}] [expr {$track($net) + 1}]
+}
+
+# tracks
+proc track_line {net x_from x_to} {
+    global track
+    rect m3 [expr {$x_from - 0.5}] $track($net) [expr {$x_to + 1.5}] [expr {$track($net) + 1}]
+}
+track_line t1 $x_rb1 [expr {$x_qr1 - 4.5}]
+track_line t2 [expr {$x_ct2 + [mim_w $CT2] - 10}] [expr {$x_qr2 - 4.5}]
+track_line t2 [expr {$x_rs2b}] [expr {$x_ct2 + [mim_w $CT2] - 10}]
+track_line br1 $x_rt1 $x_qr1
+track_line br2 $x_rt2 $x_qr2
+
+# EDGES AND STRAPS
+set x_max [expr {max($x_out + 12, $x_right_end + 4, $x_cd4_end + 4)}]
+set y_max [expr {max($y_vdd + 8, $y2 + [top $RF] + 4)}]
+
+# vss strap, substrate ties and the Metal5 risers to the top band
+rect m5 0 $Yv0 $x_max $Yv1
+rect m6 0 $Yv0 $x_max $Yv1
+rect m7 0 $Yv0 $x_max $Yv1
+rect via5 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 0.5}] [expr {$Yv1 - 0.5}]
+rect via6 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 0.5}] [expr {$Yv1 - 0.5}]
+for {set x 8} {$x < $x_max - 8} {set x [expr {$x + 20}]} {
+    set clear 1
+    foreach c $crossings {
+        if {abs($c - $x - 2.5) < 6} {set clear 0}
+    }
+    if {$clear} {tap $x [expr {$Yv0 + 1}]}
+}
+rect m5 0 $Yv0 3 $row1_top
+rect m5 [expr {$x_max - 3}] $Yv0 $x_max $row1_top
+rect m5 [expr {$x_right_end - 1}] [expr {$y_row1 - 0.6}] $x_max $row1_top
+pin vss 4 0 $Yv0 4 $Yv1
+
+# rail strap
+rect m6 0 $Yr0 $x_max $Yr1
+rect m7 0 $Yr0 $x_max $Yr1
+rect via6 0.5 [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
+pin rail 11 [expr {$x_max - 4}] $Yr0 $x_max $Yr1
+
+# rfout and c2 at the right edge
+rect m7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] $x_max [expr {$YR + 4}]
+pin rfout 2 [expr {$x_max - 4}] [expr {$YR + 0.1}] $x_max [expr {$YR + 4}]
+rect via6 [expr {$x_out - 4}] [expr {$YR + 8}] [expr {$x_out - 1}] [expr {$YR + 12}]
+rect m7 [expr {$x_out - 4}] [expr {$YR + 8}] [expr {$x_out}] [expr {$Yr0 - 7}]
+rect m7 [expr {$x_out - 4}] [expr {$Yr0 - 12}] $x_max [expr {$Yr0 - 7}]
+pin c2 10 [expr {$x_max - 4}] [expr {$Yr0 - 12}] $x_max [expr {$Yr0 - 7}]
+
+# c1 and rail1 at the top edge
+rect m7 [expr {$x_ch + 0.4}] [expr {$Yr1 + 2.6}] [expr {$x_ch + 5.6}] $y_max
+pin c1 9 [expr {$x_ch + 0.4}] [expr {$y_max - 4}] [expr {$x_ch + 5.6}] $y_max
+rect m7 [expr {$x_ch + 14.2}] [expr {$y_iso + $iso_top + 0.2}] [expr {$x_ch + 19.8}] $y_max
+pin rail1 12 [expr {$x_ch + 14.2}] [expr {$y_max - 4}] [expr {$x_ch + 19.8}] $y_max
+
+# vdd at the top edge
+rect m7 [expr {$X + 100.2}] [expr {$y_vdd + 0.2}] [expr {$X + 111.8}] $y_max
+pin vdd 3 [expr {$X + 100.2}] [expr {$y_max - 4}] [expr {$X + 111.8}] $y_max
+
+gds write build/klamp_core.gds
+quit -noprompt
