@@ -86,7 +86,7 @@ proc pin {name index x1 y1 x2 y2} {
 }
 
 # FLOORPLAN
-set P 7.0                                   ;# array pitch
+set P 7.1                                   ;# array pitch, pSD 0.31 apart
 set n1 [llength [members lna_input XQ1]]
 set n2 [llength [members lna_second XQ2]]
 set npn [lindex [members lna_input XQ1] 0]
@@ -339,7 +339,7 @@ foreach c [list [lindex $CD 0] [lindex $CD 1] [lindex $CG 0]] {
 }
 set x_left_end [expr {$x - $gap - 0.6}]
 set row1_top [expr {$y_row1 + [mim_l [lindex $CD 0]] + 0.6}]
-rect m5 0 [expr {$y_row1 - 0.6}] $x_left_end $row1_top
+rect m5 0 [expr {$y_row1 - 0.6}] $x_left_end [expr {$y_row1 + 5}]
 foreach {x c} [lrange $row1_left 0 3] {
     rect m6 [expr {$x + 2}] $Yr1 [expr {$x + [mim_w $c] - 2}] $y_row1
 }
@@ -388,7 +388,7 @@ foreach c [lrange $CD 2 end-1] {
     set x [expr {$x + [mim_w $c] + 1.2 + $gap}]
 }
 set x_right_end [expr {$x - $gap - 0.6}]
-rect m5 [expr {$x_cl1 - 0.6}] [expr {$y_row1 - 0.6}] $x_right_end $row1_top
+rect m5 [expr {$x_cl1 - 0.6}] [expr {$y_row1 - 0.6}] $x_right_end [expr {$y_row1 + 5}]
 
 # ROW 2 LEFT: FOLLOWER AND THE SECOND GATE FILTER CAP
 set row2 [expr {$row1_top + 8}]
@@ -423,6 +423,10 @@ for {set row 0} {$row < $rows} {incr row} {
         }
     }
     r m2 -3.0 -3.5 [expr {$x_end - $X}] -1.7
+    r psd -0.27 -3.2 [expr {$x_end - $X}] -2.2
+    r m1 [expr {0.5 - $X}] -3.3 [expr {$x_end - $X}] -2.1
+    r psc -0.1 -3.0 [expr {$x_end - $X - 0.2}] -2.4
+    s 1 5 [expr {0.5 - $X}] -3.2 [expr {2.5 - $X}] -2.2
     s 2 3 -3.0 -3.4 -1.0 -1.8
     r m2 -6.0 8.8 [expr {$x_end - $X}] 10.6
     s 2 3 -6.0 8.9 -4.0 10.5
@@ -450,7 +454,7 @@ rect m6 [expr {$x_end + 1.05}] [expr {$row2 - 5.35}] [expr {$x_cg1 + 2}] [expr {
 rect m6 [expr {$x_cg1 + 1}] [expr {$row2 - 5.35}] [expr {$x_cg1 + 6}] [expr {$row2 + 1}]
 lassign [lrange $row1_left 4 5] x_cg0 CG0
 rect m6 [expr {max($x_cg0, $x_cg1) + 8}] [expr {$y_row1 + [mim_l $CG0] - 1}] [expr {min($x_cg0 + [mim_w $CG0], $x_cg1 + [mim_w $CG1]) - 8}] [expr {$row2 + 1}]
-rect m5 [expr {$x_cg1 - 0.6}] [expr {$row1_top - 1}] [expr {$x_cg1 + [mim_w $CG1] + 0.6}] $row2
+rect m5 [expr {$x_cg1 - 0.6}] [expr {$y_row1 + [mim_l $CG0]}] [expr {$x_cg1 + [mim_w $CG1] + 0.6}] $row2
 
 # ROW 2 RIGHT: DIVIDER, DIODE STACK, GATE RESISTOR, LAST DECOUPLING CAP
 set RF [cell lna_rail XRF]
@@ -613,9 +617,9 @@ for {set x 8} {$x < $x_max - 8} {set x [expr {$x + 20}]} {
     }
     if {$clear} {tap $x [expr {$Yv0 + 1}]}
 }
-rect m5 0 $Yv0 3 $row1_top
-rect m5 [expr {$x_max - 3}] $Yv0 $x_max $row1_top
-rect m5 [expr {$x_right_end - 1}] [expr {$y_row1 - 0.6}] $x_max $row1_top
+rect m5 0 $Yv0 3 [expr {$y_top_row + 8}]
+rect m5 [expr {$x_max - 3}] $Yv0 $x_max [expr {$y_row1 + 5}]
+rect m5 [expr {$x_right_end - 1}] [expr {$y_row1 - 0.6}] $x_max [expr {$y_row1 + 5}]
 pin vss 4 0 $Yv0 4 $Yv1
 
 # rail strap
