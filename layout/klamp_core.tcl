@@ -130,6 +130,8 @@ set x_cout [expr {$x_qr2 + 8}]
 # One column: emitter from the device's Metal2 up to a TopMetal1 island under
 # the TopMetal2 emitter strap, collector up to the TopMetal1 strap above the
 # row, base down to the TopMetal1 strap below it. Every device gets the same.
+# The collector and base stacks are single narrow pads, set well away from the
+# emitter, because their side-wall capacitance loads b1, c1 and e1.
 proc column {x y} {
     at $x $y
     r m3 -1.0 -0.7 1.0 0.7
@@ -138,16 +140,14 @@ proc column {x y} {
     r via2 -0.85 -0.6 0.85 0.6
     r via3 -0.85 -0.6 0.85 0.6
     r via4 -0.85 -0.6 0.85 0.6
-    r m6 -1.45 -1.0 1.45 1.0
+    r m6 -1.1 -1.0 1.1 1.0
     r via5 -1.0 -0.5 1.0 0.5
 
-    r m1 -0.925 1.01 0.925 3.8
-    s 1 5 -0.8 1.55 0.8 3.7
-    r via5 -0.8 3.0 0.8 3.7
+    r m1 -0.41 1.01 0.41 4.01
+    s 1 6 -0.31 3.29 0.31 3.91
 
-    r m1 -0.975 -3.8 0.975 -1.02
-    s 1 5 -0.8 -3.7 0.8 -1.55
-    r via5 -0.8 -3.7 0.8 -3.0
+    r m1 -0.41 -4.01 0.41 -1.02
+    s 1 6 -0.31 -3.91 0.31 -3.29
 }
 proc emitter_via {x y} {
     at $x $y
@@ -155,9 +155,9 @@ proc emitter_via {x y} {
 }
 
 proc straps {x_first x_last y} {
-    rect m6 [expr {$x_first - 3.5}] [expr {$y - 14}] [expr {$x_last + 3.5}] [expr {$y - 2.64}]
-    rect m6 [expr {$x_first - 3.5}] [expr {$y + 2.64}] [expr {$x_last + 3.5}] [expr {$y + 14}]
-    rect m7 [expr {$x_first - 1.5}] [expr {$y - 2}] [expr {$x_last + 1.5}] [expr {$y + 2}]
+    rect m6 [expr {$x_first - 1.5}] [expr {$y - 5.9}] [expr {$x_last + 1.5}] [expr {$y - 2.9}]
+    rect m6 [expr {$x_first - 1.5}] [expr {$y + 2.9}] [expr {$x_last + 1.5}] [expr {$y + 5.9}]
+    rect m7 [expr {$x_first - 1.5}] [expr {$y - 1.5}] [expr {$x_last + 1.5}] [expr {$y + 1.5}]
 }
 
 # stage 1
@@ -236,20 +236,20 @@ s 2 3 0.0 [expr {$track(t1) - $y_rb1}] 1.0 [expr {$track(t1) - $y_rb1 + 1}]
 lappend crossings [expr {$x_rb1 + 0.5}]
 
 # b1: TopMetal1 riser from the base strap, out on TopMetal2
-rect m6 $x_riser [expr {$YR - 14}] [expr {$x_riser + 6}] [expr {$YR + 14}]
-rect m6 $x_riser [expr {$YR - 14}] [expr {$x1 - 3.5}] [expr {$YR - 2.64}]
-rect m7 0 [expr {$YR + 8}] [expr {$x_riser + 6}] [expr {$YR + 14}]
-rect via6 [expr {$x_riser + 0.5}] [expr {$YR + 8.5}] [expr {$x_riser + 5.5}] [expr {$YR + 13.5}]
-pin b1 7 0 [expr {$YR + 8}] 4 [expr {$YR + 14}]
+rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x_riser + 3}] [expr {$YR + 13}]
+rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x1 - 1.5}] [expr {$YR - 2.9}]
+rect m7 0 [expr {$YR + 9}] [expr {$x_riser + 3}] [expr {$YR + 13}]
+rect via6 [expr {$x_riser + 0.5}] [expr {$YR + 9.5}] [expr {$x_riser + 2.5}] [expr {$YR + 12.5}]
+pin b1 7 0 [expr {$YR + 9}] 4 [expr {$YR + 13}]
 
 # e1: the stage-1 emitter strap runs on to the edge
-rect m7 0 [expr {$YR - 2}] $x1 [expr {$YR + 2}]
-pin e1 8 0 [expr {$YR - 2}] 4 [expr {$YR + 2}]
+rect m7 0 [expr {$YR - 1.5}] $x1 [expr {$YR + 1.5}]
+pin e1 8 0 [expr {$YR - 1.5}] 4 [expr {$YR + 1.5}]
 
 # INTERSTAGE
 # C12 top plate joins the c1 strap, which runs over QR1
 place $C12 $x_c12 [expr {$YR - 14}]
-rect m6 [expr {$x1_last + 3}] [expr {$YR + 2.64}] [expr {$x_c12 + 1}] [expr {$YR + 14}]
+rect m6 [expr {$x1_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_c12 + 1}] [expr {$YR + 5.9}]
 
 set y_rs2 [expr {$YR - 10}]
 place $RS2 $x_rs2 $y_rs2
@@ -265,8 +265,9 @@ r m5 [expr {[wide $RS2] - 3.1}] [expr {$rs2_top + 0.5}] [expr {$x_cf2 - $x_rs2}]
 # CF2 bottom plate is b2: Metal5 on to a TopVia1 under the stage-2 base strap
 set y_cf2 [expr {$YR - 13}]
 place $CF2 $x_cf2 $y_cf2
-rect m5 [expr {$x_cf2 + [mim_w $CF2]}] [expr {$YR - 13.1}] [expr {$x2 - 1.4}] [expr {$YR - 9.4}]
-rect via5 [expr {$x2 - 3.0}] [expr {$YR - 13}] [expr {$x2 - 1.5}] [expr {$YR - 9.5}]
+rect m5 [expr {$x_cf2 + [mim_w $CF2]}] [expr {$YR - 5.5}] [expr {$x2 - 1.7}] [expr {$YR - 3.3}]
+rect m6 [expr {$x2 - 4.0}] [expr {$YR - 5.9}] $x2 [expr {$YR - 2.9}]
+rect via5 [expr {$x2 - 3.5}] [expr {$YR - 5.4}] [expr {$x2 - 1.8}] [expr {$YR - 3.4}]
 
 # RF2 from the CF2 top plate (fb2) up and over to the c2 strap
 set RF2 [cell lna_second XRF2]
@@ -280,8 +281,8 @@ s 1 6 0.1 -2.4 1.9 -0.3
 r m6 -0.25 [expr {$y_cf2 + [mim_l $CF2] - 0.5 - $y_rf2}] 2.25 -2.0
 r m1 0.02 $rf2_top 1.98 [expr {$rf2_top + 2.2}]
 s 1 6 0.1 [expr {$rf2_top + 0.2}] 1.9 [expr {$rf2_top + 2.1}]
-r m6 -0.25 [expr {$rf2_top - 0.15}] [expr {$x2 + 3 - $x_rf2}] [expr {$rf2_top + 2.45}]
-r m6 [expr {$x2 - 3.5 - $x_rf2}] [expr {$YR + 13 - $y_rf2}] [expr {$x2 + 3 - $x_rf2}] [expr {$rf2_top + 2.45}]
+r m6 -0.25 [expr {$rf2_top - 0.15}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 2.45}]
+r m6 [expr {$x2 - 1.5 - $x_rf2}] [expr {$YR + 5 - $y_rf2}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 2.45}]
 
 # RB2 at the end of the stage-2 base strap
 set RB2 [cell lna_bias XRB2]
@@ -291,13 +292,13 @@ set top_pin [pin_top $RB2]
 at $x_rb2 $y_rb2
 r m1 0.02 $top_pin 0.98 [expr {$top_pin + 1.6}]
 s 1 6 0.1 [expr {$top_pin + 0.2}] 0.9 [expr {$top_pin + 1.5}]
-r m6 -0.5 0 1.5 [expr {$top_pin + 1.85}]
+r m6 -0.5 [expr {$top_pin - 0.4}] 1.5 [expr {$top_pin + 1.85}]
 r m1 0.02 -1.9 0.98 -0.13
 s 1 2 0.1 -1.8 0.9 -0.5
 r m2 0.0 [expr {$track(t2) - $y_rb2}] 1.0 -0.5
 s 2 3 0.0 [expr {$track(t2) - $y_rb2}] 1.0 [expr {$track(t2) - $y_rb2 + 1}]
 lappend crossings [expr {$x_rb2 + 0.5}]
-rect m6 [expr {$x2_last + 3}] [expr {$YR - 14}] [expr {$x_rb2 + 1.5}] [expr {$YR - 2.64}]
+rect m6 [expr {$x2_last + 1.5}] [expr {$YR - 5.9}] [expr {$x_rb2 + 1.5}] [expr {$YR - 2.9}]
 
 # RD2 from the c2 strap up to the rail strap
 set RD2 [cell lna_second XRD2]
@@ -308,7 +309,7 @@ set top_pin [pin_top $RD2]
 at $x_rd2 $y_rd2
 r m1 0.02 -3.0 1.98 -0.13
 s 1 6 0.1 -2.9 1.9 -0.9
-r m6 -0.25 [expr {$YR + 13 - $y_rd2}] 2.25 -1.5
+r m6 -0.25 [expr {$YR + 5 - $y_rd2}] 2.25 -1.5
 r m1 0.02 $top_pin 1.98 [expr {$top_pin + 1.5}]
 s 1 3 0.1 [expr {$top_pin + 0.1}] 1.9 [expr {$top_pin + 1.4}]
 r m3 0.0 $top_pin 2.0 [expr {$Yr0 + 4 - $y_rd2}]
@@ -317,7 +318,7 @@ s 3 6 0.0 [expr {$Yr0 + 2 - $y_rd2}] 2.0 [expr {$Yr0 + 4 - $y_rd2}]
 # OUTPUT
 place $COUT $x_cout [expr {$YR - 2}]
 set w [mim_w $COUT]
-rect m6 [expr {$x2_last + 3}] [expr {$YR + 2.64}] [expr {$x_cout + 1}] [expr {$YR + 14}]
+rect m6 [expr {$x2_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_cout + 1}] [expr {$YR + 5.9}]
 set x_out [expr {$x_cout + $w}]
 rect m5 $x_out $YR [expr {$x_out + 6.6}] [expr {$YR + 4.1}]
 stack 5 7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] [expr {$x_out + 6.5}] [expr {$YR + 4}]
@@ -347,10 +348,10 @@ foreach {x c} [lrange $row1_left 0 3] {
 # channel for c1 and rail1 up to the top edge
 set x_ch [expr {$x_left_end + 4}]
 if {$x_ch + 6 > $x_c12 + [mim_w $C12]} {error "the c1 channel left the c1 strap"}
-rect m6 $x_ch [expr {$YR + 13}] [expr {$x_ch + 6}] [expr {$Yr0 - 2.4}]
-rect via5 [expr {$x_ch + 0.4}] [expr {$Yr0 - 4.6}] [expr {$x_ch + 5.6}] [expr {$Yr0 - 2.5}]
-rect m5 [expr {$x_ch + 0.3}] [expr {$Yr0 - 4.7}] [expr {$x_ch + 5.7}] [expr {$Yr1 + 5.1}]
-stack 5 7 [expr {$x_ch + 0.4}] [expr {$Yr1 + 2.6}] [expr {$x_ch + 5.6}] [expr {$Yr1 + 5}]
+rect m6 $x_ch [expr {$YR + 5}] [expr {$x_ch + 3}] [expr {$Yr0 - 2.4}]
+rect via5 [expr {$x_ch + 0.4}] [expr {$Yr0 - 4.6}] [expr {$x_ch + 2.6}] [expr {$Yr0 - 2.5}]
+rect m5 [expr {$x_ch + 0.3}] [expr {$Yr0 - 4.7}] [expr {$x_ch + 2.7}] [expr {$Yr1 + 5.1}]
+stack 5 7 [expr {$x_ch + 0.4}] [expr {$Yr1 + 2.6}] [expr {$x_ch + 2.6}] [expr {$Yr1 + 5}]
 
 set RISO [cell lna_rail XRISO]
 set x_iso [expr {$x_ch + 10}]
@@ -370,7 +371,7 @@ place $RD1 $x_rd1 $y_rd1
 set top_pin [pin_top $RD1]
 at $x_rd1 $y_rd1
 r m1 [expr {$x_ch + 0.3 - $x_rd1}] -1.9 [expr {[wide $RD1] - 0.2}] -0.13
-stack 1 7 [expr {$x_ch + 0.4}] [expr {$y_rd1 - 1.8}] [expr {$x_ch + 5.6}] [expr {$y_rd1 + 0.3}]
+stack 1 7 [expr {$x_ch + 0.4}] [expr {$y_rd1 - 1.8}] [expr {$x_ch + 2.6}] [expr {$y_rd1 + 0.3}]
 r m1 0.02 $top_pin [expr {$x_ch + 19.9 - $x_rd1}] [expr {$top_pin + 2.4}]
 stack 1 7 [expr {$x_ch + 14.2}] [expr {$y_rd1 + $top_pin + 0.2}] [expr {$x_ch + 19.8}] [expr {$y_rd1 + $top_pin + 2.3}]
 
@@ -637,10 +638,10 @@ rect m7 [expr {$x_out - 4}] [expr {$Yr0 - 12}] $x_max [expr {$Yr0 - 7}]
 pin c2 10 [expr {$x_max - 4}] [expr {$Yr0 - 12}] $x_max [expr {$Yr0 - 7}]
 
 # c1 and rail1 at the top edge
-rect m7 [expr {$x_ch + 0.4}] [expr {$Yr1 + 2.6}] [expr {$x_ch + 5.6}] $y_max
-pin c1 9 [expr {$x_ch + 0.4}] [expr {$y_max - 4}] [expr {$x_ch + 5.6}] $y_max
-rect m7 [expr {$x_ch + 14.2}] [expr {$y_iso + $iso_top + 0.2}] [expr {$x_ch + 19.8}] $y_max
-pin rail1 12 [expr {$x_ch + 14.2}] [expr {$y_max - 4}] [expr {$x_ch + 19.8}] $y_max
+rect m7 [expr {$x_ch + 0.4}] [expr {$Yr1 + 2.6}] [expr {$x_ch + 2.6}] $y_max
+pin c1 9 [expr {$x_ch + 0.4}] [expr {$y_max - 4}] [expr {$x_ch + 2.6}] $y_max
+rect m7 [expr {$x_ch + 14.2}] [expr {$y_iso + $iso_top + 0.2}] [expr {$x_ch + 16.6}] $y_max
+pin rail1 12 [expr {$x_ch + 14.2}] [expr {$y_max - 4}] [expr {$x_ch + 16.6}] $y_max
 
 # vdd at the top edge
 rect m7 [expr {$X + 100.2}] [expr {$y_vdd + 0.2}] [expr {$X + 111.8}] $y_max
