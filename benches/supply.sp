@@ -11,7 +11,11 @@ iref vdd iref {iref_bias}
 rsrc rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout vdd 0 iref klamp
+* CORE AND ITS INDUCTORS
+* The core is placed here rather than through klamp, so that its inner nets
+* keep their schematic names on an extracted core too.
+xdut rfin rfout vdd 0 iref lb_in b1 e1 c1 c2 rail rail1 klamp_core
+xinductors lb_in b1 e1 c1 c2 rail rail1 0 klamp_inductors
 
 .control
 set num_threads=1
@@ -24,7 +28,7 @@ print psrr_max_db
 
 * GATE FILTER
 ac dec 50 10 10e6
-let gate = mag(v(xdut.xcore.xrail.g)/v(sup))
+let gate = mag(v(xdut.xrail.g)/v(sup))
 let gate_relative = gate/gate[0]
 meas ac gate_corner_hz when gate_relative=0.70710678 fall=1
 let gate_corner_khz = gate_corner_hz/1000
