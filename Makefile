@@ -37,6 +37,9 @@ build/klamp_core.gds: layout/klamp_core.tcl build/layout/devices.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/klamp_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@if grep -q "^Error\|error while" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
 
+layout-plot: build/klamp_core.gds
+	$(PYTHON_EXE) layout/plot.py build/klamp_core.gds doc/klamp_core_layout.png
+
 fit:
 	tclsh fit/noise_fit.tcl
 
