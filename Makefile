@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
+PYTHON_EXE ?= python3
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES = lna_input lna_second lna_bias lna_rail
@@ -52,7 +53,7 @@ review: netlist
 test: netlist
 	tclsh tests/all.tcl
 
-check: netlist test
+check: netlist test layout
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; status=$$?; \
