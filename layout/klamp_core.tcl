@@ -93,8 +93,24 @@ set npn [lindex [members lna_input XQ1] 0]
 
 set CT1 [cell lna_bias XCT1]
 set CT2 [cell lna_bias XCT2]
-set y_bias_cap 4
-set y_track [expr {$y_bias_cap + max([mim_l $CT1], [mim_l $CT2]) + 7}]
+set CD [members lna_rail XCD]
+set CG [members lna_rail XCG]
+set RF [cell lna_rail XRF]
+set RT1 [cell lna_bias XRT1]
+set M1 [entry lna_rail XM1]
+set follower [lindex $M1 1]
+set rows [lindex $M1 3]
+regexp {_ng([0-9]+)$} $follower -> ng
+set pitch 15                                 ;# follower rows
+
+# Rail block and bias below the vss strap: row B on the bottom edge, row A of
+# caps under the bias tracks. The rail strap is the top edge, so c1 reaches
+# its pin in a few microns.
+set yB 5
+set hB [expr {max(4 + ($rows - 1) * $pitch + 12, [top $RF] + 3, [mim_l [lindex $CG 0]] + 7, [mim_l $CT2] + 7, [top $RT1] + 4)}]
+set yA [expr {$yB + $hB + 8}]
+set rowA_top [expr {$yA + max([mim_l [lindex $CD 0]], [mim_l $CT1]) + 0.6}]
+set y_track [expr {$rowA_top + 6}]
 set track(t1) $y_track
 set track(t2) [expr {$y_track + 2.5}]
 set track(br1) [expr {$y_track + 5}]
@@ -183,9 +199,12 @@ rect m7 [expr {$x2_last - 0.5}] [expr {$Yv1 - 1}] [expr {$x2_last + 3.5}] $YR
 # MIRROR REFERENCES
 # Collector, base and emitter leave the row on Metal2 and run down across the
 # vss strap to the bias tracks.
-set crossings {}
-proc reference {x y collector_track base_track} {
-    global Yv0 Yv1 crossings
+set crossings {}                             ;# x of every line across the vss strap
+set above {}                                 ;# net and x of the drops from the arrays
+proc reference {x y collector base} {
+    global Yv0 Yv1 crossings above track
+    set collector_track $track($collector)
+    set base_track $track($base)
     place $::npn $x $y
     at $x $y
     r m1 -0.925 1.01 0.925 2.9
@@ -203,9 +222,10 @@ proc reference {x y collector_track base_track} {
     r m2 3.7 [expr {$Yv0 + 5 - $y}] 4.5 0.5
     s 2 5 3.7 [expr {$Yv0 + 5.1 - $y}] 4.5 [expr {$Yv1 - 2 - $y}]
     lappend crossings [expr {$x - 4.1}] $x [expr {$x + 4.1}]
+    lappend above $collector [expr {$x - 4.5}] $base [expr {$x - 0.9}]
 }
-reference $x_qr1 $YR $track(t1) $track(br1)
-reference $x_qr2 $YR $track(t2) $track(br2)
+reference $x_qr1 $YR t1 br1
+reference $x_qr2 $YR t2 br2
 
 # INPUT
 place $CIN $x_cin $y_cin
@@ -234,6 +254,7 @@ s 1 2 0.1 -1.6 0.9 -0.5
 r m2 0.0 [expr {$track(t1) - $y_rb1}] 1.0 -0.5
 s 2 3 0.0 [expr {$track(t1) - $y_rb1}] 1.0 [expr {$track(t1) - $y_rb1 + 1}]
 lappend crossings [expr {$x_rb1 + 0.5}]
+lappend above t1 $x_rb1
 
 # b1: TopMetal1 riser from the base strap, out on TopMetal2
 rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x_riser + 3}] [expr {$YR + 13}]
@@ -298,6 +319,7 @@ s 1 2 0.1 -1.8 0.9 -0.5
 r m2 0.0 [expr {$track(t2) - $y_rb2}] 1.0 -0.5
 s 2 3 0.0 [expr {$track(t2) - $y_rb2}] 1.0 [expr {$track(t2) - $y_rb2 + 1}]
 lappend crossings [expr {$x_rb2 + 0.5}]
+lappend above t2 $x_rb2
 rect m6 [expr {$x2_last + 1.5}] [expr {$YR - 5.9}] [expr {$x_rb2 + 1.5}] [expr {$YR - 2.9}]
 
 # RD2 from the c2 strap up to the rail strap
@@ -323,85 +345,71 @@ set x_out [expr {$x_cout + $w}]
 rect m5 $x_out $YR [expr {$x_out + 6.6}] [expr {$YR + 4.1}]
 stack 5 7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] [expr {$x_out + 6.5}] [expr {$YR + 4}]
 
-# TOP BAND
-set y_row1 [expr {$Yr1 + 4}]
-set gap 2.6
-set CD [members lna_rail XCD]
-set CG [members lna_rail XCG]
-set CL1 [cell lna_rail XCL1]
-
-# left of the channel: two rail decoupling caps and a gate filter cap
-set x 6
-set row1_left {}
-foreach c [list [lindex $CD 0] [lindex $CD 1] [lindex $CG 0]] {
-    place $c $x $y_row1
-    lappend row1_left $x $c
-    set x [expr {$x + [mim_w $c] + 1.2 + $gap}]
-}
-set x_left_end [expr {$x - $gap - 0.6}]
-set row1_top [expr {$y_row1 + [mim_l [lindex $CD 0]] + 0.6}]
-rect m5 0 [expr {$y_row1 - 0.6}] $x_left_end [expr {$y_row1 + 5}]
-foreach {x c} [lrange $row1_left 0 3] {
-    rect m6 [expr {$x + 2}] $Yr1 [expr {$x + [mim_w $c] - 2}] $y_row1
-}
-
-# channel for c1 and rail1 up to the top edge
-set x_ch [expr {$x_left_end + 4}]
-if {$x_ch + 6 > $x_c12 + [mim_w $C12]} {error "the c1 channel left the c1 strap"}
-rect m6 $x_ch [expr {$YR + 5}] [expr {$x_ch + 3}] [expr {$Yr0 - 2.4}]
-rect via5 [expr {$x_ch + 0.4}] [expr {$Yr0 - 4.6}] [expr {$x_ch + 2.6}] [expr {$Yr0 - 2.5}]
-rect m5 [expr {$x_ch + 0.3}] [expr {$Yr0 - 4.7}] [expr {$x_ch + 2.7}] [expr {$Yr1 + 5.1}]
-stack 5 7 [expr {$x_ch + 0.4}] [expr {$Yr1 + 2.6}] [expr {$x_ch + 2.6}] [expr {$Yr1 + 5}]
-
-set RISO [cell lna_rail XRISO]
-set x_iso [expr {$x_ch + 10}]
-set y_iso [expr {$Yr1 + 1.5}]
-place $RISO $x_iso $y_iso
-set iso_top [pin_top $RISO]
-at $x_iso $y_iso
-r m1 0.02 [expr {-5.5}] [expr {[wide $RISO] - 0.2}] -0.07
-s 1 6 0.4 -5.2 [expr {[wide $RISO] - 0.6}] -2.8
-r m1 0.02 $iso_top [expr {[wide $RISO] - 0.2}] [expr {$iso_top + 2.6}]
-stack 1 7 [expr {$x_ch + 14.2}] [expr {$y_iso + $iso_top + 0.2}] [expr {$x_ch + 19.8}] [expr {$y_iso + $iso_top + 2.5}]
+# L1 GROUP
+# c1 rises beside C12 and crosses under the rail strap to its pin; RD1, RISO
+# and CL1 make rail1 next to it.
+set xa [expr {$x_c12 - 6}]
+rect m6 $xa [expr {$YR + 5}] [expr {$xa + 3}] [expr {$Yr0 - 2.4}]
+rect via5 [expr {$xa + 0.4}] [expr {$Yr0 - 4.6}] [expr {$xa + 2.6}] [expr {$Yr0 - 2.5}]
+rect m5 [expr {$xa + 0.3}] [expr {$Yr0 - 4.7}] [expr {$xa + 2.7}] [expr {$Yr1 + 5.1}]
+stack 5 7 [expr {$xa + 0.4}] [expr {$Yr1 + 2.6}] [expr {$xa + 2.6}] [expr {$Yr1 + 5}]
 
 set RD1 [cell lna_input XRD1]
-set x_rd1 [expr {$x_ch + 8.5}]
-set y_rd1 [expr {$y_iso + $iso_top + 9}]
+set x_rd1 [expr {$xa + 5}]
+set y_rd1 [expr {$Yr0 - 14}]
 place $RD1 $x_rd1 $y_rd1
-set top_pin [pin_top $RD1]
-at $x_rd1 $y_rd1
-r m1 [expr {$x_ch + 0.3 - $x_rd1}] -1.9 [expr {[wide $RD1] - 0.2}] -0.13
-stack 1 7 [expr {$x_ch + 0.4}] [expr {$y_rd1 - 1.8}] [expr {$x_ch + 2.6}] [expr {$y_rd1 + 0.3}]
-r m1 0.02 $top_pin [expr {$x_ch + 19.9 - $x_rd1}] [expr {$top_pin + 2.4}]
-stack 1 7 [expr {$x_ch + 14.2}] [expr {$y_rd1 + $top_pin + 0.2}] [expr {$x_ch + 19.8}] [expr {$y_rd1 + $top_pin + 2.3}]
+rect m1 [expr {$xa + 0.3}] [expr {$y_rd1 - 2.1}] [expr {$x_rd1 + [wide $RD1] - 0.2}] [expr {$y_rd1 - 0.13}]
+stack 1 6 [expr {$xa + 0.4}] [expr {$y_rd1 - 2.0}] [expr {$xa + 2.6}] [expr {$y_rd1 - 0.3}]
+set rd1_top [expr {$y_rd1 + [pin_top $RD1]}]
 
-# right of the channel: CL1 and the other rail decoupling caps
-set x [expr {$x_ch + 28}]
-place $CL1 $x $y_row1
-set x_cl1 $x
-rect m6 [expr {$x_ch + 14}] [expr {$y_iso + $iso_top}] [expr {$x + 2}] [expr {$y_iso + $iso_top + 2.8}]
-set x [expr {$x + [mim_w $CL1] + 1.2 + $gap}]
-set row1_right {}
-foreach c [lrange $CD 2 end-1] {
-    place $c $x $y_row1
-    lappend row1_right $x $c
-    rect m6 [expr {$x + 2}] $Yr1 [expr {$x + [mim_w $c] - 2}] $y_row1
+set RISO [cell lna_rail XRISO]
+set x_iso [expr {$xa + 12}]
+set y_iso [expr {$Yr0 - 8}]
+place $RISO $x_iso $y_iso
+set iso_top [expr {$y_iso + [pin_top $RISO]}]
+rect m1 [expr {$x_iso + 0.02}] $iso_top [expr {$x_iso + 4.2}] [expr {$Yr0 + 1.5}]
+stack 1 6 [expr {$x_iso + 0.4}] [expr {$Yr0 + 0.3}] [expr {$x_iso + 4}] [expr {$Yr0 + 1.4}]
+
+# rail1: RD1's top, RISO's foot and the CL1 plate, then under the strap
+rect m1 [expr {$x_rd1 + 0.02}] $rd1_top [expr {$x_iso + 6}] [expr {$rd1_top + 0.5}]
+rect m1 [expr {$x_iso + 0.02}] $rd1_top [expr {$x_iso + [wide $RISO] - 0.2}] [expr {$y_iso - 0.07}]
+stack 1 6 [expr {$x_iso + 3}] [expr {$rd1_top + 0.3}] [expr {$x_iso + 9.6}] [expr {$y_iso - 1.0}]
+rect m5 [expr {$x_iso + 6.4}] [expr {$y_iso - 1.2}] [expr {$x_iso + 9.7}] [expr {$Yr1 + 5.1}]
+stack 5 7 [expr {$x_iso + 6.5}] [expr {$Yr1 + 2.6}] [expr {$x_iso + 9.6}] [expr {$Yr1 + 5}]
+
+set CL1 [cell lna_rail XCL1]
+set y_cl1 [expr {$YR + 20}]
+place $CL1 $x_c12 $y_cl1
+rect m6 [expr {$x_iso + 2.65}] [expr {$y_cl1 + [mim_l $CL1] - 2}] [expr {$x_iso + 9.95}] [expr {$rd1_top}]
+# its bottom plate down to the vss strap past the end of the input array
+rect m5 [expr {$x1_last + 3.5}] [expr {$y_cl1 - 0.6}] [expr {$x_c12 + 1}] [expr {$y_cl1 + 2}]
+rect m5 [expr {$x1_last + 3.5}] [expr {$Yv0 + 2}] [expr {$x1_last + 6}] [expr {$y_cl1 + 2}]
+
+# ROW A: CT1 AND THE RAIL DECOUPLING CAPS
+set gap 3.8
+set x_ct1 6
+place $CT1 $x_ct1 $yA
+set x [expr {$x_ct1 + [mim_w $CT1] + 1.2 + $gap}]
+set x_cd {}
+foreach c $CD {
+    place $c $x $yA
+    lappend x_cd $x
     set x [expr {$x + [mim_w $c] + 1.2 + $gap}]
 }
-set x_right_end [expr {$x - $gap - 0.6}]
-rect m5 [expr {$x_cl1 - 0.6}] [expr {$y_row1 - 0.6}] $x_right_end [expr {$y_row1 + 5}]
+set x_rowA_end [expr {$x - $gap - 0.6}]
+foreach x [concat $x_ct1 $x_cd] {
+    rect m5 [expr {$x + 5}] [expr {$yA + 10}] [expr {$x + 25}] [expr {$Yv0 + 1}]
+}
+foreach x [lrange $x_cd 1 end] {
+    rect m6 [expr {$x - $gap - 2}] [expr {$yA + 10}] [expr {$x + 2}] [expr {$yA + 20}]
+}
 
-# ROW 2 LEFT: FOLLOWER AND THE SECOND GATE FILTER CAP
-set row2 [expr {$row1_top + 8}]
-set M1 [entry lna_rail XM1]
-set follower [lindex $M1 1]
-set rows [lindex $M1 3]
-regexp {_ng([0-9]+)$} $follower -> ng
+# ROW B: FOLLOWER
 set X 12
-set pitch 15
 set x_end [expr {$X + 0.23 + 1.38 * $ng}]
+set x_source [expr {$X + 125}]
 for {set row 0} {$row < $rows} {incr row} {
-    set Y [expr {$row2 + 4 + $row * $pitch}]
+    set Y [expr {$yB + 4 + $row * $pitch}]
     place $follower $X $Y
     at $X $Y
     for {set k 0} {$k < $ng} {incr k} {
@@ -423,46 +431,52 @@ for {set row 0} {$row < $rows} {incr row} {
             r m2 [expr {$xs - 0.07}] 6.7 [expr {$xs + 0.23}] 10.6
         }
     }
-    r m2 -3.0 -3.5 [expr {$x_end - $X}] -1.7
+    r m2 -0.07 -3.5 [expr {$x_end - $X}] -1.7
+    s 2 3 [expr {$x_source - $X}] -3.4 [expr {$x_source - $X + 2}] -1.8
+    r m2 -6.0 8.8 [expr {$x_end - $X}] 10.6
+    s 2 3 -6.0 8.9 -4.0 10.5
+    # substrate ties under the row, out to the Metal5 at the left edge
     r psd -0.27 -3.2 [expr {$x_end - $X}] -2.2
     r m1 [expr {0.5 - $X}] -3.3 [expr {$x_end - $X}] -2.1
     r psc -0.1 -3.0 [expr {$x_end - $X - 0.2}] -2.4
     s 1 5 [expr {0.5 - $X}] -3.2 [expr {2.5 - $X}] -2.2
-    s 2 3 -3.0 -3.4 -1.0 -1.8
-    r m2 -6.0 8.8 [expr {$x_end - $X}] 10.6
-    s 2 3 -6.0 8.9 -4.0 10.5
 }
-set y_top_row [expr {$row2 + 4 + ($rows - 1) * $pitch}]
-rect m3 [expr {$X - 6}] [expr {$row2 + 12.8}] [expr {$X - 4}] [expr {$y_top_row + 10.6}]
-rect m3 [expr {$X - 3}] [expr {$row2 - 5}] [expr {$X - 1}] [expr {$y_top_row - 1.7}]
-rect m3 [expr {$x_end + 1.4}] [expr {$row2 - 5}] [expr {$x_end + 3.1}] [expr {$y_top_row - 0.4}]
+set y_top_row [expr {$yB + 4 + ($rows - 1) * $pitch}]
+rect m5 0 $yB 3 [expr {$yA + 5}]
+rect m5 0 $yA [expr {$x_ct1 + 1}] [expr {$yA + 5}]
 
-# rail: source column down to a TopMetal1 tab on the first decoupling cap
-stack 3 6 [expr {$X - 3}] [expr {$row2 - 5}] [expr {$X - 1}] [expr {$row2 - 3}]
-rect m6 [expr {$X - 3.35}] [expr {$row1_top - 4}] [expr {$X - 0.65}] [expr {$row2 - 2.65}]
+# vdd: drain column down to the pin on the bottom edge
+rect m3 [expr {$X - 6}] 0.5 [expr {$X - 4}] [expr {$y_top_row + 10.6}]
+stack 3 7 [expr {$X - 6}] 0.5 [expr {$X - 4}] 3.0
+pin vdd 3 [expr {$X - 6}] 0 [expr {$X - 4}] 3.0
 
-# vdd: the top drain bus grows into a stack up to the pin
-set y_vdd [expr {$y_top_row + 8.8}]
-rect m2 [expr {$X + 100}] $y_vdd [expr {$X + 112}] [expr {$y_vdd + 2.6}]
-stack 2 7 [expr {$X + 100.2}] [expr {$y_vdd + 0.2}] [expr {$X + 111.8}] [expr {$y_vdd + 2.4}]
+# rail: source column up to a TopMetal1 tab on the first decoupling cap
+rect m3 $x_source [expr {$yB + 0.5}] [expr {$x_source + 2}] [expr {$y_top_row + 15}]
+stack 3 6 $x_source [expr {$y_top_row + 13}] [expr {$x_source + 2}] [expr {$y_top_row + 15}]
+rect m6 [expr {$x_source - 0.35}] [expr {$y_top_row + 12.65}] [expr {$x_source + 2.35}] [expr {$yA + 5}]
 
-# g: gate column to the second gate cap, which bridges to the first
+# g: gate column to the gate filter caps beside the follower
 set CG1 [lindex $CG 1]
+set CG0 [lindex $CG 0]
 set x_cg1 [expr {$x_end + 9}]
-place $CG1 $x_cg1 $row2
-stack 3 6 [expr {$x_end + 1.4}] [expr {$row2 - 5}] [expr {$x_end + 3.1}] [expr {$row2 - 3}]
-rect m6 [expr {$x_end + 1.05}] [expr {$row2 - 5.35}] [expr {$x_cg1 + 2}] [expr {$row2 - 2.65}]
-rect m6 [expr {$x_cg1 + 1}] [expr {$row2 - 5.35}] [expr {$x_cg1 + 6}] [expr {$row2 + 1}]
-lassign [lrange $row1_left 4 5] x_cg0 CG0
-rect m6 [expr {max($x_cg0, $x_cg1) + 8}] [expr {$y_row1 + [mim_l $CG0] - 1}] [expr {min($x_cg0 + [mim_w $CG0], $x_cg1 + [mim_w $CG1]) - 8}] [expr {$row2 + 1}]
-rect m5 [expr {$x_cg1 - 0.6}] [expr {$y_row1 + [mim_l $CG0]}] [expr {$x_cg1 + [mim_w $CG1] + 0.6}] $row2
+set x_cg0 [expr {$x_cg1 + [mim_w $CG1] + 1.2 + $gap}]
+place $CG1 $x_cg1 $yB
+place $CG0 $x_cg0 $yB
+set y2 [expr {$yB + 2}]
+rect m3 [expr {$x_end + 1.4}] [expr {$y2 - 1.8}] [expr {$x_end + 3.1}] [expr {$y_top_row - 0.4}]
+set y_gs [expr {$yB + [mim_l $CG1] + 3.5}]
+stack 3 6 [expr {$x_end + 1.4}] $y_gs [expr {$x_end + 3.1}] [expr {$y_gs + 2}]
+rect m6 [expr {$x_end + 1.05}] [expr {$y_gs - 0.35}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
+rect m6 [expr {$x_cg1 + 1}] [expr {$yB + [mim_l $CG1] - 2}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
+rect m6 [expr {$x_cg0 - $gap - 2}] [expr {$yB + 20}] [expr {$x_cg0 + 2}] [expr {$yB + 30}]
+foreach x [list $x_cg1 $x_cg0] c [list $CG1 $CG0] {
+    rect m5 [expr {$x + 10}] [expr {$yB + [mim_l $c]}] [expr {$x + 30}] $yA
+}
 
-# ROW 2 RIGHT: DIVIDER, DIODE STACK, GATE RESISTOR, LAST DECOUPLING CAP
-set RF [cell lna_rail XRF]
+# ROW B: DIVIDER, DIODE STACK AND GATE RESISTOR
 set RTOP [cell lna_rail XRTOP]
 set RBOT [cell lna_rail XRBOT]
-set y2 [expr {$row2 + 2}]
-set x_rf [expr {$x_ch + 30}]
+set x_rf [expr {$x_cg0 + [mim_w $CG0] + 4.6}]
 place $RF $x_rf $y2
 set x_rtop [expr {$x_rf + [wide $RF] + 4}]
 place $RTOP $x_rtop $y2
@@ -475,8 +489,7 @@ place [cell lna_rail XQD2] $x_qd2 $y_qd
 place [cell lna_rail XQD1] $x_qd1 $y_qd
 
 # vref: RF, RTOP and RBOT on one Metal2 line under their feet
-set vref [list $x_rf $x_rtop $x_rbot]
-foreach x $vref {
+foreach x [list $x_rf $x_rtop $x_rbot] {
     rect m1 [expr {$x + 0.02}] [expr {$y2 - 3.1}] [expr {$x + 0.48}] [expr {$y2 - 0.13}]
     stack 1 2 [expr {$x + 0.1}] [expr {$y2 - 3.0}] [expr {$x + 0.4}] [expr {$y2 - 2.4}]
 }
@@ -500,79 +513,63 @@ diode $x_qd2 $y_qd
 diode $x_qd1 $y_qd
 # mid: QD2 emitter to QD1's diode
 rect m2 $x_qd2 [expr {$y_qd - 0.5}] [expr {$x_qd1 - 1.9}] [expr {$y_qd + 0.5}]
-# QD1 emitter to the Metal5 plane below
+# QD1 emitter up to the Metal5 of row A
 at $x_qd1 $y_qd
 r m2 0 -0.5 3.5 0.5
 s 2 5 2.5 -0.5 3.5 0.5
-r m5 2.4 [expr {$row1_top - 1 - $y_qd}] 3.6 0.6
+r m5 2.4 0.6 3.6 [expr {$yA - $y_qd}]
 
-# g: RF's far end on Metal3 across the channel to the gate column
+# g: RF's far end on Metal3 under the gate caps to the gate column
 set x_g [expr {$x_rf + [wide $RF] - 0.45}]
 rect m1 [expr {$x_g - 0.24}] [expr {$y2 - 1.8}] [expr {$x_g + 0.22}] [expr {$y2 - 0.13}]
 stack 1 3 [expr {$x_g - 0.16}] [expr {$y2 - 1.7}] [expr {$x_g + 0.14}] [expr {$y2 - 0.9}]
 rect m3 [expr {$x_end + 1.4}] [expr {$y2 - 1.8}] [expr {$x_g + 0.24}] [expr {$y2 - 0.8}]
 
-# vdd: RTOP's top on Metal4 to the follower's drain stack
+# vdd: RTOP's top on Metal4 to the drain column
 set rtop_top [expr {$y2 + [pin_top $RTOP]}]
 rect m1 [expr {$x_rtop + 0.02}] $rtop_top [expr {$x_rtop + 0.48}] [expr {$rtop_top + 1.2}]
 stack 1 4 [expr {$x_rtop + 0.1}] [expr {$rtop_top + 0.1}] [expr {$x_rtop + 0.4}] [expr {$rtop_top + 1.1}]
-rect m4 $x_rtop $rtop_top [expr {$x_rtop + 0.5}] [expr {$y_vdd + 2.5}]
-rect m4 [expr {$X + 100.1}] [expr {$y_vdd + 0.1}] [expr {$x_rtop + 0.5}] [expr {$y_vdd + 2.5}]
+rect m4 [expr {$X - 6}] [expr {$rtop_top + 0.1}] [expr {$x_rtop + 0.5}] [expr {$rtop_top + 1.1}]
+stack 3 4 [expr {$X - 6}] [expr {$rtop_top + 0.1}] [expr {$X - 4}] [expr {$rtop_top + 1.1}]
 
-set CD4 [lindex $CD end]
-set x_cd4 [expr {$x_qd1 + 10}]
-place $CD4 $x_cd4 $row2
-set x_cd4_end [expr {$x_cd4 + [mim_w $CD4] + 0.6}]
-rect m5 [expr {$x_cd4 - 0.6}] [expr {$row1_top - 1}] [expr {min($x_cd4_end, $x_right_end)}] $row2
-lassign [lrange $row1_right end-1 end] x_below c_below
-rect m6 [expr {max($x_cd4, $x_below) + 2}] [expr {$row1_top - 2}] [expr {min($x_cd4 + [mim_w $CD4], $x_below + [mim_w $c_below]) - 2}] [expr {$row2 + 1}]
-
-# BIAS BAND
-set x_ct1 100
-set x_ct2 [expr {$x2}]
-place $CT1 $x_ct1 $y_bias_cap
-place $CT2 $x_ct2 $y_bias_cap
-foreach {x c net} [list $x_ct1 $CT1 t1 $x_ct2 $CT2 t2] {
-    set plate_top [expr {$y_bias_cap + [mim_l $c]}]
-    rect m5 $x [expr {$plate_top - 1}] [expr {$x + 20}] [expr {$Yv0 + 1}]
-    set xt [expr {$x + [mim_w $c] - 10}]
-    rect m6 $xt [expr {$plate_top - 1}] [expr {$xt + 6}] [expr {$plate_top + 3.5}]
-    stack 2 6 [expr {$xt + 0.4}] [expr {$plate_top + 1.5}] [expr {$xt + 5.6}] [expr {$plate_top + 3.2}]
-    rect m2 [expr {$xt + 0.3}] [expr {$plate_top + 1.4}] [expr {$xt + 1.3}] [expr {$track($net) + 1}]
-    stack 2 3 [expr {$xt + 0.3}] $track($net) [expr {$xt + 1.3}] [expr {$track($net) + 1}]
-}
-
+# BIAS
 # resistor with pins at its foot (b odd) or at both ends; nets by track or wire
 proc foot {x y} {
     rect m1 [expr {$x + 0.02}] [expr {$y - 2.2}] [expr {$x + 0.98}] [expr {$y - 0.13}]
     stack 1 2 [expr {$x + 0.1}] [expr {$y - 2.1}] [expr {$x + 0.9}] [expr {$y - 1.0}]
 }
+
+# A Metal2 drop from below must clear those coming down from the arrays.
 proc up_to {x y net} {
-    global track
-    rect m2 [expr {$x + 0.0}] [expr {$y - 2.2}] [expr {$x + 1.0}] [expr {$track($net) + 1}]
+    global track crossings
+    foreach c $crossings {
+        if {abs($c - $x - 0.5) < 1.8} {error "the $net drop at $x meets one from above"}
+    }
+    rect m2 [expr {$x + 0.0}] $y [expr {$x + 1.0}] [expr {$track($net) + 1}]
     stack 2 3 $x $track($net) [expr {$x + 1.0}] [expr {$track($net) + 1}]
 }
 
-set RT1 [cell lna_bias XRT1]
 set RT2 [cell lna_bias XRT2]
-set y_rt 8
-set x_rt1 [expr {$x_qr1 - 20}]
-set x_rt2 [expr {$x_qr2 - 20}]
+set y_rt [expr {$yB + 3}]
+set x_rt1 [expr {$x_qd1 + 8}]
+set x_rt2 [expr {$x_rt1 + 8}]
+set drops {}
 foreach {x c a b} [list $x_rt1 $RT1 t1 br1 $x_rt2 $RT2 t2 br2] {
     place $c $x $y_rt
     set xb [expr {$x + [wide $c] - 1.18}]
     foot $x $y_rt
     foot $xb $y_rt
-    up_to $x $y_rt $a
-    up_to $xb $y_rt $b
+    up_to $x [expr {$y_rt - 2.2}] $a
+    up_to $xb [expr {$y_rt - 2.2}] $b
+    lappend drops $a $x $b $xb
 }
 
 # iref pin and the two series resistors
 set RS1 [cell lna_bias XRS1]
 set RS2B [cell lna_bias XRS2]
-set x_rs1 [expr {$x_ct1 + [mim_w $CT1] + 12}]
-set x_rs2b [expr {$x_rs1 + 6}]
-set y_rs 20
+set x_rs1 [expr {$x_rt2 + 8}]
+set x_rs2b [expr {$x_rs1 + 5}]
+set y_rs [expr {$yB + 10}]
 place $RS1 $x_rs1 $y_rs
 place $RS2B $x_rs2b $y_rs
 foot $x_rs1 $y_rs
@@ -586,47 +583,61 @@ foreach {x c net} [list $x_rs1 $RS1 t1 $x_rs2b $RS2B t2] {
     set y_top [expr {$y_rs + [pin_top $c]}]
     rect m1 [expr {$x + 0.02}] $y_top [expr {$x + 0.98}] [expr {$y_top + 1.2}]
     stack 1 2 [expr {$x + 0.1}] [expr {$y_top + 0.1}] [expr {$x + 0.9}] [expr {$y_top + 1.1}]
-    rect m2 $x $y_top [expr {$x + 1}] [expr {$track($net) + 1}]
-    stack 2 3 $x $track($net) [expr {$x + 1}] [expr {$track($net) + 1}]
+    up_to $x $y_top $net
+    lappend drops $net $x
 }
 
-# tracks
-proc track_line {net x_from x_to} {
-    global track
-    rect m3 [expr {$x_from - 0.5}] $track($net) [expr {$x_to + 1.5}] [expr {$track($net) + 1}]
+# CT2 last in row B; both mirror caps reach their tracks from a tab
+set x_ct2 [expr {$x_rs2b + 6}]
+place $CT2 $x_ct2 $yB
+rect m5 [expr {$x_ct2 + 5}] [expr {$yB + [mim_l $CT2]}] [expr {$x_ct2 + 25}] $yA
+foreach {x y c net} [list $x_ct1 $yA $CT1 t1 $x_ct2 $yB $CT2 t2] {
+    set plate_top [expr {$y + [mim_l $c]}]
+    set xt [expr {$x + [mim_w $c] - 10}]
+    rect m6 $xt [expr {$plate_top - 1}] [expr {$xt + 6}] [expr {$plate_top + 3.5}]
+    stack 2 6 [expr {$xt + 0.4}] [expr {$plate_top + 1.5}] [expr {$xt + 5.6}] [expr {$plate_top + 3.2}]
+    up_to [expr {$xt + 0.3}] [expr {$plate_top + 1.4}] $net
+    lappend drops $net [expr {$xt + 0.3}]
 }
-track_line t1 $x_rb1 [expr {$x_qr1 - 4.5}]
-track_line t2 [expr {$x_ct2 + [mim_w $CT2] - 10}] [expr {$x_qr2 - 4.5}]
-track_line t2 [expr {$x_rs2b}] [expr {$x_ct2 + [mim_w $CT2] - 10}]
-track_line br1 $x_rt1 $x_qr1
-track_line br2 $x_rt2 $x_qr2
+
+# tracks from end to end of their drops
+foreach net {t1 t2 br1 br2} {
+    set xs {}
+    foreach {n x} $drops {
+        if {$n eq $net} {lappend xs $x}
+    }
+    foreach {n x} $above {
+        if {$n eq $net} {lappend xs $x}
+    }
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.5}] $track($net) [expr {[lindex $xs end] + 1.5}] [expr {$track($net) + 1}]
+}
 
 # EDGES AND STRAPS
-set x_max [expr {max($x_out + 12, $x_right_end + 4, $x_cd4_end + 4)}]
-set y_max [expr {max($y_vdd + 8, $y2 + [top $RF] + 4)}]
+set x_max [expr {max($x_out + 15, $x_rowA_end + 8, $x_ct2 + [mim_w $CT2] + 8)}]
+set y_max [expr {$Yr1 + 6}]
 
-# vss strap, substrate ties and the Metal5 risers to the top band
+# vss strap and substrate ties; its TopMetal1 stops short of the rail riser
 rect m5 0 $Yv0 $x_max $Yv1
-rect m6 0 $Yv0 $x_max $Yv1
+rect m6 0 $Yv0 [expr {$x_max - 7.7}] $Yv1
 rect m7 0 $Yv0 $x_max $Yv1
-rect via5 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 0.5}] [expr {$Yv1 - 0.5}]
-rect via6 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 0.5}] [expr {$Yv1 - 0.5}]
-for {set x 8} {$x < $x_max - 8} {set x [expr {$x + 20}]} {
+rect via5 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 8.5}] [expr {$Yv1 - 0.5}]
+rect via6 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 8.5}] [expr {$Yv1 - 0.5}]
+for {set x 8} {$x < $x_max - 12} {set x [expr {$x + 20}]} {
     set clear 1
     foreach c $crossings {
         if {abs($c - $x - 2.5) < 6} {set clear 0}
     }
     if {$clear} {tap $x [expr {$Yv0 + 1}]}
 }
-rect m5 0 $Yv0 3 [expr {$y_top_row + 8}]
-rect m5 [expr {$x_max - 3}] $Yv0 $x_max [expr {$y_row1 + 5}]
-rect m5 [expr {$x_right_end - 1}] [expr {$y_row1 - 0.6}] $x_max [expr {$y_row1 + 5}]
 pin vss 4 0 $Yv0 4 $Yv1
 
-# rail strap
+# rail strap on the top edge, and its riser down the right edge to row A
 rect m6 0 $Yr0 $x_max $Yr1
 rect m7 0 $Yr0 $x_max $Yr1
 rect via6 0.5 [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
+rect m6 [expr {$x_max - 6}] [expr {$yA + 10}] $x_max $Yr1
+rect m6 [expr {[lindex $x_cd end] + [mim_w [lindex $CD end]] - 2}] [expr {$yA + 10}] $x_max [expr {$yA + 20}]
 pin rail 11 [expr {$x_max - 4}] $Yr0 $x_max $Yr1
 
 # rfout and c2 at the right edge
@@ -637,15 +648,11 @@ rect m7 [expr {$x_out - 4}] [expr {$YR + 8}] [expr {$x_out}] [expr {$Yr0 - 7}]
 rect m7 [expr {$x_out - 4}] [expr {$Yr0 - 12}] $x_max [expr {$Yr0 - 7}]
 pin c2 10 [expr {$x_max - 4}] [expr {$Yr0 - 12}] $x_max [expr {$Yr0 - 7}]
 
-# c1 and rail1 at the top edge
-rect m7 [expr {$x_ch + 0.4}] [expr {$Yr1 + 2.6}] [expr {$x_ch + 2.6}] $y_max
-pin c1 9 [expr {$x_ch + 0.4}] [expr {$y_max - 4}] [expr {$x_ch + 2.6}] $y_max
-rect m7 [expr {$x_ch + 14.2}] [expr {$y_iso + $iso_top + 0.2}] [expr {$x_ch + 16.6}] $y_max
-pin rail1 12 [expr {$x_ch + 14.2}] [expr {$y_max - 4}] [expr {$x_ch + 16.6}] $y_max
-
-# vdd at the top edge
-rect m7 [expr {$X + 100.2}] [expr {$y_vdd + 0.2}] [expr {$X + 111.8}] $y_max
-pin vdd 3 [expr {$X + 100.2}] [expr {$y_max - 4}] [expr {$X + 111.8}] $y_max
+# c1 and rail1 on the top edge
+rect m7 [expr {$xa + 0.4}] [expr {$Yr1 + 2.6}] [expr {$xa + 2.6}] $y_max
+pin c1 9 [expr {$xa + 0.4}] [expr {$y_max - 3}] [expr {$xa + 2.6}] $y_max
+rect m7 [expr {$x_iso + 6.5}] [expr {$Yr1 + 2.6}] [expr {$x_iso + 9.6}] $y_max
+pin rail1 12 [expr {$x_iso + 6.5}] [expr {$y_max - 3}] [expr {$x_iso + 9.6}] $y_max
 
 gds write build/klamp_core.gds
 quit -noprompt
