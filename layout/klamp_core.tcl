@@ -125,8 +125,8 @@ set y_cin [expr {$YR + 30}]
 set Yr0 [expr {$y_cin + [mim_l $CIN] + 4}]   ;# rail strap
 set Yr1 [expr {$Yr0 + 16}]
 
-set x_riser 60                               ;# b1 riser
-set x1 [expr {$x_riser + 14}]
+set x_riser 8                                ;# b1 riser
+set x1 [expr {$x_riser + 10}]
 set x1_last [expr {$x1 + ($n1 - 1) * $P}]
 set x_qr1 [expr {$x1_last + 2 * $P}]
 set C12 [cell lna_second XC12]
@@ -237,10 +237,10 @@ pin rfin 1 0 [expr {$y_rfin - 5}] 4 [expr {$y_rfin + 5}]
 
 # lb_in: the bottom plate out to its pin and to RB1
 set RB1 [cell lna_bias XRB1]
-set x_rb1 20
+set x_rb1 3.6
 set y_rb1 [expr {$YR + 16}]
 
-rect m5 5.4 [expr {$YR + 20}] [expr {$x_rb1 + 1.5}] [expr {$y_cin + 0.5}]
+rect m5 3.5 [expr {$YR + 20}] [expr {$x_cin + 1}] [expr {$y_cin + 0.5}]
 stack 5 7 5.5 [expr {$YR + 20.5}] 9.5 [expr {$YR + 25.5}]
 rect m7 0 [expr {$YR + 20.5}] 9.5 [expr {$YR + 25.5}]
 pin lb_in 6 0 [expr {$YR + 20.5}] 4 [expr {$YR + 25.5}]
@@ -325,7 +325,7 @@ rect m6 [expr {$x2_last + 1.5}] [expr {$YR - 5.9}] [expr {$x_rb2 + 1.5}] [expr {
 # RD2 from the c2 strap up to the rail strap
 set RD2 [cell lna_second XRD2]
 set x_rd2 [expr {$x2_last - 20}]
-set y_rd2 [expr {$YR + 22}]
+set y_rd2 [expr {$YR + 11}]
 place $RD2 $x_rd2 $y_rd2
 set top_pin [pin_top $RD2]
 at $x_rd2 $y_rd2
@@ -638,15 +638,15 @@ rect m7 0 $Yr0 $x_max $Yr1
 rect via6 0.5 [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
 rect m6 [expr {$x_max - 6}] [expr {$yA + 10}] $x_max $Yr1
 rect m6 [expr {[lindex $x_cd end] + [mim_w [lindex $CD end]] - 2}] [expr {$yA + 10}] $x_max [expr {$yA + 20}]
-pin rail 11 [expr {$x_max - 4}] $Yr0 $x_max $Yr1
 
-# rfout and c2 at the right edge
+# rfout, c2 and rail at the right edge, rail on its riser
 rect m7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] $x_max [expr {$YR + 4}]
 pin rfout 2 [expr {$x_max - 4}] [expr {$YR + 0.1}] $x_max [expr {$YR + 4}]
 rect via6 [expr {$x_out - 4}] [expr {$YR + 8}] [expr {$x_out - 1}] [expr {$YR + 12}]
-rect m7 [expr {$x_out - 4}] [expr {$YR + 8}] [expr {$x_out}] [expr {$Yr0 - 7}]
-rect m7 [expr {$x_out - 4}] [expr {$Yr0 - 12}] $x_max [expr {$Yr0 - 7}]
-pin c2 10 [expr {$x_max - 4}] [expr {$Yr0 - 12}] $x_max [expr {$Yr0 - 7}]
+rect m7 [expr {$x_out - 4}] [expr {$YR + 8}] $x_max [expr {$YR + 12}]
+pin c2 10 [expr {$x_max - 4}] [expr {$YR + 8}] $x_max [expr {$YR + 12}]
+stack 6 7 [expr {$x_max - 5.5}] [expr {$YR + 16}] [expr {$x_max - 0.5}] [expr {$YR + 20}]
+pin rail 11 [expr {$x_max - 4}] [expr {$YR + 16}] $x_max [expr {$YR + 20}]
 
 # c1 and rail1 on the top edge
 rect m7 [expr {$xa + 0.4}] [expr {$Yr1 + 2.6}] [expr {$xa + 2.6}] $y_max
