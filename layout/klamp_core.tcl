@@ -147,17 +147,20 @@ set x_cout [expr {$x_qr2 + 8}]
 # the TopMetal2 emitter strap, collector up to the TopMetal1 strap above the
 # row, base down to the TopMetal1 strap below it. Every device gets the same.
 # The collector and base stacks are single narrow pads, set well away from the
-# emitter, because their side-wall capacitance loads b1, c1 and e1.
-proc column {x y} {
+# emitter, because their side-wall capacitance loads b1, c1 and e1. Stage 2
+# widens its emitter on Metal2 for more cuts, because it loses 0.3 dB for each
+# ohm of common emitter resistance; stage 1 keeps the smaller e1 capacitance.
+proc column {x y {half 0.85}} {
     at $x $y
-    r m3 -1.0 -0.7 1.0 0.7
-    r m4 -1.0 -0.7 1.0 0.7
-    r m5 -1.1 -0.7 1.1 0.7
-    r via2 -0.85 -0.6 0.85 0.6
-    r via3 -0.85 -0.6 0.85 0.6
-    r via4 -0.85 -0.6 0.85 0.6
-    r m6 -1.1 -1.0 1.1 1.0
-    r via5 -1.0 -0.5 1.0 0.5
+    r m2 [expr {-$half - 0.15}] -0.7 [expr {$half + 0.15}] 0.7
+    r m3 [expr {-$half - 0.1}] -0.7 [expr {$half + 0.1}] 0.7
+    r m4 [expr {-$half - 0.1}] -0.7 [expr {$half + 0.1}] 0.7
+    r m5 [expr {-$half - 0.15}] -0.7 [expr {$half + 0.15}] 0.7
+    r via2 -$half -0.6 $half 0.6
+    r via3 -$half -0.6 $half 0.6
+    r via4 -$half -0.6 $half 0.6
+    r m6 [expr {-$half - 0.45}] -1.0 [expr {$half + 0.45}] 1.0
+    r via5 -$half -0.5 $half 0.5
 
     r m1 -0.41 1.01 0.41 4.01
     s 1 6 -0.31 3.29 0.31 3.91
@@ -165,15 +168,15 @@ proc column {x y} {
     r m1 -0.41 -4.01 0.41 -1.02
     s 1 6 -0.31 -3.91 0.31 -3.29
 }
-proc emitter_via {x y} {
+proc emitter_via {x y {half 0.95}} {
     at $x $y
-    r via6 -0.95 -0.95 0.95 0.95
+    r via6 -$half -0.95 $half 0.95
 }
 
 proc straps {x_first x_last y} {
     rect m6 [expr {$x_first - 1.5}] [expr {$y - 5.9}] [expr {$x_last + 1.5}] [expr {$y - 2.9}]
     rect m6 [expr {$x_first - 1.5}] [expr {$y + 2.9}] [expr {$x_last + 1.5}] [expr {$y + 5.9}]
-    rect m7 [expr {$x_first - 1.5}] [expr {$y - 1.5}] [expr {$x_last + 1.5}] [expr {$y + 1.5}]
+    rect m7 [expr {$x_first - 2.5}] [expr {$y - 1.5}] [expr {$x_last + 2.5}] [expr {$y + 1.5}]
 }
 
 # stage 1
@@ -189,8 +192,8 @@ straps $x1 $x1_last $YR
 for {set i 0} {$i < $n2} {incr i} {
     set x [expr {$x2 + $i * $P}]
     place $npn $x $YR
-    column $x $YR
-    emitter_via $x $YR
+    column $x $YR 1.85
+    emitter_via $x $YR 1.95
 }
 straps $x2 $x2_last $YR
 rect m7 [expr {$x2 - 3.5}] [expr {$Yv1 - 1}] [expr {$x2 + 0.5}] $YR
@@ -257,11 +260,11 @@ lappend crossings [expr {$x_rb1 + 0.5}]
 lappend above t1 $x_rb1
 
 # b1: TopMetal1 riser from the base strap, out on TopMetal2
-rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x_riser + 3}] [expr {$YR + 13}]
+rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x_riser + 4.5}] [expr {$YR + 13}]
 rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x1 - 1.5}] [expr {$YR - 2.9}]
-rect m7 0 [expr {$YR + 9}] [expr {$x_riser + 3}] [expr {$YR + 13}]
-rect via6 [expr {$x_riser + 0.5}] [expr {$YR + 9.5}] [expr {$x_riser + 2.5}] [expr {$YR + 12.5}]
-pin b1 7 0 [expr {$YR + 9}] 4 [expr {$YR + 13}]
+rect m7 0 [expr {$YR + 8.5}] [expr {$x_riser + 4.5}] [expr {$YR + 12.5}]
+rect via6 [expr {$x_riser + 0.25}] [expr {$YR + 8.5}] [expr {$x_riser + 4.25}] [expr {$YR + 12.5}]
+pin b1 7 0 [expr {$YR + 8.5}] 4 [expr {$YR + 12.5}]
 
 # e1: the stage-1 emitter strap runs on to the edge
 rect m7 0 [expr {$YR - 1.5}] $x1 [expr {$YR + 1.5}]
@@ -287,8 +290,8 @@ r m5 [expr {[wide $RS2] - 3.1}] [expr {$rs2_top + 0.5}] [expr {$x_cf2 - $x_rs2}]
 set y_cf2 [expr {$YR - 13}]
 place $CF2 $x_cf2 $y_cf2
 rect m5 [expr {$x_cf2 + [mim_w $CF2]}] [expr {$YR - 5.5}] [expr {$x2 - 1.7}] [expr {$YR - 3.3}]
-rect m6 [expr {$x2 - 4.0}] [expr {$YR - 5.9}] $x2 [expr {$YR - 2.9}]
-rect via5 [expr {$x2 - 3.5}] [expr {$YR - 5.4}] [expr {$x2 - 1.8}] [expr {$YR - 3.4}]
+rect m6 [expr {$x2 - 6.5}] [expr {$YR - 5.9}] $x2 [expr {$YR - 2.9}]
+rect via5 [expr {$x2 - 6.0}] [expr {$YR - 5.4}] [expr {$x2 - 1.8}] [expr {$YR - 3.4}]
 
 # RF2 from the CF2 top plate (fb2) up and over to the c2 strap
 set RF2 [cell lna_second XRF2]
@@ -346,13 +349,12 @@ rect m5 $x_out $YR [expr {$x_out + 6.6}] [expr {$YR + 4.1}]
 stack 5 7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] [expr {$x_out + 6.5}] [expr {$YR + 4}]
 
 # L1 GROUP
-# c1 rises beside C12 and crosses under the rail strap to its pin; RD1, RISO
-# and CL1 make rail1 next to it.
+# c1 rises beside C12 straight to its pin; RD1, RISO and CL1 make rail1 next
+# to it. The rail strap starts right of them, so neither crosses it.
 set xa [expr {$x_c12 - 6}]
-rect m6 $xa [expr {$YR + 5}] [expr {$xa + 3}] [expr {$Yr0 - 2.4}]
-rect via5 [expr {$xa + 0.4}] [expr {$Yr0 - 4.6}] [expr {$xa + 2.6}] [expr {$Yr0 - 2.5}]
-rect m5 [expr {$xa + 0.3}] [expr {$Yr0 - 4.7}] [expr {$xa + 2.7}] [expr {$Yr1 + 5.1}]
-stack 5 7 [expr {$xa + 0.4}] [expr {$Yr1 + 2.6}] [expr {$xa + 2.6}] [expr {$Yr1 + 5}]
+set y_max [expr {$Yr1 + 6}]
+rect m6 [expr {$xa - 3}] [expr {$YR + 5}] [expr {$xa + 3}] $y_max
+rect via6 [expr {$xa - 2.5}] [expr {$y_max - 4.5}] [expr {$xa + 2.5}] [expr {$y_max - 0.5}]
 
 set RD1 [cell lna_input XRD1]
 set x_rd1 [expr {$xa + 5}]
@@ -367,20 +369,20 @@ set x_iso [expr {$xa + 12}]
 set y_iso [expr {$Yr0 - 8}]
 place $RISO $x_iso $y_iso
 set iso_top [expr {$y_iso + [pin_top $RISO]}]
-rect m1 [expr {$x_iso + 0.02}] $iso_top [expr {$x_iso + 4.2}] [expr {$Yr0 + 1.5}]
-stack 1 6 [expr {$x_iso + 0.4}] [expr {$Yr0 + 0.3}] [expr {$x_iso + 4}] [expr {$Yr0 + 1.4}]
+rect m1 [expr {$x_iso + 5.9}] $iso_top [expr {$x_iso + [wide $RISO] - 0.2}] [expr {$Yr0 + 1.5}]
+stack 1 6 [expr {$x_iso + 6.2}] [expr {$Yr0 + 0.3}] [expr {$x_iso + 9.8}] [expr {$Yr0 + 1.4}]
 
-# rail1: RD1's top, RISO's foot and the CL1 plate, then under the strap
+# rail1: RD1's top, RISO's foot and the CL1 plate, then up to its pin
 rect m1 [expr {$x_rd1 + 0.02}] $rd1_top [expr {$x_iso + 6}] [expr {$rd1_top + 0.5}]
 rect m1 [expr {$x_iso + 0.02}] $rd1_top [expr {$x_iso + [wide $RISO] - 0.2}] [expr {$y_iso - 0.07}]
-stack 1 6 [expr {$x_iso + 3}] [expr {$rd1_top + 0.3}] [expr {$x_iso + 9.6}] [expr {$y_iso - 1.0}]
-rect m5 [expr {$x_iso + 6.4}] [expr {$y_iso - 1.2}] [expr {$x_iso + 9.7}] [expr {$Yr1 + 5.1}]
-stack 5 7 [expr {$x_iso + 6.5}] [expr {$Yr1 + 2.6}] [expr {$x_iso + 9.6}] [expr {$Yr1 + 5}]
+stack 1 6 [expr {$x_iso + 0.85}] [expr {$rd1_top + 0.3}] [expr {$x_iso + 5.6}] [expr {$y_iso - 1.0}]
+rect m6 [expr {$x_iso + 0.5}] $rd1_top [expr {$x_iso + 3.5}] $y_max
+rect via6 [expr {$x_iso + 0.5}] [expr {$y_max - 4.5}] [expr {$x_iso + 3.5}] [expr {$y_max - 0.5}]
 
 set CL1 [cell lna_rail XCL1]
 set y_cl1 [expr {$YR + 20}]
 place $CL1 $x_c12 $y_cl1
-rect m6 [expr {$x_iso + 2.65}] [expr {$y_cl1 + [mim_l $CL1] - 2}] [expr {$x_iso + 9.95}] [expr {$rd1_top}]
+rect m6 [expr {$x_iso + 0.5}] [expr {$y_cl1 + [mim_l $CL1] - 2}] [expr {$x_iso + 5.95}] [expr {$rd1_top}]
 # its bottom plate down to the vss strap past the end of the input array
 rect m5 [expr {$x1_last + 3.5}] [expr {$y_cl1 - 0.6}] [expr {$x_c12 + 1}] [expr {$y_cl1 + 2}]
 rect m5 [expr {$x1_last + 3.5}] [expr {$Yv0 + 2}] [expr {$x1_last + 6}] [expr {$y_cl1 + 2}]
@@ -615,7 +617,6 @@ foreach net {t1 t2 br1 br2} {
 
 # EDGES AND STRAPS
 set x_max [expr {max($x_out + 15, $x_rowA_end + 8, $x_ct2 + [mim_w $CT2] + 8)}]
-set y_max [expr {$Yr1 + 6}]
 
 # vss strap and substrate ties; its TopMetal1 stops short of the rail riser
 rect m5 0 $Yv0 $x_max $Yv1
@@ -633,9 +634,10 @@ for {set x 8} {$x < $x_max - 12} {set x [expr {$x + 20}]} {
 pin vss 4 0 $Yv0 4 $Yv1
 
 # rail strap on the top edge, and its riser down the right edge to row A
-rect m6 0 $Yr0 $x_max $Yr1
-rect m7 0 $Yr0 $x_max $Yr1
-rect via6 0.5 [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
+set x_rail [expr {$x_iso + 5.5}]
+rect m6 $x_rail $Yr0 $x_max $Yr1
+rect m7 $x_rail $Yr0 $x_max $Yr1
+rect via6 [expr {$x_rail + 0.5}] [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
 rect m6 [expr {$x_max - 6}] [expr {$yA + 10}] $x_max $Yr1
 rect m6 [expr {[lindex $x_cd end] + [mim_w [lindex $CD end]] - 2}] [expr {$yA + 10}] $x_max [expr {$yA + 20}]
 
@@ -649,10 +651,8 @@ stack 6 7 [expr {$x_max - 5.5}] [expr {$YR + 16}] [expr {$x_max - 0.5}] [expr {$
 pin rail 11 [expr {$x_max - 4}] [expr {$YR + 16}] $x_max [expr {$YR + 20}]
 
 # c1 and rail1 on the top edge
-rect m7 [expr {$xa + 0.4}] [expr {$Yr1 + 2.6}] [expr {$xa + 2.6}] $y_max
-pin c1 9 [expr {$xa + 0.4}] [expr {$y_max - 3}] [expr {$xa + 2.6}] $y_max
-rect m7 [expr {$x_iso + 6.5}] [expr {$Yr1 + 2.6}] [expr {$x_iso + 9.6}] $y_max
-pin rail1 12 [expr {$x_iso + 6.5}] [expr {$y_max - 3}] [expr {$x_iso + 9.6}] $y_max
+pin c1 9 [expr {$xa - 3}] [expr {$y_max - 5}] [expr {$xa + 3}] $y_max
+pin rail1 12 [expr {$x_iso + 0.5}] [expr {$y_max - 5}] [expr {$x_iso + 3.5}] $y_max
 
 gds write build/klamp_core.gds
 quit -noprompt
