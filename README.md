@@ -9,9 +9,9 @@ collectors run from an on-chip rail of 0.9 to 1.35 V made by a high-voltage NMOS
 follower, so KLAMP shares the 2.5 V baseband supply (2.25 to 2.75 V, -40 to 85 C)
 while no HBT sees more than 1.34 V.
 
-This is the first cut: every block is transistors on the schematic, and the core
-is not drawn yet. The Verilog-A model, the compression run and the datasheet are
-also still to come (see [Open items](#open-items)).
+The four leaves are transistors on the schematic, and klamp_core is drawn by one
+Magic script from the kit's device cells. The Verilog-A model, the compression run
+and the datasheet are still to come (see [Open items](#open-items)).
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
 
@@ -48,12 +48,14 @@ also still to come (see [Open items](#open-items)).
 
 ## Results
 
-All figures are from the schematic, by `signoff run signoff/klamp.toml` (the run of
-`make check`) at the five corners of the specification: tt (2.5 V, 27 C),
+All figures in this table are from the schematic, by `signoff run signoff/klamp.toml`
+(the run of `make check`) before the core was drawn, at the five corners of the
+specification: tt (2.5 V, 27 C),
 slow_cold and slow_hot (ss with wcs passives and HBTs, 2.25 V, -40 and 85 C),
 fast_cold and fast_hot (ff with bcs, 2.75 V, -40 and 85 C). Mismatch is 10
-fixed-seed samples at tt and slow_hot. No figure is from an extracted layout or a
-model yet.
+fixed-seed samples at tt and slow_hot. signoff/klamp.toml now judges its rows on
+the extracted core, which has not yet had a whole run; the drawn core's own figures
+are under [Layout](#layout). No figure is from a model yet.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -81,16 +83,54 @@ inductors' Q held at 15 at 10 GHz. The kick rows come from a 5 ps pulse at rfin 
 one into the rail, watched for 40 ns on rail, c1, c2 and rfout. The design notes
 give the stage currents, rail voltages and the review runs.
 
+## Layout
+
+![Drawn core](doc/klamp_core_layout.png)
+
+layout/pcells.py reads the leaf netlists and writes one flattened KLayout PCell of
+every device variant to build/layout/devices.gds, with a table of their sizes and
+pins. layout/klamp_core.tcl places them with Magic and writes build/klamp_core.gds,
+so a leaf resized on the schematic needs no layout edit unless a device is added.
+
+- The RF path runs left to right: rfin, CIN, the 22 input devices, C12 and CF2, the
+  12 output devices, COUT and rfout. Each array is one row at a pitch of 7.1 um
+  with a base strap below it and a collector strap above it on TopMetal1 and an
+  emitter strap over it on TopMetal2, and every device has the same stubs.
+- QR1 and QR2 sit at the ends of their rows.
+- The rail strap is the top edge and the vss strap runs under both rows. The
+  follower, the gate filter, the divider, the bias and the rail decoupling sit
+  below the vss strap, and a TopMetal1 riser on the right edge brings the rail up.
+- The inductor pins are on the edge where each spiral will sit: lb_in, b1, e1 and
+  vss on the left, c1 and rail1 on the top beside C12, c2 and rail on the right.
+
+| Check | Result |
+|---|---|
+| DRC (kit deck) | no errors |
+| LVS | match |
+| S21, 22 to 24 GHz, extracted core | 18.45 dB at tt, 15.82 dB at slow_hot, 21.31 dB at fast_cold |
+| Area | 157,300 um2 (465 x 339 um) |
+
+The figures are from `signoff run signoff/klamp_core.toml` (bench sparam, C-only
+extraction). Wire resistance is not extracted. Estimated from sheet resistance and
+squares, the base and emitter feeds add about 1.3 and 0.45 ohm to the input array
+and 1.4 and 0.23 ohm to the output array. With those and the collector feeds added
+to the schematic as lumped resistors, S21 drops by 0.9 dB and the noise figure
+rises by 0.25 to 0.3 dB (sparam and noise benches at tt and slow_hot, a scratch run
+not kept in the project), so the extracted S21 overstates the drawn core by about
+that much.
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaves and prints S21, S11 and NF at 22, 23 and 24 GHz, the least K and mu, and the power, from `signoff sim` runs at tt |
-| `make check` | the test command, run by CI: netlists, `make test`, `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make check` | the test command, run by CI: netlists, `make test`, `make layout`, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make test` | the tcltest suite, ending in a line `N passed, N failed`, non-zero on a failure |
 | `make fit` | reruns the noise-match fit and rewrites fit/array.csv |
 | `make review` | comparison runs of the design review (noise with RB1 noiseless, stage 1's Zin with and without its load, S-parameters at slow_hot) |
 | `make plots` | rewrites doc/klamp_tt.png (needs gnuplot) |
+| `make layout` | builds the device cells and build/klamp_core.gds (needs Magic and KLayout's Python as `$PYTHON_EXE`) |
+| `make layout-plot` | rewrites doc/klamp_core_layout.png from the GDS |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or
 parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
@@ -104,6 +144,7 @@ parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
 - the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2)
 - Tcl 8.6 with tcltest and tcllib (math::linearalgebra for the fit)
 - `signoff`, the sign-off command of this machine; its last line decides
+- Magic 8.3 with the kit's magicrc, and KLayout's Python module, for the layout
 - gnuplot, for `make plots` only
 
 ## Layout of the repository
@@ -112,14 +153,15 @@ parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
 |---|---|
 | xschem/ | the four leaf schematics, one block a file, with each size's reason beside the device |
 | spice/ | klamp_core, klamp and the lumped inductor ind_q15 |
+| layout/ | the device-cell script, the Magic script of the core and the plot script |
 | benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl), and table, plot and review scripts |
 | fit/ | the noise-match fit and fit/array.csv, which it writes |
 | signoff/ | the sign-off configuration, the copy of the locked rows, and signoff/pending |
-| tests/ | tcltest files, the runner all.tcl, and their inputs in tests/cases/ |
+| tests/ | tcltest files, the runner all.tcl, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review table, design notes, plot |
 
 ## Open items
 
 signoff/pending lists every row not met and every part not built: the Verilog-A
-model and row model_s21, the compression run (stretch row p1db), the drawn and
-extracted core, the crossing runs, the three planted faults and the datasheet.
+model and row model_s21, the compression run (stretch row p1db), the crossing
+runs, two of the three planted faults and the datasheet.
