@@ -1,6 +1,3 @@
-# Run from the project root by `make layout`; sizes and counts come from the
-# leaf netlists through build/layout/devices.tcl, which layout/pcells.py writes.
-
 source build/layout/devices.tcl
 
 gds readonly true
@@ -44,6 +41,7 @@ proc s {low high x1 y1 x2 y2} {
 proc place {cell x y} {
     box values $x $y [expr {$x + 1}] [expr {$y + 1}]
     getcell $cell child 0 0
+    incr ::placed($cell)
 }
 
 proc entry {leaf name} {
@@ -122,14 +120,16 @@ set YR [expr {$Yv1 + 18}]                    ;# centre line of both arrays
 set CIN [cell lna_input XCIN]
 set x_cin 14
 set y_cin [expr {$YR + 30}]
-set Yr0 [expr {$y_cin + [mim_l $CIN] + 4}]   ;# rail strap
+set C12 [cell lna_second XC12]
+set CL1 [cell lna_rail XCL1]
+set y_cl1 [expr {max($YR + 20, $YR - 14 + [mim_l $C12] + 6)}]
+set Yr0 [expr {max($y_cin + [mim_l $CIN] + 4, $y_cl1 + [mim_l $CL1] + 19)}]   ;# rail strap
 set Yr1 [expr {$Yr0 + 16}]
 
 set x_riser 8                                ;# b1 riser
 set x1 [expr {$x_riser + 10}]
 set x1_last [expr {$x1 + ($n1 - 1) * $P}]
 set x_qr1 [expr {$x1_last + 2 * $P}]
-set C12 [cell lna_second XC12]
 set x_c12 [expr {$x_qr1 + 11}]
 set RS2 [cell lna_second XRS2]
 set x_rs2 [expr {$x_c12 + [mim_w $C12] + 4}]
@@ -273,7 +273,7 @@ pin e1 8 0 [expr {$YR - 1.5}] 4 [expr {$YR + 1.5}]
 # INTERSTAGE
 # C12 top plate joins the c1 strap, which runs over QR1
 place $C12 $x_c12 [expr {$YR - 14}]
-rect m6 [expr {$x1_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_c12 + 1}] [expr {$YR + 5.9}]
+rect m6 [expr {$x1_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_c12 + 3}] [expr {$YR + 5.9}]
 
 set y_rs2 [expr {$YR - 10}]
 place $RS2 $x_rs2 $y_rs2
@@ -302,7 +302,7 @@ set rf2_top [pin_top $RF2]
 at $x_rf2 $y_rf2
 r m1 0.02 -2.6 1.98 -0.13
 s 1 6 0.1 -2.4 1.9 -0.3
-r m6 -0.25 [expr {$y_cf2 + [mim_l $CF2] - 0.5 - $y_rf2}] 2.25 -2.0
+r m6 -0.25 [expr {$y_cf2 + [mim_l $CF2] - 3 - $y_rf2}] 2.25 -2.0
 r m1 0.02 $rf2_top 1.98 [expr {$rf2_top + 2.2}]
 s 1 6 0.1 [expr {$rf2_top + 0.2}] 1.9 [expr {$rf2_top + 2.1}]
 r m6 -0.25 [expr {$rf2_top - 0.15}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 2.45}]
@@ -343,7 +343,7 @@ s 3 6 0.0 [expr {$Yr0 + 2 - $y_rd2}] 2.0 [expr {$Yr0 + 4 - $y_rd2}]
 # OUTPUT
 place $COUT $x_cout [expr {$YR - 2}]
 set w [mim_w $COUT]
-rect m6 [expr {$x2_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_cout + 1}] [expr {$YR + 5.9}]
+rect m6 [expr {$x2_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_cout + 3}] [expr {$YR + 5.9}]
 set x_out [expr {$x_cout + $w}]
 rect m5 $x_out $YR [expr {$x_out + 6.6}] [expr {$YR + 4.1}]
 stack 5 7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] [expr {$x_out + 6.5}] [expr {$YR + 4}]
@@ -379,10 +379,8 @@ stack 1 6 [expr {$x_iso + 0.85}] [expr {$rd1_top + 0.3}] [expr {$x_iso + 5.6}] [
 rect m6 [expr {$x_iso + 0.5}] $rd1_top [expr {$x_iso + 3.5}] $y_max
 rect via6 [expr {$x_iso + 0.5}] [expr {$y_max - 4.5}] [expr {$x_iso + 3.5}] [expr {$y_max - 0.5}]
 
-set CL1 [cell lna_rail XCL1]
-set y_cl1 [expr {$YR + 20}]
 place $CL1 $x_c12 $y_cl1
-rect m6 [expr {$x_iso + 0.5}] [expr {$y_cl1 + [mim_l $CL1] - 2}] [expr {$x_iso + 5.95}] [expr {$rd1_top}]
+rect m6 [expr {$x_iso + 0.5}] [expr {$y_cl1 + [mim_l $CL1] - 3}] [expr {$x_iso + 5.95}] [expr {$rd1_top}]
 # its bottom plate down to the vss strap past the end of the input array
 rect m5 [expr {$x1_last + 3.5}] [expr {$y_cl1 - 0.6}] [expr {$x_c12 + 1}] [expr {$y_cl1 + 2}]
 rect m5 [expr {$x1_last + 3.5}] [expr {$Yv0 + 2}] [expr {$x1_last + 6}] [expr {$y_cl1 + 2}]
@@ -469,7 +467,7 @@ rect m3 [expr {$x_end + 1.4}] [expr {$y2 - 1.8}] [expr {$x_end + 3.1}] [expr {$y
 set y_gs [expr {$yB + [mim_l $CG1] + 3.5}]
 stack 3 6 [expr {$x_end + 1.4}] $y_gs [expr {$x_end + 3.1}] [expr {$y_gs + 2}]
 rect m6 [expr {$x_end + 1.05}] [expr {$y_gs - 0.35}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
-rect m6 [expr {$x_cg1 + 1}] [expr {$yB + [mim_l $CG1] - 2}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
+rect m6 [expr {$x_cg1 + 1}] [expr {$yB + [mim_l $CG1] - 3}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
 rect m6 [expr {$x_cg0 - $gap - 2}] [expr {$yB + 20}] [expr {$x_cg0 + 2}] [expr {$yB + 30}]
 foreach x [list $x_cg1 $x_cg0] c [list $CG1 $CG0] {
     rect m5 [expr {$x + 10}] [expr {$yB + [mim_l $c]}] [expr {$x + 30}] $yA
@@ -596,7 +594,7 @@ rect m5 [expr {$x_ct2 + 5}] [expr {$yB + [mim_l $CT2]}] [expr {$x_ct2 + 25}] $yA
 foreach {x y c net} [list $x_ct1 $yA $CT1 t1 $x_ct2 $yB $CT2 t2] {
     set plate_top [expr {$y + [mim_l $c]}]
     set xt [expr {$x + [mim_w $c] - 10}]
-    rect m6 $xt [expr {$plate_top - 1}] [expr {$xt + 6}] [expr {$plate_top + 3.5}]
+    rect m6 $xt [expr {$plate_top - 3}] [expr {$xt + 6}] [expr {$plate_top + 3.5}]
     stack 2 6 [expr {$xt + 0.4}] [expr {$plate_top + 1.5}] [expr {$xt + 5.6}] [expr {$plate_top + 3.2}]
     up_to [expr {$xt + 0.3}] [expr {$plate_top + 1.4}] $net
     lappend drops $net [expr {$xt + 0.3}]
@@ -653,6 +651,20 @@ pin rail 11 [expr {$x_max - 4}] [expr {$YR + 16}] $x_max [expr {$YR + 20}]
 # c1 and rail1 on the top edge
 pin c1 9 [expr {$xa - 3}] [expr {$y_max - 5}] [expr {$xa + 3}] $y_max
 pin rail1 12 [expr {$x_iso + 0.5}] [expr {$y_max - 5}] [expr {$x_iso + 3.5}] $y_max
+
+# A device added to a leaf needs a place in this script; stop rather than
+# write a core that LVS will refuse.
+foreach block [array names leaf] {
+    foreach item $leaf($block) {
+        lassign $item name cell nets rows
+        incr needed($cell) $rows
+    }
+}
+foreach cell [lsort [array names needed]] {
+    if {![info exists placed($cell)] || $placed($cell) != $needed($cell)} {
+        error "$cell: [expr {[info exists placed($cell)] ? $placed($cell) : 0}] placed, $needed($cell) in the leaves"
+    }
+}
 
 gds write build/klamp_core.gds
 quit -noprompt

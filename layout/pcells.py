@@ -8,7 +8,7 @@ kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
 sys.path += [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 BUILD = "build/layout"
 LEAVES = ["lna_input", "lna_second", "lna_bias", "lna_rail"]
@@ -87,7 +87,6 @@ for leaf in LEAVES:
     for device in read_leaf("build/%s.spice" % leaf):
         name, params, rows = variant(device)
         if name not in made:
-            # one at a time: the kit's PCells share state between instances
             source = pcell_layout.create_cell(PCELL[device["model"]], "SG13_dev", params)
             if source is None:
                 raise SystemExit("PCell %s refused %s" % (device["model"], params))
