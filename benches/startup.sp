@@ -5,22 +5,26 @@ KLAMP start-up from a supply ramp, bias point at the end of the run
 vsup sup 0 pwl(0 0 10u {vdd})
 lfeed sup feed 1n
 rfeed feed vdd 0.5
-iref vdd iref {iref_bias}
+iref vdd iref pwl(0 0 10u {iref_bias})
 
 * PORTS
 rsrc rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout vdd 0 iref klamp
+* CORE AND ITS INDUCTORS
+* The core is placed here rather than through klamp, so that its inner nets
+* keep their schematic names on an extracted core too.
+xdut rfin rfout vdd 0 iref lb_in b1 e1 c1 c2 rail rail1 klamp_core
+xinductors lb_in b1 e1 c1 c2 rail rail1 0 klamp_inductors
 
 * COPY OF RD2
 * RD2 shunts L2 inside the core, where an extracted netlist has no device to
 * probe. A copy of the same size outside the core sees the same two node
 * voltages, and its current is read in vcopy. Keep it equal to RD2 in lna_second.
-ecopy_rail copy_rail 0 xdut.rail 0 1
-ecopy_c2 copy_c2 0 xdut.c2 0 1
+ecopy_rail copy_rail 0 rail 0 1
+ecopy_c2 copy_c2 0 c2 0 1
 vcopy copy_rail copy_in 0
-xcopy copy_in copy_c2 0 rppd w=2u l=2.27u m=1 b=0
+xcopy copy_in copy_c2 0 rppd w=2u l=8.24u m=1 b=0
 
 .control
 set num_threads=1
@@ -37,26 +41,26 @@ wrdata startup.dat v(sup) isup
 let last = length(time) - 1
 let supply = v(sup)
 let power_mw = 1e3*supply[last]*isup[last]
-let rail = v(xdut.rail)
+let rail = v(rail)
 let rail_v = rail[last]
 
 * STAGE CURRENTS
 * Stage 1 is its emitter current less its base current, both through an
-* inductor. Stage 2 is the current of L2 and that of RD2, about 1 %.
-let c1 = v(xdut.c1)
-let c2 = v(xdut.c2)
-let emitter1 = i(l.xdut.xinductors.xle.l1)
-let base1 = i(l.xdut.xinductors.xlb.l1)
-let inductor2 = i(l.xdut.xinductors.xl2.l1)
+* inductor. Stage 2 is the current of L2 and that of RD2, under 1 %.
+let c1 = v(c1)
+let c2 = v(c2)
+let emitter1 = i(l.xinductors.xle.l1)
+let base1 = i(l.xinductors.xlb.l1)
+let inductor2 = i(l.xinductors.xl2.l1)
 let shunt2 = i(vcopy)
 let ic1_ma = 1e3*(emitter1[last] - base1[last])
 let ic2_ma = 1e3*(shunt2[last] - inductor2[last])
 
 * COLLECTOR-EMITTER VOLTAGES
-let vce_array1 = c1 - v(xdut.e1)
+let vce_array1 = c1 - v(e1)
 let vce_array2 = c2
-let vce_reference1 = v(xdut.xcore.xbias.cr1)
-let vce_reference2 = v(xdut.xcore.xbias.cr2)
+let vce_reference1 = v(xdut.xbias.cr1)
+let vce_reference2 = v(xdut.xbias.cr2)
 let vce = vector(4)
 let vce[0] = vce_array1[last]
 let vce[1] = vce_array2[last]

@@ -41,53 +41,17 @@ m=1
 T {RD1 127 ohm across L1: de-Q of the c1
 tank. Least K 0.76 without it
 (fast_cold, inductor Q 50).} 50 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -580 90 0 0 {name=CW1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-T {5f: pad feed} -640 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -340 90 0 0 {name=CW2
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-T {5f: CIN to Lb} -400 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -120 90 0 0 {name=CW3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-T {10f: base strap,
-22 devices} -180 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 110 0 0 {name=CW4
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-T {10f: emitter strap} 110 150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 240 -70 0 0 {name=CW5
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-T {10f: collector
-strap and C12} 250 -40 0 0 0.15 0.15 {}
 T {Lb (off this block)} -280 -40 0 0 0.18 0.18 {}
 T {Le to vss (off this block)} -60 100 0 0 0.15 0.15 {}
 T {L1 to rail (off this block)} 180 -140 0 0 0.15 0.15 {}
 N -660 0 -580 0 {lab=rfin}
 N -580 0 -480 0 {lab=rfin}
-N -580 0 -580 60 {lab=rfin}
 N -420 0 -340 0 {lab=lb_in}
 N -340 0 -280 0 {lab=lb_in}
-N -340 0 -340 60 {lab=lb_in}
 N -200 0 -120 0 {lab=b1}
 N -120 0 -20 0 {lab=b1}
-N -120 0 -120 60 {lab=b1}
 N 20 30 20 80 {lab=e1}
 N -60 80 20 80 {lab=e1}
-N 20 80 100 80 {lab=e1}
 N 20 -30 20 -100 {lab=c1}
 N 20 -100 20 -160 {lab=c1}
 N 20 -100 240 -100 {lab=c1}
@@ -96,14 +60,5 @@ N 20 -220 20 -260 {lab=rail}
 N 20 -260 320 -260 {lab=rail}
 N 20 0 160 0 {lab=vss}
 N 160 0 160 200 {lab=vss}
-N 240 -40 240 200 {lab=vss}
-N -580 120 -580 200 {lab=vss}
-N -340 120 -340 200 {lab=vss}
-N -120 120 -120 200 {lab=vss}
-N 100 140 100 200 {lab=vss}
-N -580 200 -340 200 {lab=vss}
-N -340 200 -120 200 {lab=vss}
-N -120 200 100 200 {lab=vss}
-N 100 200 160 200 {lab=vss}
 N 160 200 240 200 {lab=vss}
 N 240 200 320 200 {lab=vss}

@@ -79,25 +79,6 @@ spiceprefix=X
 }
 T {COUT 0.15 pF: series C of the output
 match with L2; also the DC block.} 280 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -240 90 0 0 {name=CW1
-model=cparasitic
-C=8f
-spiceprefix=X
-}
-T {8f: base strap,
-12 devices} -230 130 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 240 -30 0 0 {name=CW2
-model=cparasitic
-C=8f
-spiceprefix=X
-}
-T {8f: collector strap} 250 10 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 420 -30 0 0 {name=CW3
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-T {5f: pad feed} 430 10 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 500 -30 0 0 {name=ROUT
 w=2u
 l=7.43u
@@ -122,7 +103,6 @@ N -300 0 -240 0 {lab=b2}
 N -240 0 -160 0 {lab=b2}
 N -160 0 -20 0 {lab=b2}
 N -300 0 -300 80 {lab=b2}
-N -240 0 -240 60 {lab=b2}
 N -160 0 -160 -160 {lab=b2}
 N -160 -160 -130 -160 {lab=b2}
 N -70 -160 -20 -160 {lab=fb2}
@@ -147,10 +127,6 @@ N 500 200 580 200 {lab=vss}
 N 20 30 20 200 {lab=vss}
 N 20 0 60 0 {lab=vss}
 N 60 0 60 200 {lab=vss}
-N -240 120 -240 200 {lab=vss}
-N 240 0 240 200 {lab=vss}
-N 420 0 420 200 {lab=vss}
-N -240 200 20 200 {lab=vss}
 N 20 200 60 200 {lab=vss}
 N 60 200 240 200 {lab=vss}
 N 240 200 420 200 {lab=vss}

@@ -1,0 +1,670 @@
+source build/layout/devices.tcl
+
+gds readonly true
+gds read build/layout/devices.gds
+load klamp_core
+units microns
+
+# HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Metal pads on every level from low to high, and vias between them. Magic cuts
+# via1 to via4 5 nm inside the region, so the pads grow 0.1 um for the end
+# enclosure; TopMetal1 grows 0.35 um over a TopVia1 region for its 0.42 um.
+proc stack {low high x1 y1 x2 y2} {
+    for {set k $low} {$k <= $high} {incr k} {
+        set grow 0.1
+        if {$k == 6} {set grow [expr {$low <= 5 ? 0.35 : 0.0}]}
+        if {$k == 7} {set grow 0.0}
+        rect m$k [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    for {set k $low} {$k < $high} {incr k} {
+        rect via$k $x1 $y1 $x2 $y2
+    }
+}
+
+# relative to the origin set by `at`
+proc at {x y} {
+    set ::ox $x
+    set ::oy $y
+}
+proc r {layer x1 y1 x2 y2} {
+    rect $layer [expr {$::ox + $x1}] [expr {$::oy + $y1}] [expr {$::ox + $x2}] [expr {$::oy + $y2}]
+}
+proc s {low high x1 y1 x2 y2} {
+    stack $low $high [expr {$::ox + $x1}] [expr {$::oy + $y1}] [expr {$::ox + $x2}] [expr {$::oy + $y2}]
+}
+
+proc place {cell x y} {
+    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+    getcell $cell child 0 0
+    incr ::placed($cell)
+}
+
+proc entry {leaf name} {
+    foreach item $::leaf($leaf) {
+        if {[lindex $item 0] eq $name} {return $item}
+    }
+    error "no $name in $leaf"
+}
+proc cell {leaf name} {lindex [entry $leaf $name] 1}
+proc members {leaf prefix} {
+    set cells {}
+    foreach item $::leaf($leaf) {
+        if {[string match "${prefix}(*" [lindex $item 0]]} {lappend cells [lindex $item 1]}
+    }
+    return $cells
+}
+
+# MIM size from the cell's Metal5 box, which is 0.6 um larger on every side
+proc mim_w {cell} {expr {[lindex $::cell_box($cell) 2] - 0.6}}
+proc mim_l {cell} {expr {[lindex $::cell_box($cell) 3] - 0.6}}
+proc top {cell} {lindex $::cell_box($cell) 3}
+proc wide {cell} {lindex $::cell_box($cell) 2}
+
+# lower edge of a straight resistor's far pin
+proc pin_top {cell} {
+    expr {[top $cell] - ([string match rsil* $cell] ? 0.46 : 0.48)}
+}
+
+proc tap {x y} {
+    rect psd $x $y [expr {$x + 2}] [expr {$y + 2}]
+    rect m1 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + 5}] [expr {$y + 1.9}]
+    rect psc [expr {$x + 0.6}] [expr {$y + 0.6}] [expr {$x + 1.4}] [expr {$y + 1.4}]
+    stack 1 5 [expr {$x + 3.1}] [expr {$y + 0.3}] [expr {$x + 4.7}] [expr {$y + 1.7}]
+}
+
+proc pin {name index x1 y1 x2 y2} {
+    rect m7 $x1 $y1 $x2 $y2
+    label $name c m7
+    port make $index
+}
+
+# FLOORPLAN
+set P 7.1                                   ;# array pitch, pSD 0.31 apart
+set n1 [llength [members lna_input XQ1]]
+set n2 [llength [members lna_second XQ2]]
+set npn [lindex [members lna_input XQ1] 0]
+
+set CT1 [cell lna_bias XCT1]
+set CT2 [cell lna_bias XCT2]
+set CD [members lna_rail XCD]
+set CG [members lna_rail XCG]
+set RF [cell lna_rail XRF]
+set RT1 [cell lna_bias XRT1]
+set M1 [entry lna_rail XM1]
+set follower [lindex $M1 1]
+set rows [lindex $M1 3]
+regexp {_ng([0-9]+)$} $follower -> ng
+set pitch 15                                 ;# follower rows
+
+# Rail block and bias below the vss strap: row B on the bottom edge, row A of
+# caps under the bias tracks. The rail strap is the top edge, so c1 reaches
+# its pin in a few microns.
+set yB 5
+set hB [expr {max(4 + ($rows - 1) * $pitch + 12, [top $RF] + 3, [mim_l [lindex $CG 0]] + 7, [mim_l $CT2] + 7, [top $RT1] + 4)}]
+set yA [expr {$yB + $hB + 8}]
+set rowA_top [expr {$yA + max([mim_l [lindex $CD 0]], [mim_l $CT1]) + 0.6}]
+set y_track [expr {$rowA_top + 6}]
+set track(t1) $y_track
+set track(t2) [expr {$y_track + 2.5}]
+set track(br1) [expr {$y_track + 5}]
+set track(br2) [expr {$y_track + 7.5}]
+set Yv0 [expr {$y_track + 13}]               ;# vss strap
+set Yv1 [expr {$Yv0 + 16}]
+set YR [expr {$Yv1 + 18}]                    ;# centre line of both arrays
+
+set CIN [cell lna_input XCIN]
+set x_cin 14
+set y_cin [expr {$YR + 30}]
+set C12 [cell lna_second XC12]
+set CL1 [cell lna_rail XCL1]
+set y_cl1 [expr {max($YR + 20, $YR - 14 + [mim_l $C12] + 6)}]
+set Yr0 [expr {max($y_cin + [mim_l $CIN] + 4, $y_cl1 + [mim_l $CL1] + 19)}]   ;# rail strap
+set Yr1 [expr {$Yr0 + 16}]
+
+set x_riser 8                                ;# b1 riser
+set x1 [expr {$x_riser + 10}]
+set x1_last [expr {$x1 + ($n1 - 1) * $P}]
+set x_qr1 [expr {$x1_last + 2 * $P}]
+set x_c12 [expr {$x_qr1 + 11}]
+set RS2 [cell lna_second XRS2]
+set x_rs2 [expr {$x_c12 + [mim_w $C12] + 4}]
+set CF2 [cell lna_second XCF2]
+set x_cf2 [expr {$x_rs2 + [wide $RS2] + 4}]
+set x2 [expr {$x_cf2 + [mim_w $CF2] + 8.2}]
+set x2_last [expr {$x2 + ($n2 - 1) * $P}]
+set x_rb2 [expr {$x2_last + 6.5}]
+set x_qr2 [expr {$x2_last + 3 * $P}]
+set COUT [cell lna_second XCOUT]
+set x_cout [expr {$x_qr2 + 8}]
+
+# ARRAYS
+# One column: emitter from the device's Metal2 up to a TopMetal1 island under
+# the TopMetal2 emitter strap, collector up to the TopMetal1 strap above the
+# row, base down to the TopMetal1 strap below it. Every device gets the same.
+# The collector and base stacks are single narrow pads, set well away from the
+# emitter, because their side-wall capacitance loads b1, c1 and e1. Stage 2
+# widens its emitter on Metal2 for more cuts, because it loses 0.3 dB for each
+# ohm of common emitter resistance; stage 1 keeps the smaller e1 capacitance.
+proc column {x y {half 0.85}} {
+    at $x $y
+    r m2 [expr {-$half - 0.15}] -0.7 [expr {$half + 0.15}] 0.7
+    r m3 [expr {-$half - 0.1}] -0.7 [expr {$half + 0.1}] 0.7
+    r m4 [expr {-$half - 0.1}] -0.7 [expr {$half + 0.1}] 0.7
+    r m5 [expr {-$half - 0.15}] -0.7 [expr {$half + 0.15}] 0.7
+    r via2 -$half -0.6 $half 0.6
+    r via3 -$half -0.6 $half 0.6
+    r via4 -$half -0.6 $half 0.6
+    r m6 [expr {-$half - 0.45}] -1.0 [expr {$half + 0.45}] 1.0
+    r via5 -$half -0.5 $half 0.5
+
+    r m1 -0.41 1.01 0.41 4.01
+    s 1 6 -0.31 3.29 0.31 3.91
+
+    r m1 -0.41 -4.01 0.41 -1.02
+    s 1 6 -0.31 -3.91 0.31 -3.29
+}
+proc emitter_via {x y {half 0.95}} {
+    at $x $y
+    r via6 -$half -0.95 $half 0.95
+}
+
+proc straps {x_first x_last y} {
+    rect m6 [expr {$x_first - 1.5}] [expr {$y - 5.9}] [expr {$x_last + 1.5}] [expr {$y - 2.9}]
+    rect m6 [expr {$x_first - 1.5}] [expr {$y + 2.9}] [expr {$x_last + 1.5}] [expr {$y + 5.9}]
+    rect m7 [expr {$x_first - 2.5}] [expr {$y - 1.5}] [expr {$x_last + 2.5}] [expr {$y + 1.5}]
+}
+
+# stage 1
+for {set i 0} {$i < $n1} {incr i} {
+    set x [expr {$x1 + $i * $P}]
+    place $npn $x $YR
+    column $x $YR
+    emitter_via $x $YR
+}
+straps $x1 $x1_last $YR
+
+# stage 2
+for {set i 0} {$i < $n2} {incr i} {
+    set x [expr {$x2 + $i * $P}]
+    place $npn $x $YR
+    column $x $YR 1.85
+    emitter_via $x $YR 1.95
+}
+straps $x2 $x2_last $YR
+rect m7 [expr {$x2 - 3.5}] [expr {$Yv1 - 1}] [expr {$x2 + 0.5}] $YR
+rect m7 [expr {$x2_last - 0.5}] [expr {$Yv1 - 1}] [expr {$x2_last + 3.5}] $YR
+
+# MIRROR REFERENCES
+# Collector, base and emitter leave the row on Metal2 and run down across the
+# vss strap to the bias tracks.
+set crossings {}                             ;# x of every line across the vss strap
+set above {}                                 ;# net and x of the drops from the arrays
+proc reference {x y collector base} {
+    global Yv0 Yv1 crossings above track
+    set collector_track $track($collector)
+    set base_track $track($base)
+    place $::npn $x $y
+    at $x $y
+    r m1 -0.925 1.01 0.925 2.9
+    s 1 2 -0.8 1.55 0.8 2.8
+    r m2 -4.5 1.45 0 2.9
+    r m2 -4.5 [expr {$collector_track - $y}] -3.7 2.9
+    s 2 3 -4.5 [expr {$collector_track - $y}] -3.7 [expr {$collector_track - $y + 1}]
+
+    r m1 -0.975 -3.0 0.975 -1.02
+    s 1 2 -0.8 -2.9 0.8 -1.6
+    r m2 -0.9 [expr {$base_track - $y}] 0.9 -1.5
+    s 2 3 -0.9 [expr {$base_track - $y}] 0.9 [expr {$base_track - $y + 1}]
+
+    r m2 0.9 -0.5 4.5 0.5
+    r m2 3.7 [expr {$Yv0 + 5 - $y}] 4.5 0.5
+    s 2 5 3.7 [expr {$Yv0 + 5.1 - $y}] 4.5 [expr {$Yv1 - 2 - $y}]
+    lappend crossings [expr {$x - 4.1}] $x [expr {$x + 4.1}]
+    lappend above $collector [expr {$x - 4.5}] $base [expr {$x - 0.9}]
+}
+reference $x_qr1 $YR t1 br1
+reference $x_qr2 $YR t2 br2
+
+# INPUT
+place $CIN $x_cin $y_cin
+set w [mim_w $CIN]
+set y_rfin [expr {$y_cin + [mim_l $CIN] / 2}]
+rect m7 0 [expr {$y_rfin - 5}] [expr {$x_cin + $w - 1}] [expr {$y_rfin + 5}]
+rect via6 [expr {$x_cin + 1}] [expr {$y_rfin - 4.5}] [expr {$x_cin + $w - 1.5}] [expr {$y_rfin + 4.5}]
+pin rfin 1 0 [expr {$y_rfin - 5}] 4 [expr {$y_rfin + 5}]
+
+# lb_in: the bottom plate out to its pin and to RB1
+set RB1 [cell lna_bias XRB1]
+set x_rb1 3.6
+set y_rb1 [expr {$YR + 16}]
+
+rect m5 3.5 [expr {$YR + 20}] [expr {$x_cin + 1}] [expr {$y_cin + 0.5}]
+stack 5 7 5.5 [expr {$YR + 20.5}] 9.5 [expr {$YR + 25.5}]
+rect m7 0 [expr {$YR + 20.5}] 9.5 [expr {$YR + 25.5}]
+pin lb_in 6 0 [expr {$YR + 20.5}] 4 [expr {$YR + 25.5}]
+place $RB1 $x_rb1 $y_rb1
+set top_pin [pin_top $RB1]
+at $x_rb1 $y_rb1
+r m1 0.02 $top_pin 0.98 [expr {$top_pin + 1.4}]
+s 1 5 0.1 [expr {$top_pin + 0.1}] 0.9 [expr {$top_pin + 1.3}]
+r m1 0.02 -1.7 0.98 -0.13
+s 1 2 0.1 -1.6 0.9 -0.5
+r m2 0.0 [expr {$track(t1) - $y_rb1}] 1.0 -0.5
+s 2 3 0.0 [expr {$track(t1) - $y_rb1}] 1.0 [expr {$track(t1) - $y_rb1 + 1}]
+lappend crossings [expr {$x_rb1 + 0.5}]
+lappend above t1 $x_rb1
+
+# b1: TopMetal1 riser from the base strap, out on TopMetal2
+rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x_riser + 4.5}] [expr {$YR + 13}]
+rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x1 - 1.5}] [expr {$YR - 2.9}]
+rect m7 0 [expr {$YR + 8.5}] [expr {$x_riser + 4.5}] [expr {$YR + 12.5}]
+rect via6 [expr {$x_riser + 0.25}] [expr {$YR + 8.5}] [expr {$x_riser + 4.25}] [expr {$YR + 12.5}]
+pin b1 7 0 [expr {$YR + 8.5}] 4 [expr {$YR + 12.5}]
+
+# e1: the stage-1 emitter strap runs on to the edge
+rect m7 0 [expr {$YR - 1.5}] $x1 [expr {$YR + 1.5}]
+pin e1 8 0 [expr {$YR - 1.5}] 4 [expr {$YR + 1.5}]
+
+# INTERSTAGE
+# C12 top plate joins the c1 strap, which runs over QR1
+place $C12 $x_c12 [expr {$YR - 14}]
+rect m6 [expr {$x1_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_c12 + 3}] [expr {$YR + 5.9}]
+
+set y_rs2 [expr {$YR - 10}]
+place $RS2 $x_rs2 $y_rs2
+set rs2_top [pin_top $RS2]
+at $x_rs2 $y_rs2
+r m1 0.02 -2.5 3.0 -0.07
+s 1 5 0.2 -2.4 2.8 -1.0
+r m5 [expr {$x_c12 + [mim_w $C12] - $x_rs2}] -2.5 2.9 -0.9
+r m1 [expr {[wide $RS2] - 3.2}] $rs2_top [expr {[wide $RS2] - 0.2}] [expr {$rs2_top + 2.4}]
+s 1 5 [expr {[wide $RS2] - 3.0}] [expr {$rs2_top + 0.6}] [expr {[wide $RS2] - 0.4}] [expr {$rs2_top + 2.2}]
+r m5 [expr {[wide $RS2] - 3.1}] [expr {$rs2_top + 0.5}] [expr {$x_cf2 - $x_rs2}] [expr {$rs2_top + 2.3}]
+
+# CF2 bottom plate is b2: Metal5 on to a TopVia1 under the stage-2 base strap
+set y_cf2 [expr {$YR - 13}]
+place $CF2 $x_cf2 $y_cf2
+rect m5 [expr {$x_cf2 + [mim_w $CF2]}] [expr {$YR - 5.5}] [expr {$x2 - 1.7}] [expr {$YR - 3.3}]
+rect m6 [expr {$x2 - 6.5}] [expr {$YR - 5.9}] $x2 [expr {$YR - 2.9}]
+rect via5 [expr {$x2 - 6.0}] [expr {$YR - 5.4}] [expr {$x2 - 1.8}] [expr {$YR - 3.4}]
+
+# RF2 from the CF2 top plate (fb2) up and over to the c2 strap
+set RF2 [cell lna_second XRF2]
+set x_rf2 [expr {$x_cf2 + 8}]
+set y_rf2 [expr {$y_cf2 + [mim_l $CF2] + 4.2}]
+place $RF2 $x_rf2 $y_rf2
+set rf2_top [pin_top $RF2]
+at $x_rf2 $y_rf2
+r m1 0.02 -2.6 1.98 -0.13
+s 1 6 0.1 -2.4 1.9 -0.3
+r m6 -0.25 [expr {$y_cf2 + [mim_l $CF2] - 3 - $y_rf2}] 2.25 -2.0
+r m1 0.02 $rf2_top 1.98 [expr {$rf2_top + 2.2}]
+s 1 6 0.1 [expr {$rf2_top + 0.2}] 1.9 [expr {$rf2_top + 2.1}]
+r m6 -0.25 [expr {$rf2_top - 0.15}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 2.45}]
+r m6 [expr {$x2 - 1.5 - $x_rf2}] [expr {$YR + 5 - $y_rf2}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 2.45}]
+
+# RB2 at the end of the stage-2 base strap
+set RB2 [cell lna_bias XRB2]
+set y_rb2 [expr {$YR - 14}]
+place $RB2 $x_rb2 $y_rb2
+set top_pin [pin_top $RB2]
+at $x_rb2 $y_rb2
+r m1 0.02 $top_pin 0.98 [expr {$top_pin + 1.6}]
+s 1 6 0.1 [expr {$top_pin + 0.2}] 0.9 [expr {$top_pin + 1.5}]
+r m6 -0.5 [expr {$top_pin - 0.4}] 1.5 [expr {$top_pin + 1.85}]
+r m1 0.02 -1.9 0.98 -0.13
+s 1 2 0.1 -1.8 0.9 -0.5
+r m2 0.0 [expr {$track(t2) - $y_rb2}] 1.0 -0.5
+s 2 3 0.0 [expr {$track(t2) - $y_rb2}] 1.0 [expr {$track(t2) - $y_rb2 + 1}]
+lappend crossings [expr {$x_rb2 + 0.5}]
+lappend above t2 $x_rb2
+rect m6 [expr {$x2_last + 1.5}] [expr {$YR - 5.9}] [expr {$x_rb2 + 1.5}] [expr {$YR - 2.9}]
+
+# RD2 from the c2 strap up to the rail strap
+set RD2 [cell lna_second XRD2]
+set x_rd2 [expr {$x2_last - 20}]
+set y_rd2 [expr {$YR + 11}]
+place $RD2 $x_rd2 $y_rd2
+set top_pin [pin_top $RD2]
+at $x_rd2 $y_rd2
+r m1 0.02 -3.0 1.98 -0.13
+s 1 6 0.1 -2.9 1.9 -0.9
+r m6 -0.25 [expr {$YR + 5 - $y_rd2}] 2.25 -1.5
+r m1 0.02 $top_pin 1.98 [expr {$top_pin + 1.5}]
+s 1 3 0.1 [expr {$top_pin + 0.1}] 1.9 [expr {$top_pin + 1.4}]
+r m3 0.0 $top_pin 2.0 [expr {$Yr0 + 4 - $y_rd2}]
+s 3 6 0.0 [expr {$Yr0 + 2 - $y_rd2}] 2.0 [expr {$Yr0 + 4 - $y_rd2}]
+
+# OUTPUT
+place $COUT $x_cout [expr {$YR - 2}]
+set w [mim_w $COUT]
+rect m6 [expr {$x2_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_cout + 3}] [expr {$YR + 5.9}]
+set x_out [expr {$x_cout + $w}]
+rect m5 $x_out $YR [expr {$x_out + 6.6}] [expr {$YR + 4.1}]
+stack 5 7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] [expr {$x_out + 6.5}] [expr {$YR + 4}]
+
+# L1 GROUP
+# c1 rises beside C12 straight to its pin; RD1, RISO and CL1 make rail1 next
+# to it. The rail strap starts right of them, so neither crosses it.
+set xa [expr {$x_c12 - 6}]
+set y_max [expr {$Yr1 + 6}]
+rect m6 [expr {$xa - 3}] [expr {$YR + 5}] [expr {$xa + 3}] $y_max
+rect via6 [expr {$xa - 2.5}] [expr {$y_max - 4.5}] [expr {$xa + 2.5}] [expr {$y_max - 0.5}]
+
+set RD1 [cell lna_input XRD1]
+set x_rd1 [expr {$xa + 5}]
+set y_rd1 [expr {$Yr0 - 14}]
+place $RD1 $x_rd1 $y_rd1
+rect m1 [expr {$xa + 0.3}] [expr {$y_rd1 - 2.1}] [expr {$x_rd1 + [wide $RD1] - 0.2}] [expr {$y_rd1 - 0.13}]
+stack 1 6 [expr {$xa + 0.4}] [expr {$y_rd1 - 2.0}] [expr {$xa + 2.6}] [expr {$y_rd1 - 0.3}]
+set rd1_top [expr {$y_rd1 + [pin_top $RD1]}]
+
+set RISO [cell lna_rail XRISO]
+set x_iso [expr {$xa + 12}]
+set y_iso [expr {$Yr0 - 8}]
+place $RISO $x_iso $y_iso
+set iso_top [expr {$y_iso + [pin_top $RISO]}]
+rect m1 [expr {$x_iso + 5.9}] $iso_top [expr {$x_iso + [wide $RISO] - 0.2}] [expr {$Yr0 + 1.5}]
+stack 1 6 [expr {$x_iso + 6.2}] [expr {$Yr0 + 0.3}] [expr {$x_iso + 9.8}] [expr {$Yr0 + 1.4}]
+
+# rail1: RD1's top, RISO's foot and the CL1 plate, then up to its pin
+rect m1 [expr {$x_rd1 + 0.02}] $rd1_top [expr {$x_iso + 6}] [expr {$rd1_top + 0.5}]
+rect m1 [expr {$x_iso + 0.02}] $rd1_top [expr {$x_iso + [wide $RISO] - 0.2}] [expr {$y_iso - 0.07}]
+stack 1 6 [expr {$x_iso + 0.85}] [expr {$rd1_top + 0.3}] [expr {$x_iso + 5.6}] [expr {$y_iso - 1.0}]
+rect m6 [expr {$x_iso + 0.5}] $rd1_top [expr {$x_iso + 3.5}] $y_max
+rect via6 [expr {$x_iso + 0.5}] [expr {$y_max - 4.5}] [expr {$x_iso + 3.5}] [expr {$y_max - 0.5}]
+
+place $CL1 $x_c12 $y_cl1
+rect m6 [expr {$x_iso + 0.5}] [expr {$y_cl1 + [mim_l $CL1] - 3}] [expr {$x_iso + 5.95}] [expr {$rd1_top}]
+# its bottom plate down to the vss strap past the end of the input array
+rect m5 [expr {$x1_last + 3.5}] [expr {$y_cl1 - 0.6}] [expr {$x_c12 + 1}] [expr {$y_cl1 + 2}]
+rect m5 [expr {$x1_last + 3.5}] [expr {$Yv0 + 2}] [expr {$x1_last + 6}] [expr {$y_cl1 + 2}]
+
+# ROW A: CT1 AND THE RAIL DECOUPLING CAPS
+set gap 3.8
+set x_ct1 6
+place $CT1 $x_ct1 $yA
+set x [expr {$x_ct1 + [mim_w $CT1] + 1.2 + $gap}]
+set x_cd {}
+foreach c $CD {
+    place $c $x $yA
+    lappend x_cd $x
+    set x [expr {$x + [mim_w $c] + 1.2 + $gap}]
+}
+set x_rowA_end [expr {$x - $gap - 0.6}]
+foreach x [concat $x_ct1 $x_cd] {
+    rect m5 [expr {$x + 5}] [expr {$yA + 10}] [expr {$x + 25}] [expr {$Yv0 + 1}]
+}
+foreach x [lrange $x_cd 1 end] {
+    rect m6 [expr {$x - $gap - 2}] [expr {$yA + 10}] [expr {$x + 2}] [expr {$yA + 20}]
+}
+
+# ROW B: FOLLOWER
+set X 12
+set x_end [expr {$X + 0.23 + 1.38 * $ng}]
+set x_source [expr {$X + 125}]
+for {set row 0} {$row < $rows} {incr row} {
+    set Y [expr {$yB + 4 + $row * $pitch}]
+    place $follower $X $Y
+    at $X $Y
+    for {set k 0} {$k < $ng} {incr k} {
+        set xg [expr {0.34 + 1.38 * $k}]
+        r poly $xg -1.2 [expr {$xg + 1.0}] -0.18
+        r pc [expr {$xg + 0.15}] -1.05 [expr {$xg + 0.85}] -0.55
+    }
+    r m1 -0.27 -1.3 [expr {$x_end - $X + 3.2}] -0.4
+    s 1 3 [expr {$x_end - $X + 1.4}] -1.2 [expr {$x_end - $X + 3.1}] -0.5
+    for {set k 0} {$k <= $ng} {incr k} {
+        set xs [expr {0.07 + 1.38 * $k}]
+        if {$k % 2 == 0} {
+            r m1 [expr {$xs - 0.07}] 0.3 [expr {$xs + 0.23}] 1.3
+            r via1 [expr {$xs - 0.025}] 0.4 [expr {$xs + 0.185}] 1.2
+            r m2 [expr {$xs - 0.07}] -3.5 [expr {$xs + 0.23}] 1.3
+        } else {
+            r m1 [expr {$xs - 0.07}] 6.7 [expr {$xs + 0.23}] 7.7
+            r via1 [expr {$xs - 0.025}] 6.8 [expr {$xs + 0.185}] 7.6
+            r m2 [expr {$xs - 0.07}] 6.7 [expr {$xs + 0.23}] 10.6
+        }
+    }
+    r m2 -0.07 -3.5 [expr {$x_end - $X}] -1.7
+    s 2 3 [expr {$x_source - $X}] -3.4 [expr {$x_source - $X + 2}] -1.8
+    r m2 -6.0 8.8 [expr {$x_end - $X}] 10.6
+    s 2 3 -6.0 8.9 -4.0 10.5
+    # substrate ties under the row, out to the Metal5 at the left edge
+    r psd -0.27 -3.2 [expr {$x_end - $X}] -2.2
+    r m1 [expr {0.5 - $X}] -3.3 [expr {$x_end - $X}] -2.1
+    r psc -0.1 -3.0 [expr {$x_end - $X - 0.2}] -2.4
+    s 1 5 [expr {0.5 - $X}] -3.2 [expr {2.5 - $X}] -2.2
+}
+set y_top_row [expr {$yB + 4 + ($rows - 1) * $pitch}]
+rect m5 0 $yB 3 [expr {$yA + 5}]
+rect m5 0 $yA [expr {$x_ct1 + 1}] [expr {$yA + 5}]
+
+# vdd: drain column down to the pin on the bottom edge
+rect m3 [expr {$X - 6}] 0.5 [expr {$X - 4}] [expr {$y_top_row + 10.6}]
+stack 3 7 [expr {$X - 6}] 0.5 [expr {$X - 4}] 3.0
+pin vdd 3 [expr {$X - 6}] 0 [expr {$X - 4}] 3.0
+
+# rail: source column up to a TopMetal1 tab on the first decoupling cap
+rect m3 $x_source [expr {$yB + 0.5}] [expr {$x_source + 2}] [expr {$y_top_row + 15}]
+stack 3 6 $x_source [expr {$y_top_row + 13}] [expr {$x_source + 2}] [expr {$y_top_row + 15}]
+rect m6 [expr {$x_source - 0.35}] [expr {$y_top_row + 12.65}] [expr {$x_source + 2.35}] [expr {$yA + 5}]
+
+# g: gate column to the gate filter caps beside the follower
+set CG1 [lindex $CG 1]
+set CG0 [lindex $CG 0]
+set x_cg1 [expr {$x_end + 9}]
+set x_cg0 [expr {$x_cg1 + [mim_w $CG1] + 1.2 + $gap}]
+place $CG1 $x_cg1 $yB
+place $CG0 $x_cg0 $yB
+set y2 [expr {$yB + 2}]
+rect m3 [expr {$x_end + 1.4}] [expr {$y2 - 1.8}] [expr {$x_end + 3.1}] [expr {$y_top_row - 0.4}]
+set y_gs [expr {$yB + [mim_l $CG1] + 3.5}]
+stack 3 6 [expr {$x_end + 1.4}] $y_gs [expr {$x_end + 3.1}] [expr {$y_gs + 2}]
+rect m6 [expr {$x_end + 1.05}] [expr {$y_gs - 0.35}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
+rect m6 [expr {$x_cg1 + 1}] [expr {$yB + [mim_l $CG1] - 3}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
+rect m6 [expr {$x_cg0 - $gap - 2}] [expr {$yB + 20}] [expr {$x_cg0 + 2}] [expr {$yB + 30}]
+foreach x [list $x_cg1 $x_cg0] c [list $CG1 $CG0] {
+    rect m5 [expr {$x + 10}] [expr {$yB + [mim_l $c]}] [expr {$x + 30}] $yA
+}
+
+# ROW B: DIVIDER, DIODE STACK AND GATE RESISTOR
+set RTOP [cell lna_rail XRTOP]
+set RBOT [cell lna_rail XRBOT]
+set x_rf [expr {$x_cg0 + [mim_w $CG0] + 4.6}]
+place $RF $x_rf $y2
+set x_rtop [expr {$x_rf + [wide $RF] + 4}]
+place $RTOP $x_rtop $y2
+set x_rbot [expr {$x_rtop + 5}]
+place $RBOT $x_rbot $y2
+set x_qd2 [expr {$x_rbot + 12}]
+set x_qd1 [expr {$x_qd2 + 10}]
+set y_qd [expr {$y2 + 6}]
+place [cell lna_rail XQD2] $x_qd2 $y_qd
+place [cell lna_rail XQD1] $x_qd1 $y_qd
+
+# vref: RF, RTOP and RBOT on one Metal2 line under their feet
+foreach x [list $x_rf $x_rtop $x_rbot] {
+    rect m1 [expr {$x + 0.02}] [expr {$y2 - 3.1}] [expr {$x + 0.48}] [expr {$y2 - 0.13}]
+    stack 1 2 [expr {$x + 0.1}] [expr {$y2 - 3.0}] [expr {$x + 0.4}] [expr {$y2 - 2.4}]
+}
+rect m2 $x_rf [expr {$y2 - 3.1}] [expr {$x_rbot + 0.5}] [expr {$y2 - 2.3}]
+
+# stk: RBOT's far end to the diode-connected QD2
+set x_stk [expr {$x_rbot + [wide $RBOT] - 0.45}]
+rect m1 [expr {$x_stk - 0.24}] [expr {$y2 - 1.7}] [expr {$x_stk + 0.22}] [expr {$y2 - 0.13}]
+stack 1 2 [expr {$x_stk - 0.16}] [expr {$y2 - 1.6}] [expr {$x_stk + 0.14}] [expr {$y2 - 1.0}]
+rect m2 [expr {$x_stk - 0.26}] [expr {$y2 - 1.7}] [expr {$x_qd2 - 1.9}] [expr {$y2 - 0.9}]
+rect m2 [expr {$x_qd2 - 2.6}] [expr {$y2 - 1.7}] [expr {$x_qd2 - 1.9}] [expr {$y_qd + 0.5}]
+
+proc diode {x y} {
+    at $x $y
+    r m1 -2.6 1.01 0.925 2.0
+    r m1 -2.6 -2.0 0.975 -1.02
+    r m1 -2.6 -2.0 -1.9 2.0
+    r via1 -2.5 -0.35 -2.0 0.35
+}
+diode $x_qd2 $y_qd
+diode $x_qd1 $y_qd
+# mid: QD2 emitter to QD1's diode
+rect m2 $x_qd2 [expr {$y_qd - 0.5}] [expr {$x_qd1 - 1.9}] [expr {$y_qd + 0.5}]
+# QD1 emitter up to the Metal5 of row A
+at $x_qd1 $y_qd
+r m2 0 -0.5 3.5 0.5
+s 2 5 2.5 -0.5 3.5 0.5
+r m5 2.4 0.6 3.6 [expr {$yA - $y_qd}]
+
+# g: RF's far end on Metal3 under the gate caps to the gate column
+set x_g [expr {$x_rf + [wide $RF] - 0.45}]
+rect m1 [expr {$x_g - 0.24}] [expr {$y2 - 1.8}] [expr {$x_g + 0.22}] [expr {$y2 - 0.13}]
+stack 1 3 [expr {$x_g - 0.16}] [expr {$y2 - 1.7}] [expr {$x_g + 0.14}] [expr {$y2 - 0.9}]
+rect m3 [expr {$x_end + 1.4}] [expr {$y2 - 1.8}] [expr {$x_g + 0.24}] [expr {$y2 - 0.8}]
+
+# vdd: RTOP's top on Metal4 to the drain column
+set rtop_top [expr {$y2 + [pin_top $RTOP]}]
+rect m1 [expr {$x_rtop + 0.02}] $rtop_top [expr {$x_rtop + 0.48}] [expr {$rtop_top + 1.2}]
+stack 1 4 [expr {$x_rtop + 0.1}] [expr {$rtop_top + 0.1}] [expr {$x_rtop + 0.4}] [expr {$rtop_top + 1.1}]
+rect m4 [expr {$X - 6}] [expr {$rtop_top + 0.1}] [expr {$x_rtop + 0.5}] [expr {$rtop_top + 1.1}]
+stack 3 4 [expr {$X - 6}] [expr {$rtop_top + 0.1}] [expr {$X - 4}] [expr {$rtop_top + 1.1}]
+
+# BIAS
+# resistor with pins at its foot (b odd) or at both ends; nets by track or wire
+proc foot {x y} {
+    rect m1 [expr {$x + 0.02}] [expr {$y - 2.2}] [expr {$x + 0.98}] [expr {$y - 0.13}]
+    stack 1 2 [expr {$x + 0.1}] [expr {$y - 2.1}] [expr {$x + 0.9}] [expr {$y - 1.0}]
+}
+
+# A Metal2 drop from below must clear those coming down from the arrays.
+proc up_to {x y net} {
+    global track crossings
+    foreach c $crossings {
+        if {abs($c - $x - 0.5) < 1.8} {error "the $net drop at $x meets one from above"}
+    }
+    rect m2 [expr {$x + 0.0}] $y [expr {$x + 1.0}] [expr {$track($net) + 1}]
+    stack 2 3 $x $track($net) [expr {$x + 1.0}] [expr {$track($net) + 1}]
+}
+
+set RT2 [cell lna_bias XRT2]
+set y_rt [expr {$yB + 3}]
+set x_rt1 [expr {$x_qd1 + 8}]
+set x_rt2 [expr {$x_rt1 + 8}]
+set drops {}
+foreach {x c a b} [list $x_rt1 $RT1 t1 br1 $x_rt2 $RT2 t2 br2] {
+    place $c $x $y_rt
+    set xb [expr {$x + [wide $c] - 1.18}]
+    foot $x $y_rt
+    foot $xb $y_rt
+    up_to $x [expr {$y_rt - 2.2}] $a
+    up_to $xb [expr {$y_rt - 2.2}] $b
+    lappend drops $a $x $b $xb
+}
+
+# iref pin and the two series resistors
+set RS1 [cell lna_bias XRS1]
+set RS2B [cell lna_bias XRS2]
+set x_rs1 [expr {$x_rt2 + 8}]
+set x_rs2b [expr {$x_rs1 + 5}]
+set y_rs [expr {$yB + 10}]
+place $RS1 $x_rs1 $y_rs
+place $RS2B $x_rs2b $y_rs
+foot $x_rs1 $y_rs
+foot $x_rs2b $y_rs
+rect m2 $x_rs1 [expr {$y_rs - 2.2}] [expr {$x_rs2b + 1}] [expr {$y_rs - 1.0}]
+set x_iref [expr {$x_rs1 + 1}]
+stack 2 7 $x_iref 0.5 [expr {$x_iref + 4}] 3.5
+rect m2 $x_iref 0.4 [expr {$x_iref + 1}] [expr {$y_rs - 1.0}]
+pin iref 5 $x_iref 0 [expr {$x_iref + 4}] 3.5
+foreach {x c net} [list $x_rs1 $RS1 t1 $x_rs2b $RS2B t2] {
+    set y_top [expr {$y_rs + [pin_top $c]}]
+    rect m1 [expr {$x + 0.02}] $y_top [expr {$x + 0.98}] [expr {$y_top + 1.2}]
+    stack 1 2 [expr {$x + 0.1}] [expr {$y_top + 0.1}] [expr {$x + 0.9}] [expr {$y_top + 1.1}]
+    up_to $x $y_top $net
+    lappend drops $net $x
+}
+
+# CT2 last in row B; both mirror caps reach their tracks from a tab
+set x_ct2 [expr {$x_rs2b + 6}]
+place $CT2 $x_ct2 $yB
+rect m5 [expr {$x_ct2 + 5}] [expr {$yB + [mim_l $CT2]}] [expr {$x_ct2 + 25}] $yA
+foreach {x y c net} [list $x_ct1 $yA $CT1 t1 $x_ct2 $yB $CT2 t2] {
+    set plate_top [expr {$y + [mim_l $c]}]
+    set xt [expr {$x + [mim_w $c] - 10}]
+    rect m6 $xt [expr {$plate_top - 3}] [expr {$xt + 6}] [expr {$plate_top + 3.5}]
+    stack 2 6 [expr {$xt + 0.4}] [expr {$plate_top + 1.5}] [expr {$xt + 5.6}] [expr {$plate_top + 3.2}]
+    up_to [expr {$xt + 0.3}] [expr {$plate_top + 1.4}] $net
+    lappend drops $net [expr {$xt + 0.3}]
+}
+
+# tracks from end to end of their drops
+foreach net {t1 t2 br1 br2} {
+    set xs {}
+    foreach {n x} $drops {
+        if {$n eq $net} {lappend xs $x}
+    }
+    foreach {n x} $above {
+        if {$n eq $net} {lappend xs $x}
+    }
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.5}] $track($net) [expr {[lindex $xs end] + 1.5}] [expr {$track($net) + 1}]
+}
+
+# EDGES AND STRAPS
+set x_max [expr {max($x_out + 15, $x_rowA_end + 8, $x_ct2 + [mim_w $CT2] + 8)}]
+
+# vss strap and substrate ties; its TopMetal1 stops short of the rail riser
+rect m5 0 $Yv0 $x_max $Yv1
+rect m6 0 $Yv0 [expr {$x_max - 7.7}] $Yv1
+rect m7 0 $Yv0 $x_max $Yv1
+rect via5 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 8.5}] [expr {$Yv1 - 0.5}]
+rect via6 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 8.5}] [expr {$Yv1 - 0.5}]
+for {set x 8} {$x < $x_max - 12} {set x [expr {$x + 20}]} {
+    set clear 1
+    foreach c $crossings {
+        if {abs($c - $x - 2.5) < 6} {set clear 0}
+    }
+    if {$clear} {tap $x [expr {$Yv0 + 1}]}
+}
+pin vss 4 0 $Yv0 4 $Yv1
+
+# rail strap on the top edge, and its riser down the right edge to row A
+set x_rail [expr {$x_iso + 5.5}]
+rect m6 $x_rail $Yr0 $x_max $Yr1
+rect m7 $x_rail $Yr0 $x_max $Yr1
+rect via6 [expr {$x_rail + 0.5}] [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
+rect m6 [expr {$x_max - 6}] [expr {$yA + 10}] $x_max $Yr1
+rect m6 [expr {[lindex $x_cd end] + [mim_w [lindex $CD end]] - 2}] [expr {$yA + 10}] $x_max [expr {$yA + 20}]
+
+# rfout, c2 and rail at the right edge, rail on its riser
+rect m7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] $x_max [expr {$YR + 4}]
+pin rfout 2 [expr {$x_max - 4}] [expr {$YR + 0.1}] $x_max [expr {$YR + 4}]
+rect via6 [expr {$x_out - 4}] [expr {$YR + 8}] [expr {$x_out - 1}] [expr {$YR + 12}]
+rect m7 [expr {$x_out - 4}] [expr {$YR + 8}] $x_max [expr {$YR + 12}]
+pin c2 10 [expr {$x_max - 4}] [expr {$YR + 8}] $x_max [expr {$YR + 12}]
+stack 6 7 [expr {$x_max - 5.5}] [expr {$YR + 16}] [expr {$x_max - 0.5}] [expr {$YR + 20}]
+pin rail 11 [expr {$x_max - 4}] [expr {$YR + 16}] $x_max [expr {$YR + 20}]
+
+# c1 and rail1 on the top edge
+pin c1 9 [expr {$xa - 3}] [expr {$y_max - 5}] [expr {$xa + 3}] $y_max
+pin rail1 12 [expr {$x_iso + 0.5}] [expr {$y_max - 5}] [expr {$x_iso + 3.5}] $y_max
+
+# A device added to a leaf needs a place in this script; stop rather than
+# write a core that LVS will refuse.
+foreach block [array names leaf] {
+    foreach item $leaf($block) {
+        lassign $item name cell nets rows
+        incr needed($cell) $rows
+    }
+}
+foreach cell [lsort [array names needed]] {
+    if {![info exists placed($cell)] || $placed($cell) != $needed($cell)} {
+        error "$cell: [expr {[info exists placed($cell)] ? $placed($cell) : 0}] placed, $needed($cell) in the leaves"
+    }
+}
+
+gds write build/klamp_core.gds
+quit -noprompt

@@ -15,6 +15,9 @@ while no HBT sees more than 1.35 V.
 Every block is transistors on the schematic, and the core is not drawn yet. The
 Verilog-A model, the compression run and the datasheet are also still to come (see
 [Open items](#open-items)).
+The four leaves are transistors on the schematic, and klamp_core is drawn by one
+Magic script from the kit's device cells. The Verilog-A model, the compression run
+and the datasheet are still to come (see [Open items](#open-items)).
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
 
@@ -44,6 +47,8 @@ redrawn with `make plots` on a machine with gnuplot.
 | lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2; each reference cascoded to its array's VCE from a copy of the rail's gate reference, with a common-gate PMOS tie whose gate follows a replica of the reference collectors |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a stack of two hv NMOS diodes, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, ROUT (1 kohm from rfout to vss, output loss below the band), wire loads |
+| lna_input | xschem | 22 npn13G2 (Nx=1) in parallel, CIN, de-Q RD1 across L1 |
+| lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT |
 | lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2 |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a two-diode stack, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together, the part to be drawn |
@@ -59,12 +64,14 @@ redrawn with `make plots` on a machine with gnuplot.
 
 ## Results
 
-All figures are from the schematic, by `signoff run signoff/klamp.toml` (the run of
-`make check`) at the five corners of the specification: tt (2.5 V, 27 C),
+All figures in this table are from the schematic, by `signoff run signoff/klamp.toml`
+(the run of `make check`) before the core was drawn, at the five corners of the
+specification: tt (2.5 V, 27 C),
 slow_cold and slow_hot (ss with wcs passives and HBTs, 2.25 V, -40 and 85 C),
 fast_cold and fast_hot (ff with bcs, 2.75 V, -40 and 85 C). Mismatch is 10
-fixed-seed samples at tt and slow_hot. No figure is from an extracted layout or a
-model yet.
+fixed-seed samples at tt and slow_hot. signoff/klamp.toml now judges its rows on
+the extracted core, which has not yet had a whole run; the drawn core's own figures
+are under [Layout](#layout). No figure is from a model yet.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -122,12 +129,48 @@ rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout. The
 design notes give the stage currents, rail voltages, noise parameters and the
 review runs.
 
+## Layout
+
+![Drawn core](doc/klamp_core_layout.png)
+
+layout/pcells.py reads the leaf netlists and writes one flattened KLayout PCell of
+every device variant to build/layout/devices.gds, with a table of their sizes and
+pins. layout/klamp_core.tcl places them with Magic and writes build/klamp_core.gds,
+so a leaf resized on the schematic needs no layout edit unless a device is added.
+
+- The RF path runs left to right: rfin, CIN, the 22 input devices, C12 and CF2, the
+  12 output devices, COUT and rfout. Each array is one row at a pitch of 7.1 um
+  with a base strap below it and a collector strap above it on TopMetal1 and an
+  emitter strap over it on TopMetal2, and every device has the same stubs.
+- QR1 and QR2 sit at the ends of their rows.
+- The rail strap is the top edge and the vss strap runs under both rows. The
+  follower, the gate filter, the divider, the bias and the rail decoupling sit
+  below the vss strap, and a TopMetal1 riser on the right edge brings the rail up.
+- The inductor pins are on the edge where each spiral will sit: lb_in, b1, e1 and
+  vss on the left, c1 and rail1 on the top beside C12, c2 and rail on the right.
+
+| Check | Result |
+|---|---|
+| DRC (kit deck) | no errors |
+| LVS | match |
+| S21, 22 to 24 GHz, extracted core | 18.45 dB at tt, 15.82 dB at slow_hot, 21.31 dB at fast_cold |
+| Area | 157,300 um2 (465 x 339 um) |
+
+The figures are from `signoff run signoff/klamp_core.toml` (bench sparam, C-only
+extraction). Wire resistance is not extracted. Estimated from sheet resistance and
+squares, the base and emitter feeds add about 1.3 and 0.45 ohm to the input array
+and 1.4 and 0.23 ohm to the output array. With those and the collector feeds added
+to the schematic as lumped resistors, S21 drops by 0.9 dB and the noise figure
+rises by 0.25 to 0.3 dB (sparam and noise benches at tt and slow_hot, a scratch run
+not kept in the project), so the extracted S21 overstates the drawn core by about
+that much.
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaves and prints S21, S11 and NF at 22, 23 and 24 GHz, the least K and mu, and the power, from `signoff sim` runs at tt |
-| `make check` | the test command, run by CI: netlists, `make test`, `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make check` | the test command, run by CI: netlists, `make test`, `make layout`, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make test` | the tcltest suite, ending in a line `N passed, N failed`, non-zero on a failure |
 | `make fit` | reruns the noise-match fit and rewrites fit/array.csv |
 | `make review` | comparison runs of the design review (noise with RB1 noiseless, stage 1's Zin with and without its load, S-parameters at slow_hot) |
@@ -136,6 +179,8 @@ review runs.
 | `make qsweep` | least K and mu from 1 to 60 GHz at every corner for inductor q of 10, 15, 20, 30, 40 and 50 at 23 GHz |
 | `make noiseparams` | the whole amplifier's NFmin, Rn, Zopt and Gamma_opt at 23 GHz beside Zin and S11, at tt and slow_hot, fitted by the solver of the noise fit |
 | `make plots` | rewrites doc/klamp_tt.png (needs gnuplot) |
+| `make layout` | builds the device cells and build/klamp_core.gds (needs Magic and KLayout's Python as `$PYTHON_EXE`) |
+| `make layout-plot` | rewrites doc/klamp_core_layout.png from the GDS |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or
 parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
@@ -149,6 +194,7 @@ parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
 - the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2)
 - Tcl 8.6 with tcltest and tcllib (math::linearalgebra for the fit)
 - `signoff`, the sign-off command of this machine; its last line decides
+- Magic 8.3 with the kit's magicrc, and KLayout's Python module, for the layout
 - gnuplot, for `make plots` only
 
 ## Layout of the repository
@@ -159,6 +205,8 @@ parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
 | spice/ | klamp_core, klamp and the lumped inductor ind_q15 |
 | benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl), table, plot, review, power sweep and crossing scripts, and the crossings configuration |
 | benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin, qsweep, noiseparams), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl, qsweep.tcl and noiseparams.tcl), and table, plot and review scripts |
+| layout/ | the device-cell script, the Magic script of the core and the plot script |
+| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin), their measurement scripts (ring.tcl and settle.tcl, which share wrdata.tcl), and table, plot and review scripts |
 | fit/ | the noise-match fit and fit/array.csv, which it writes |
 | signoff/ | the sign-off configuration, the copy of the locked rows, and signoff/pending |
 | tests/ | tcltest files, the runner all.tcl, their inputs in tests/cases/, and the planted faults in tests/faults/ |
@@ -169,3 +217,5 @@ parts are still listed in signoff/pending, the run ends in `SIGNOFF OPEN`, which
 signoff/pending lists every row not met and every part not built: the Verilog-A
 model and row model_s21, the compression run (stretch row p1db), the drawn and
 extracted core, the planted faults of the model and the layout, and the datasheet.
+model and row model_s21, the compression run (stretch row p1db), the crossing
+runs, two of the three planted faults and the datasheet.
