@@ -184,8 +184,83 @@ Third review
        power match).
      - ``make noiseparams`` at tt and slow_hot
    * - T4
+     - vce_min is 0.874 V at slow_hot, 24 mV above its limit before any
+       wiring drop, while vce_max keeps 165 mV to its own.
+     - medium
+     - The follower's gate divider now ends on two diode-connected hv NMOS,
+       which track the follower's VGS over process and temperature, so the
+       rail spans 0.99 to 1.36 V. The arrays hold 0.946 to 1.344 V.
+     - rows vce_min and vce_max at every corner; the crossing runs
+   * - T5
+     - Stage 2 runs +6.0 % at fast_cold against the 5 % target, because the
+       references sit at VCE = VBE and the arrays near 1.3 V.
+     - low
+     - Each reference is cascoded by an hv NMOS whose gate copies the rail's
+       gate reference, so it sits within 0.06 V of its array's VCE. Both
+       stage currents hold within -1.7 to +2.3 % of tt.
+     - ic1_ma and ic2_ma from the startup bench at every corner
+   * - T6
      - lna_input and lna_second are rows of devices joined by labels only.
      - low
      - Both redrawn with wires, the signal left to right, the rail above and
        vss below. The redraw left both netlists unchanged.
      - ``make netlist`` and a diff of build/ against the previous netlists
+
+Review of the rail and bias rework
+----------------------------------
+
+The cascoded references and the new rail stack change the bias
+architecture, so they were reviewed against the specification before the
+layout took them. Each case was worked on the schematic at the corners and
+crossings, with scratch decks outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - An lv NMOS diode between each cascode drain and the compensation tie
+       put the iref pin at 1.947 V at slow_hot (2.011 V with iref +10 %), so
+       a 100/1 um hv PMOS mirror from a 2.25 V vdd lost 11.9 % of iref and
+       both stage currents fell 12 %.
+     - high
+     - The diodes gave way to a common-gate lv PMOS tie whose gate follows a
+       replica of the reference collectors, so each cascode drain sits just
+       above its reference. The pin now sits at 1.27 to 1.48 V, and the same
+       mirror loses 0.9 % at slow_hot.
+     - iref pin voltage in the design notes; a scratch run with a PMOS mirror
+       at every corner
+   * - B2
+     - The startup bench drove the full iref from t = 0 while vdd ramped, so
+       the pin rose to 4.3 to 5.5 V, a sequence that a real source on vdd
+       cannot make.
+     - low
+     - iref ramps with vdd in the startup bench.
+     - row startup at every corner
+   * - B3
+     - Six of ten mismatch seeds stopped the startup transient at fast_cold
+       with "Timestep too small" in QR2.
+     - low
+     - With the PMOS tie all ten finish. No row runs the startup bench under
+       mismatch.
+     - a scratch mismatch run at fast_cold
+   * - B4
+     - With iref arriving after vdd, the unloaded rail (1.58 to 1.71 V)
+       reaches the references through the cascodes, and QR1 sees 1.69 V for
+       about 40 ns at fast_cold. The arrays saw the same in the first cut.
+     - low
+     - None in the circuit. The README asks for iref to be present when vdd
+       rises.
+     - port table of the README
+   * - B5
+     - Figures in the notes were off: the references sit 0.073 to 0.118 V
+       below their arrays at the fast corners, and the rail divider draws
+       5.5 to 16.5 uA.
+     - low
+     - The notes now give the figures of the PMOS-tie design.
+     - design notes

@@ -47,3 +47,31 @@ test array-count-reads {the counter finds a known array and refuses a missing ne
 } -result {2 1}
 
 cleanupTests
+
+# The startup bench reads RD2's current from a copy of it outside the core,
+# since an extracted core has no device to probe.
+proc element_size {path name} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+)} $line -> first] && [string equal -nocase $first $name]} {
+            if {![regexp {w=(\S+)\s+l=(\S+)} $line -> width length]} {
+                error "no w and l on $name in $path"
+            }
+            return [list $width $length]
+        }
+    }
+    error "no $name in $path"
+}
+
+test array-rd2-copy {the startup bench's copy of RD2 has RD2's size} -body {
+    expr {[element_size [file join $root benches startup.sp] xcopy] eq [element_size [file join $root build lna_second.spice] XRD2]}
+} -result 1
+
+test array-rd2-copy-missing {a missing element fails} -body {
+    element_size [file join $root build lna_second.spice] XNONE
+} -returnCodes error -match glob -result {no XNONE in *}
