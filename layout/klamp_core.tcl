@@ -67,7 +67,7 @@ proc wide {cell} {lindex $::cell_box($cell) 2}
 
 # lower edge of a straight resistor's far pin
 proc pin_top {cell} {
-    expr {[top $cell] - ([string match rsil* $cell] ? 0.46 : 0.48)}
+    expr {[top $cell] - ([string match rppd* $cell] ? 0.48 : 0.46)}
 }
 
 proc tap {x y} {
@@ -81,6 +81,77 @@ proc pin {name index x1 y1 x2 y2} {
     rect m7 $x1 $y1 $x2 $y2
     label $name c m7
     port make $index
+}
+
+# Finger width and count from a MOS cell's name
+proc fingers {cell} {
+    regexp {_w([0-9p]+)_l[0-9p]+_ng([0-9]+)$} $cell -> w ng
+    list [expr {[string map {p .} $w] / $ng}] $ng
+}
+
+# A MOS with a contact on every gate joined by a Metal1 bar below, the even
+# strips down to a Metal2 bus under the bar and the odd ones up to a bus
+# above. The gate bar is at -1.3 to -0.4, the lower bus at -3.5 to -1.7 and
+# the upper bus from w + 0.8 to w + 2.6; the strips sit 1.38 apart.
+proc mos {cell x y} {
+    lassign [fingers $cell] w ng
+    place $cell $x $y
+    at $x $y
+    for {set k 0} {$k < $ng} {incr k} {
+        set xg [expr {0.34 + 1.38 * $k}]
+        r poly $xg -1.2 [expr {$xg + 1.0}] -0.18
+        r pc [expr {$xg + 0.15}] -1.05 [expr {$xg + 0.85}] -0.55
+    }
+    r m1 -0.27 -1.3 [expr {1.38 * $ng + 0.5}] -0.4
+    for {set k 0} {$k <= $ng} {incr k} {
+        set xs [expr {0.07 + 1.38 * $k}]
+        if {$k % 2 == 0} {
+            r m1 [expr {$xs - 0.07}] 0.3 [expr {$xs + 0.23}] 1.3
+            r via1 [expr {$xs - 0.025}] 0.4 [expr {$xs + 0.185}] 1.2
+            r m2 [expr {$xs - 0.07}] -3.5 [expr {$xs + 0.23}] 1.3
+        } else {
+            r m1 [expr {$xs - 0.07}] [expr {$w - 1.3}] [expr {$xs + 0.23}] [expr {$w - 0.3}]
+            r via1 [expr {$xs - 0.025}] [expr {$w - 1.2}] [expr {$xs + 0.185}] [expr {$w - 0.4}]
+            r m2 [expr {$xs - 0.07}] [expr {$w - 1.3}] [expr {$xs + 0.23}] [expr {$w + 2.6}]
+        }
+    }
+    set last_even [expr {1.38 * ($ng - $ng % 2)}]
+    set last_odd [expr {1.38 * ($ng - 1 + $ng % 2)}]
+    r m2 -0.07 -3.5 [expr {$last_even + 0.3}] -1.7
+    r m2 1.31 [expr {$w + 0.8}] [expr {$last_odd + 0.3}] [expr {$w + 2.6}]
+
+    # substrate tie along an NMOS, Metal1 from -5.5 to -4.3
+    if {[string match nmos* $cell]} {
+        r psd -0.27 -5.4 [expr {1.38 * $ng + 0.3}] -4.4
+        r psc -0.1 -5.2 [expr {1.38 * $ng + 0.1}] -4.6
+        r m1 -0.27 -5.5 [expr {1.38 * $ng + 0.3}] -4.3
+    }
+}
+
+# gate bar to the lower or the upper bus, on the right of the last strip
+proc diode_tie {cell x y side} {
+    lassign [fingers $cell] w ng
+    set xt [expr {1.38 * $ng + 0.9}]
+    at $x $y
+    r m1 [expr {$xt - 0.4}] -1.3 [expr {$xt + 0.8}] -0.4
+    if {$side eq "lower"} {
+        r m1 $xt -3.5 [expr {$xt + 0.8}] -0.4
+        r m2 [expr {1.38 * ($ng - $ng % 2)}] -3.5 [expr {$xt + 0.8}] -1.7
+        s 1 2 [expr {$xt + 0.1}] -3.4 [expr {$xt + 0.7}] -1.8
+    } else {
+        r m1 $xt -1.3 [expr {$xt + 0.8}] [expr {$w + 2.6}]
+        r m2 1.31 [expr {$w + 0.8}] [expr {$xt + 0.8}] [expr {$w + 2.6}]
+        s 1 2 [expr {$xt + 0.1}] [expr {$w + 0.9}] [expr {$xt + 0.7}] [expr {$w + 2.5}]
+    }
+}
+
+# gate bar out to a Metal2 pad right of the device, for a lead up to a track
+proc gate_pad {cell x y} {
+    lassign [fingers $cell] w ng
+    set xt [expr {$x + 1.38 * $ng + 0.9}]
+    rect m1 [expr {$xt - 0.4}] [expr {$y - 1.3}] [expr {$xt + 1.0}] [expr {$y - 0.4}]
+    stack 1 2 [expr {$xt + 0.1}] [expr {$y - 1.2}] [expr {$xt + 0.9}] [expr {$y - 0.5}]
+    return $xt
 }
 
 # FLOORPLAN
@@ -102,18 +173,19 @@ regexp {_ng([0-9]+)$} $follower -> ng
 set pitch 15                                 ;# follower rows
 
 # Rail block and bias below the vss strap: row B on the bottom edge, row A of
-# caps under the bias tracks. The rail strap is the top edge, so c1 reaches
-# its pin in a few microns.
+# caps, row D of the reference cascodes and ties, then the bias tracks. The
+# rail strap is the top edge, so c1 reaches its pin in a few microns.
 set yB 5
 set hB [expr {max(4 + ($rows - 1) * $pitch + 12, [top $RF] + 3, [mim_l [lindex $CG 0]] + 7, [mim_l $CT2] + 7, [top $RT1] + 4)}]
 set yA [expr {$yB + $hB + 8}]
 set rowA_top [expr {$yA + max([mim_l [lindex $CD 0]], [mim_l $CT1]) + 0.6}]
-set y_track [expr {$rowA_top + 6}]
-set track(t1) $y_track
-set track(t2) [expr {$y_track + 2.5}]
-set track(br1) [expr {$y_track + 5}]
-set track(br2) [expr {$y_track + 7.5}]
-set Yv0 [expr {$y_track + 13}]               ;# vss strap
+set yD [expr {$rowA_top + 6}]
+set y_track [expr {$yD + 32}]
+set nets {t1 t2 br1 br2 cr1 cr2 top1 top2 gt vcas}
+foreach net $nets {
+    set track($net) [expr {$y_track + 2.5 * [lsearch $nets $net]}]
+}
+set Yv0 [expr {$track(vcas) + 6.5}]          ;# vss strap
 set Yv1 [expr {$Yv0 + 16}]
 set YR [expr {$Yv1 + 18}]                    ;# centre line of both arrays
 
@@ -227,8 +299,8 @@ proc reference {x y collector base} {
     lappend crossings [expr {$x - 4.1}] $x [expr {$x + 4.1}]
     lappend above $collector [expr {$x - 4.5}] $base [expr {$x - 0.9}]
 }
-reference $x_qr1 $YR t1 br1
-reference $x_qr2 $YR t2 br2
+reference $x_qr1 $YR cr1 br1
+reference $x_qr2 $YR cr2 br2
 
 # INPUT
 place $CIN $x_cin $y_cin
@@ -347,6 +419,20 @@ rect m6 [expr {$x2_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_cout + 3}] [expr {$
 set x_out [expr {$x_cout + $w}]
 rect m5 $x_out $YR [expr {$x_out + 6.6}] [expr {$YR + 4.1}]
 stack 5 7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] [expr {$x_out + 6.5}] [expr {$YR + 4}]
+
+# ROUT under the rfout tab, its foot on the vss strap
+set ROUT [cell lna_second XROUT]
+set x_rout [expr {$x_out + 2.5}]
+set y_rout [expr {$YR - 2.5 - [pin_top $ROUT]}]
+place $ROUT $x_rout $y_rout
+at $x_rout $y_rout
+set top_pin [pin_top $ROUT]
+r m1 0.02 $top_pin 1.98 [expr {$top_pin + 1.3}]
+s 1 5 0.2 [expr {$top_pin + 0.1}] 1.8 [expr {$top_pin + 1.2}]
+r m5 0.1 $top_pin 1.9 [expr {$YR + 0.5 - $y_rout}]
+r m1 0.02 -1.5 1.98 -0.13
+s 1 5 0.2 -1.4 1.8 -0.3
+r m5 0.1 [expr {$Yv1 - 1 - $y_rout}] 1.9 -0.3
 
 # L1 GROUP
 # c1 rises beside C12 straight to its pin; RD1, RISO and CL1 make rail1 next
@@ -479,45 +565,59 @@ set RBOT [cell lna_rail XRBOT]
 set x_rf [expr {$x_cg0 + [mim_w $CG0] + 4.6}]
 place $RF $x_rf $y2
 set x_rtop [expr {$x_rf + [wide $RF] + 4}]
-place $RTOP $x_rtop $y2
 set x_rbot [expr {$x_rtop + 5}]
-place $RBOT $x_rbot $y2
-set x_qd2 [expr {$x_rbot + 12}]
-set x_qd1 [expr {$x_qd2 + 10}]
-set y_qd [expr {$y2 + 6}]
-place [cell lna_rail XQD2] $x_qd2 $y_qd
-place [cell lna_rail XQD1] $x_qd1 $y_qd
 
-# vref: RF, RTOP and RBOT on one Metal2 line under their feet
-foreach x [list $x_rf $x_rtop $x_rbot] {
-    rect m1 [expr {$x + 0.02}] [expr {$y2 - 3.1}] [expr {$x + 0.48}] [expr {$y2 - 0.13}]
-    stack 1 2 [expr {$x + 0.1}] [expr {$y2 - 3.0}] [expr {$x + 0.4}] [expr {$y2 - 2.4}]
+# Divider of two resistors into a stack of two diode-connected NMOS, the
+# lower one on vss through a Metal5 riser to the plates of row A. The tap
+# between the resistors is a Metal2 line under their feet.
+proc divider {upper lower diodes x_upper x_lower y} {
+    lassign $diodes high low
+    place $upper $x_upper $y
+    place $lower $x_lower $y
+    foreach x [list $x_upper $x_lower] {
+        rect m1 [expr {$x + 0.02}] [expr {$y - 3.1}] [expr {$x + 0.48}] [expr {$y - 0.13}]
+        stack 1 2 [expr {$x + 0.1}] [expr {$y - 3.0}] [expr {$x + 0.4}] [expr {$y - 2.4}]
+    }
+    rect m2 [expr {$x_upper - 2}] [expr {$y - 3.1}] [expr {$x_lower + 0.5}] [expr {$y - 2.3}]
+
+    # far end of the lower resistor onto the lower bus of the first diode
+    set x_high [expr {$x_lower + 6}]
+    set x_low [expr {$x_high + 7}]
+    set y_mos [expr {$y + 1.5}]
+    set x_far [expr {$x_lower + [wide $lower] - 0.45}]
+    rect m1 [expr {$x_far - 0.24}] [expr {$y - 1.7}] [expr {$x_far + 0.22}] [expr {$y - 0.13}]
+    stack 1 2 [expr {$x_far - 0.16}] [expr {$y - 1.6}] [expr {$x_far + 0.14}] [expr {$y - 1.0}]
+    rect m2 [expr {$x_far - 0.26}] [expr {$y - 1.7}] [expr {$x_high + 0.3}] [expr {$y - 0.9}]
+    foreach cell [list $high $low] x [list $x_high $x_low] {
+        mos $cell $x $y_mos
+        diode_tie $cell $x $y_mos lower
+    }
+
+    # the upper bus of the first onto the lower bus of the second
+    lassign [fingers $high] w ng
+    at $x_high $y_mos
+    r m2 1.31 [expr {$w + 0.8}] 5.0 [expr {$w + 2.6}]
+    r m2 4.0 -3.5 5.0 [expr {$w + 2.6}]
+    r m2 4.0 -3.5 7.3 -1.7
+
+    at $x_low $y_mos
+    r m2 1.31 [expr {$w + 0.8}] 4.9 [expr {$w + 2.6}]
+    s 2 5 3.7 [expr {$w + 0.9}] 4.5 [expr {$w + 2.5}]
+    r m5 3.6 -5.5 4.6 [expr {$::yA - $y_mos}]
+
+    # both substrate ties onto the riser
+    rect m1 [expr {$x_high - 0.27}] [expr {$y_mos - 5.5}] [expr {$x_low + 4.8}] [expr {$y_mos - 4.3}]
+    s 1 5 3.7 -5.4 4.5 -4.4
+    set ::riser [expr {$x_low + 3.6}]
+    return [expr {$x_low + 8}]
 }
-rect m2 $x_rf [expr {$y2 - 3.1}] [expr {$x_rbot + 0.5}] [expr {$y2 - 2.3}]
 
-# stk: RBOT's far end to the diode-connected QD2
-set x_stk [expr {$x_rbot + [wide $RBOT] - 0.45}]
-rect m1 [expr {$x_stk - 0.24}] [expr {$y2 - 1.7}] [expr {$x_stk + 0.22}] [expr {$y2 - 0.13}]
-stack 1 2 [expr {$x_stk - 0.16}] [expr {$y2 - 1.6}] [expr {$x_stk + 0.14}] [expr {$y2 - 1.0}]
-rect m2 [expr {$x_stk - 0.26}] [expr {$y2 - 1.7}] [expr {$x_qd2 - 1.9}] [expr {$y2 - 0.9}]
-rect m2 [expr {$x_qd2 - 2.6}] [expr {$y2 - 1.7}] [expr {$x_qd2 - 1.9}] [expr {$y_qd + 0.5}]
-
-proc diode {x y} {
-    at $x $y
-    r m1 -2.6 1.01 0.925 2.0
-    r m1 -2.6 -2.0 0.975 -1.02
-    r m1 -2.6 -2.0 -1.9 2.0
-    r via1 -2.5 -0.35 -2.0 0.35
-}
-diode $x_qd2 $y_qd
-diode $x_qd1 $y_qd
-# mid: QD2 emitter to QD1's diode
-rect m2 $x_qd2 [expr {$y_qd - 0.5}] [expr {$x_qd1 - 1.9}] [expr {$y_qd + 0.5}]
-# QD1 emitter up to the Metal5 of row A
-at $x_qd1 $y_qd
-r m2 0 -0.5 3.5 0.5
-s 2 5 2.5 -0.5 3.5 0.5
-r m5 2.4 0.6 3.6 [expr {$yA - $y_qd}]
+# vref: RF's foot joins the divider's tap line
+set x_next [divider $RTOP $RBOT [list [cell lna_rail XMD2] [cell lna_rail XMD1]] $x_rtop $x_rbot $y2]
+set riser_md1 $riser
+rect m1 [expr {$x_rf + 0.02}] [expr {$y2 - 3.1}] [expr {$x_rf + 0.48}] [expr {$y2 - 0.13}]
+stack 1 2 [expr {$x_rf + 0.1}] [expr {$y2 - 3.0}] [expr {$x_rf + 0.4}] [expr {$y2 - 2.4}]
+rect m2 $x_rf [expr {$y2 - 3.1}] [expr {$x_rtop - 1.9}] [expr {$y2 - 2.3}]
 
 # g: RF's far end on Metal3 under the gate caps to the gate column
 set x_g [expr {$x_rf + [wide $RF] - 0.45}]
@@ -549,11 +649,86 @@ proc up_to {x y net} {
     stack 2 3 $x $track($net) [expr {$x + 1.0}] [expr {$track($net) + 1}]
 }
 
+# first x from start on at which drops at these offsets clear those from above
+proc clear {start offsets} {
+    set x $start
+    foreach c $::crossings {
+        foreach offset $offsets {
+            if {abs($c - $x - $offset - 0.5) < 1.9} {
+                return [clear [expr {$x + 0.5}] $offsets]
+            }
+        }
+    }
+    return $x
+}
+
+set drops {}
+
+# CASCODE GATE REFERENCE
+# RG1, RG2, MG2 and MG1 repeat RTOP, RBOT, MD2 and MD1 beside them; RG1 shares
+# the vdd line on Metal4.
+set RG1 [cell lna_bias XRG1]
+set x_rg1 $x_next
+set x_rg2 [expr {$x_rg1 + 5}]
+set x_after [divider $RG1 [cell lna_bias XRG2] [list [cell lna_bias XMG2] [cell lna_bias XMG1]] $x_rg1 $x_rg2 $y2]
+set rg1_top [expr {$y2 + [pin_top $RG1]}]
+rect m1 [expr {$x_rg1 + 0.02}] $rg1_top [expr {$x_rg1 + 0.48}] [expr {$rg1_top + 1.2}]
+stack 1 4 [expr {$x_rg1 + 0.1}] [expr {$rg1_top + 0.1}] [expr {$x_rg1 + 0.4}] [expr {$rg1_top + 1.1}]
+rect m4 $x_rtop [expr {$rtop_top + 0.1}] [expr {$x_rg1 + 0.5}] [expr {$rtop_top + 1.1}]
+up_to [expr {$x_rg1 + 2}] [expr {$y2 - 3.1}] vcas
+lappend drops vcas [expr {$x_rg1 + 2}]
+
+# GATE OF THE PMOS TIES
+# MPR and MCR over RBOT and the diodes, RSR between them and RF
+set MPR [cell lna_bias XMPR]
+set MCR [cell lna_bias XMCR]
+set RSR [cell lna_bias XRSR]
+set x_rsr [expr {$x_rtop - 2}]
+set y_rsr [expr {$y2 + 50.5}]
+place $RSR $x_rsr $y_rsr
+at $x_rsr $y_rsr
+r m1 0.02 -1.0 0.48 -0.15
+s 1 5 0.1 -0.9 0.4 -0.25
+r m5 0.0 -1.0 0.5 [expr {$yA - $y_rsr}]
+set rsr_top [expr {$y_rsr + [pin_top $RSR]}]
+rect m1 [expr {$x_rsr + 0.02}] $rsr_top [expr {$x_rsr + 0.48}] [expr {$rsr_top + 1.2}]
+stack 1 2 [expr {$x_rsr + 0.1}] [expr {$rsr_top + 0.1}] [expr {$x_rsr + 0.4}] [expr {$rsr_top + 1.1}]
+up_to $x_rsr [expr {$rsr_top + 0.1}] gt
+lappend drops gt $x_rsr
+
+set x_mpr [expr {$x_rtop + 5}]
+set x_mcr [expr {$x_mpr + 14}]
+set y_m [expr {$y2 + 53}]
+mos $MPR $x_mpr $y_m
+diode_tie $MPR $x_mpr $y_m upper
+lassign [fingers $MPR] w ng
+up_to [expr {$x_mpr + 1.31}] [expr {$y_m + $w + 0.8}] gt
+lappend drops gt [expr {$x_mpr + 1.31}]
+
+# rep: the lower buses of MPR and MCR
+mos $MCR $x_mcr $y_m
+rect m2 [expr {$x_mpr + 1.38 * $ng}] [expr {$y_m - 3.5}] [expr {$x_mcr + 0.3}] [expr {$y_m - 1.7}]
+set xt [gate_pad $MCR $x_mcr $y_m]
+up_to $xt [expr {$y_m - 1.3}] vcas
+lappend drops vcas $xt
+
+# MCR's substrate tie onto the riser of MD1
+rect m1 [expr {$x_mcr + 1}] [expr {$y_m - 5.5}] [expr {$riser_md1 + 1}] [expr {$y_m - 4.3}]
+stack 1 5 [expr {$riser_md1 + 0.1}] [expr {$y_m - 5.4}] [expr {$riser_md1 + 0.9}] [expr {$y_m - 4.4}]
+
+# vdd: MCR's upper bus on Metal3 down to the vdd line
+lassign [fingers $MCR] w ng
+at $x_mcr $y_m
+s 2 3 1.36 [expr {$w + 0.9}] 1.56 [expr {$w + 2.5}]
+r m3 1.26 [expr {$w + 0.8}] 4.9 [expr {$w + 2.6}]
+r m3 3.9 [expr {$rtop_top + 0.1 - $y_m}] 4.9 [expr {$w + 2.6}]
+s 3 4 4.0 [expr {$rtop_top + 0.2 - $y_m}] 4.8 [expr {$rtop_top + 1.0 - $y_m}]
+
+# REFERENCE TIES
 set RT2 [cell lna_bias XRT2]
 set y_rt [expr {$yB + 3}]
-set x_rt1 [expr {$x_qd1 + 8}]
-set x_rt2 [expr {$x_rt1 + 8}]
-set drops {}
+set x_rt1 [clear $x_after {0 3.56}]
+set x_rt2 [clear [expr {$x_rt1 + 8}] {0 3.56}]
 foreach {x c a b} [list $x_rt1 $RT1 t1 br1 $x_rt2 $RT2 t2 br2] {
     place $c $x $y_rt
     set xb [expr {$x + [wide $c] - 1.18}]
@@ -567,8 +742,8 @@ foreach {x c a b} [list $x_rt1 $RT1 t1 br1 $x_rt2 $RT2 t2 br2] {
 # iref pin and the two series resistors
 set RS1 [cell lna_bias XRS1]
 set RS2B [cell lna_bias XRS2]
-set x_rs1 [expr {$x_rt2 + 8}]
-set x_rs2b [expr {$x_rs1 + 5}]
+set x_rs1 [clear [expr {$x_rt2 + 8}] 0]
+set x_rs2b [clear [expr {$x_rs1 + 5}] 0]
 set y_rs [expr {$yB + 10}]
 place $RS1 $x_rs1 $y_rs
 place $RS2B $x_rs2b $y_rs
@@ -579,7 +754,7 @@ set x_iref [expr {$x_rs1 + 1}]
 stack 2 7 $x_iref 0.5 [expr {$x_iref + 4}] 3.5
 rect m2 $x_iref 0.4 [expr {$x_iref + 1}] [expr {$y_rs - 1.0}]
 pin iref 5 $x_iref 0 [expr {$x_iref + 4}] 3.5
-foreach {x c net} [list $x_rs1 $RS1 t1 $x_rs2b $RS2B t2] {
+foreach {x c net} [list $x_rs1 $RS1 top1 $x_rs2b $RS2B top2] {
     set y_top [expr {$y_rs + [pin_top $c]}]
     rect m1 [expr {$x + 0.02}] $y_top [expr {$x + 0.98}] [expr {$y_top + 1.2}]
     stack 1 2 [expr {$x + 0.1}] [expr {$y_top + 0.1}] [expr {$x + 0.9}] [expr {$y_top + 1.1}]
@@ -600,8 +775,61 @@ foreach {x y c net} [list $x_ct1 $yA $CT1 t1 $x_ct2 $yB $CT2 t2] {
     lappend drops $net [expr {$xt + 0.3}]
 }
 
+# ROW D: CASCODES, PMOS TIES AND THEIR CAPS
+# Each cascode's source bus rises on its left to cr, the drains to top; each
+# PMOS has its source bus on top and its drain bus on t.
+set y_d [expr {$yD + 4}]
+set x_d 64
+foreach stage {1 2} {
+    set MC [cell lna_bias XMC$stage]
+    set MT [cell lna_bias XMT$stage]
+    set CF [cell lna_bias XCF$stage]
+
+    lassign [fingers $MC] w ng
+    set x_d [clear $x_d [list -2.5 1.31 [expr {1.38 * $ng + 0.9}]]]
+    mos $MC $x_d $y_d
+    rect m2 [expr {$x_d - 2.5}] [expr {$y_d - 3.5}] $x_d [expr {$y_d - 1.7}]
+    up_to [expr {$x_d - 2.5}] [expr {$y_d - 3.5}] cr$stage
+    up_to [expr {$x_d + 1.31}] [expr {$y_d + $w + 0.8}] top$stage
+    set xt [gate_pad $MC $x_d $y_d]
+    up_to $xt [expr {$y_d - 1.3}] vcas
+
+    # substrate tie up to the vss strap of a row A cap
+    set x_tie {}
+    foreach x [concat $x_ct1 $x_cd] {
+        if {$x + 6 > $x_d && $x + 6 < $x_d + 1.38 * $ng - 2} {set x_tie [expr {$x + 6}]}
+        if {$x + 5 < $x_d && $x + 25 > $x_d + 2} {set x_tie [expr {$x_d + 0.5}]}
+    }
+    if {$x_tie eq ""} {error "no vss strap over XMC$stage"}
+    stack 1 5 $x_tie [expr {$y_d - 5.4}] [expr {$x_tie + 1.2}] [expr {$y_d - 4.4}]
+    lappend drops cr$stage [expr {$x_d - 2.5}] top$stage [expr {$x_d + 1.31}] vcas $xt
+
+    lassign [fingers $MT] w ng
+    set x_d [clear [expr {$xt + 9.8}] {-3.5 1.31 3.66}]
+    mos $MT $x_d $y_d
+    rect m2 [expr {$x_d - 3.5}] [expr {$y_d - 3.5}] $x_d [expr {$y_d - 1.7}]
+    up_to [expr {$x_d - 3.5}] [expr {$y_d - 3.5}] top$stage
+    up_to [expr {$x_d + 1.31}] [expr {$y_d + $w + 0.8}] t$stage
+    set xt [gate_pad $MT $x_d $y_d]
+    up_to $xt [expr {$y_d - 1.3}] gt
+    lappend drops top$stage [expr {$x_d - 3.5}] t$stage [expr {$x_d + 1.31}] gt $xt
+
+    # top plate to top on TopMetal1, bottom plate to t on Metal5
+    set x_d [expr {$xt + 6}]
+    set y_cf [expr {$yD + 1}]
+    place $CF $x_d $y_cf
+    set plate_top [expr {$y_cf + [mim_l $CF]}]
+    at $x_d 0
+    r m6 4 [expr {$plate_top - 3}] 8 [expr {$track(top$stage) + 1.35}]
+    s 3 6 4.35 $track(top$stage) 7.65 [expr {$track(top$stage) + 1}]
+    r m5 16 [expr {$plate_top - 1}] 20 [expr {$track(t$stage) + 1.1}]
+    s 3 5 16.1 $track(t$stage) 19.9 [expr {$track(t$stage) + 1}]
+    lappend drops top$stage [expr {$x_d + 4.35}] t$stage [expr {$x_d + 16.1}]
+    set x_d [expr {$x_d + [mim_w $CF] + 8}]
+}
+
 # tracks from end to end of their drops
-foreach net {t1 t2 br1 br2} {
+foreach net $nets {
     set xs {}
     foreach {n x} $drops {
         if {$n eq $net} {lappend xs $x}

@@ -14,8 +14,10 @@ BUILD = "build/layout"
 LEAVES = ["lna_input", "lna_second", "lna_bias", "lna_rail"]
 FINGERS_PER_ROW = 100  # the follower is split into rows of at most this many gates
 
-PCELL = {"rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim",
-         "sg13_hv_nmos": "nmosHV", "npn13G2": "npn13G2"}
+PCELL = {"rppd": "rppd", "rsil": "rsil", "rhigh": "rhigh", "cap_cmim": "cmim",
+         "sg13_hv_nmos": "nmosHV", "sg13_lv_pmos": "pmos", "npn13G2": "npn13G2"}
+MOS = {"sg13_hv_nmos": "nmosHV", "sg13_lv_pmos": "pmos"}
+TAP_GAP = 0.6  # from a PMOS's pSD to the Activ of its well tie
 
 
 def number(text):
@@ -54,25 +56,46 @@ def read_leaf(path):
 
 def variant(device):
     model, p = device["model"], device["params"]
-    if model in ("rppd", "rsil"):
+    if model in ("rppd", "rsil", "rhigh"):
         w, l, b = number(p["w"]), number(p["l"]), int(p.get("b", "0"))
         return "%s_w%s_l%s_b%d" % (model, tag(w), tag(l), b), {"w": microns(w), "l": microns(l), "b": str(b)}, 1
     if model == "cap_cmim":
         w, l = number(p["w"]), number(p["l"])
         return "cmim_w%s_l%s" % (tag(w), tag(l)), {"w": microns(w), "l": microns(l)}, 1
-    if model == "sg13_hv_nmos":
+    if model in MOS:
         w, l, ng = number(p["w"]), number(p["l"]), int(p.get("ng", "1"))
         rows = math.ceil(ng / FINGERS_PER_ROW)
         while ng % rows:
             rows += 1
         gates = ng // rows
         width = w * gates / ng
-        name = "nmosHV_w%s_l%s_ng%d" % (tag(width), tag(l), gates)
+        name = "%s_w%s_l%s_ng%d" % (MOS[model], tag(width), tag(l), gates)
         return name, {"w": microns(width), "l": microns(l), "ng": str(gates)}, rows
     if model == "npn13G2":
         nx = int(p.get("Nx", "1"))
         return "npn13G2_nx%d" % nx, {"Nx": str(nx)}, 1
     raise SystemExit("no layout for model %s of %s" % (model, device["name"]))
+
+
+# PMOS WELL TIE
+# Every PMOS has its well on its own source, so each cell gets its own ntap1 to
+# the left of the first source finger and one NWell over both.
+def well_tie(target, width):
+    tap = pcell_layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": microns(width)})
+    shift = -round((0.18 + TAP_GAP + 1.0) / out.dbu)
+    for index in pcell_layout.layer_indexes():
+        info = pcell_layout.get_info(index)
+        layer = out.layer(info.layer, info.datatype)
+        for shape in tap.shapes(index).each():
+            if not shape.is_text():
+                target.shapes(layer).insert(shape.polygon.moved(shift, 0))
+    well = out.layer(31, 0)
+    box = db.Box()
+    for shape in target.shapes(well).each():
+        box += shape.bbox()
+    target.shapes(well).insert(box)
+    target.shapes(out.layer(8, 0)).insert(db.Box(shift + round(0.08 / out.dbu), 0,
+                                                 round(0.23 / out.dbu), round(width * 1e6 / out.dbu)))
 
 
 # PCELLS
@@ -93,6 +116,8 @@ for leaf in LEAVES:
             target = out.create_cell(name)
             target.copy_tree(source)
             target.flatten(True)
+            if device["model"] == "sg13_lv_pmos":
+                well_tie(target, number(params["w"]) / int(params["ng"]))
             made[name] = target
         entries.append("{%s %s {%s} %d}" % (device["name"].replace("[", "(").replace("]", ")"),
                                             name, " ".join(device["nets"]), rows))
