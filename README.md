@@ -139,31 +139,42 @@ pins. layout/klamp_core.tcl places them with Magic and writes build/klamp_core.g
 so a leaf resized on the schematic needs no layout edit unless a device is added.
 
 - The RF path runs left to right: rfin, CIN, the 22 input devices, C12 and CF2, the
-  12 output devices, COUT and rfout. Each array is one row at a pitch of 7.1 um
-  with a base strap below it and a collector strap above it on TopMetal1 and an
-  emitter strap over it on TopMetal2, and every device has the same stubs.
+  12 output devices, COUT and rfout, with ROUT under the rfout tab. Each array is
+  one row at a pitch of 7.1 um with a base strap below it and a collector strap
+  above it on TopMetal1 and an emitter strap over it on TopMetal2, and every device
+  has the same stubs.
 - QR1 and QR2 sit at the ends of their rows.
-- The rail strap is the top edge and the vss strap runs under both rows. The
-  follower, the gate filter, the divider, the bias and the rail decoupling sit
-  below the vss strap, and a TopMetal1 riser on the right edge brings the rail up.
+- The rail strap is the top edge and the vss strap runs under both rows. Below the
+  vss strap come ten bias tracks on Metal3 (t, br, cr and top of each reference,
+  gt and vcas), then row D with the cascodes MC1 and MC2, the PMOS ties MT1 and MT2
+  and their caps CF1 and CF2, then row A with CT1 and the rail decoupling caps.
+  Row B on the bottom edge holds the follower, the gate filter, the divider and its
+  diode stack, the cascode gate reference beside it, MPR, MCR and RSR above them,
+  the mirror ties and CT2. A TopMetal1 riser on the right edge brings the rail up.
+- Every PMOS cell carries its own NWell with an ntap tied to its source, because
+  MT1, MT2 and MPR each have the body on their own source. Every NMOS has a
+  substrate tie along it, since the deck wants a tie within 20 um (LU.b).
 - The inductor pins are on the edge where each spiral will sit: lb_in, b1, e1 and
   vss on the left, c1 and rail1 on the top beside C12, c2 and rail on the right.
 
 | Check | Result |
 |---|---|
 | DRC (kit deck) | no errors |
-| LVS | match |
-| S21, 22 to 24 GHz, extracted core | 18.45 dB at tt, 15.82 dB at slow_hot, 21.31 dB at fast_cold |
-| Area | 157,300 um2 (465 x 339 um) |
+| LVS | match, 81 devices |
+| S21, 22 to 24 GHz, extracted core | 18.01 dB at tt, 15.66 dB at slow_hot, 20.37 dB at fast_cold |
+| Wiring capacitance | 2,896 fF |
+| Area | 187,400 um2 (467 x 401 um) |
 
 The figures are from `signoff run signoff/klamp_core.toml` (bench sparam, C-only
 extraction). Wire resistance is not extracted. Estimated from sheet resistance and
 squares, the base and emitter feeds add about 1.3 and 0.45 ohm to the input array
 and 1.4 and 0.23 ohm to the output array. With those and the collector feeds added
 to the schematic as lumped resistors, S21 drops by 0.9 dB and the noise figure
-rises by 0.25 to 0.3 dB (sparam and noise benches at tt and slow_hot, a scratch run
-not kept in the project), so the extracted S21 overstates the drawn core by about
-that much.
+rises by 0.25 to 0.3 dB (sparam and noise benches at tt and slow_hot on the
+previous leaf netlists, a scratch run not kept in the project), so the extracted
+S21 overstates the drawn core by about that much. The array straps have not
+changed since; the c1 riser is 14 um longer because C12 grew, which adds about
+0.04 ohm.
 
 ## Use
 
