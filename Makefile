@@ -8,7 +8,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams layout layout-plot
+.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps layout layout-plot
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -64,6 +64,9 @@ powersweep: netlist
 
 crossings: netlist
 	tclsh benches/crossings.tcl
+
+straps: netlist
+	tclsh benches/straps.tcl
 
 check: netlist test layout
 	@for config in $(CONFIGS); do \
