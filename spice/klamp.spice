@@ -4,10 +4,13 @@
 * INDUCTORS
 * Tuned with both stages, the bias and the rail in place; the textbook input
 * match (Le near 40 pH, Lb near 500 pH) is far off once Cmu sees stage 1's gain.
-.param l_b=268p   $ with CIN, least S11 near 23.8 GHz and Zopt near 44 + j18 ohm, so NF at 50 ohm is within 0.1 dB of NFmin
+* Retuned for the drawn core: the first extraction's wire capacitance pulled
+* the c1 tank and the input resonance down, so the bare schematic now peaks
+* near 22.5 GHz and its S11 sits near -8.3 dB at slow_hot.
+.param l_b=251p   $ S11 deepest near 22.8 GHz on the drawn core; Zopt stays close enough that NF rises by 0.02 dB at most
 .param l_e=95p    $ Re(Zin) near 45 ohm; ind_q15's DC resistance here also sets stage 1's current, so less would raise the power
-.param l_1=224p   $ c1 tank near 19 GHz, staggered below the output to flatten S21 over 20 to 24 GHz
-.param l_2=221p   $ shunt L of the output match with COUT, c2 tank near 26 GHz
+.param l_1=199p   $ c1 tank centres S21 on the drawn core (24 GHz within 0.9 dB of the peak at tt); less takes the bare schematic's least K toward 1 (1.02 at 185 pH, slow_cold, Q 50)
+.param l_2=200p   $ shunt L of the output match with COUT, c2 tank above the band; lower costs S21, higher tilts it down
 
 * BENCH REFERENCE
 * 0.24 mA for QR1 and 0.417 mA for QR2, the two arrays' current densities.
