@@ -494,6 +494,56 @@ Failures met in the rail and bias rework
   V(i1,c) > vmax and jmax warnings come from Newton iterations, not from the
   bias point (vmax defaults to 9.9e9 V). They have no effect on the run.
 
+Retune for the drawn core
+-------------------------
+
+The first drawn core gave 15.82 dB of S21 at slow_hot on its C-only
+extraction. Its wiring capacitance (47 to 70 fF in all on each of c1, b2, c2,
+b1 and e1) pulled the c1 tank and the input resonance down, and the estimated strap
+resistance costs another 0.9 to 1.0 dB. We retuned on scratch decks made from
+the current schematic with every capacitance of that extraction added, with and
+without the strap resistors of ``make straps``. Only Lb, L1, L2 and RD1
+changed (Lb 268 to 251 pH, L1 224 to 199 pH, L2 221 to 200 pH, RD1 1.69 to
+1.86 um long, 127 to 138 ohm). Le stays at 95 pH, so the power at tt is
+26.04 mW (startup bench, schematic).
+
+The search aimed for K above 1.12 with the capacitance alone and above 1.06 on
+the bare schematic, with the band centred and S11 under -11.5 dB. RF2 and RD2
+then went back to their sizes, which costs the bare schematic 0.02 of K for
+less change to the layout. The bare schematic is the limit. Without the wiring capacitance its tanks sit higher
+and its least K is 1.04 (slow_cold, Q 50). Points that reach 16.6 dB at
+slow_hot with the straps exist, but their K is 0.94 with the capacitance alone
+and 0.70 on the bare schematic, so they rest on the estimated strap
+resistance.
+
+=================== ============ ============ ============ ============
+figure              tt, before   tt, now      slow_hot,    slow_hot,
+                                              before       now
+=================== ============ ============ ============ ============
+S21 22/23/24 GHz,   19.08/18.62/ 19.26/18.89/ 16.83/16.33/ 16.99/16.59/
+capacitance, dB     18.11        18.43        15.79        16.11
+S21 22/23/24 GHz,   18.23/17.80/ 18.31/17.99/ 16.02/15.55/ 16.08/15.73/
+with straps, dB     17.32        17.57        15.05        15.29
+S11 greatest, with  -21.7        -25.2        -24.8        -19.3
+straps, dB
+NF greatest, with   2.53         2.56         3.47         3.49
+straps, dB
+S21 peak at tt,     18.83 at     18.48 at
+with straps         19.5 GHz     20.75 GHz
+=================== ============ ============ ============ ============
+
+These are scratch runs of the sparam and noise benches (not kept). With the
+straps S21 at 24 GHz is 0.91 dB under its peak at tt, against 1.51 dB before,
+and S11 is deepest at 22.75 GHz. The least K over Q 10 to 50 (qsweep bench) is
+1.30 with the capacitance alone and 1.52 with the straps as well, both at
+slow_cold. On the bare schematic S21 at slow_hot is 17.79 dB, S11 -8.29 dB and
+the noise figure 2.87 dB.
+
+RF2 and ROUT were checked on the retuned core at Q = 50. Without RF2 the least
+K falls to 0.72 on the bare schematic and 0.91 with the capacitance
+(fast_cold). Without ROUT K hardly moves, but mu falls to 1.002 at slow_cold
+and fast_cold.
+
 Design targets
 --------------
 

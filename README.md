@@ -52,7 +52,7 @@ redrawn with `make plots` on a machine with gnuplot.
 | lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2 |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a two-diode stack, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together, the part to be drawn |
-| klamp | SPICE | klamp_core with klamp_inductors: Lb 268 pH, Le 95 pH, L1 224 pH and L2 221 pH (ind_q15, a series-R model with q = 15 at 23 GHz) |
+| klamp | SPICE | klamp_core with klamp_inductors: Lb 251 pH, Le 95 pH, L1 199 pH and L2 200 pH (ind_q15, a series-R model with q = 15 at 23 GHz) |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -157,13 +157,23 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
 | Area | 157,300 um2 (465 x 339 um) |
 
 The figures are from `signoff run signoff/klamp_core.toml` (bench sparam, C-only
-extraction). Wire resistance is not extracted. Estimated from sheet resistance and
-squares, the base and emitter feeds add about 1.3 and 0.45 ohm to the input array
-and 1.4 and 0.23 ohm to the output array. With those and the collector feeds added
-to the schematic as lumped resistors, S21 drops by 0.9 dB and the noise figure
-rises by 0.25 to 0.3 dB (sparam and noise benches at tt and slow_hot, a scratch run
-not kept in the project), so the extracted S21 overstates the drawn core by about
-that much.
+extraction) on the core before the retune for the drawn core. Wire resistance is
+not extracted. `make straps` writes copies of the leaf netlists with the hand
+estimates of the strap resistance inserted (benches/straps.tcl keeps them in one
+table with their sheet resistance and squares) and runs the sparam and noise
+benches on them at tt and slow_hot. On the retuned schematic they cost 1.0 dB of
+S21 and 0.27 to 0.33 dB of noise figure:
+
+| Figure (schematic, `make straps`) | tt | tt with straps | slow_hot | slow_hot with straps |
+|---|---|---|---|---|
+| least S21, 22 to 24 GHz | 20.30 dB | 19.31 dB | 17.79 dB | 16.83 dB |
+| greatest S11 | -9.27 dB | -10.77 dB | -8.29 dB | -9.64 dB |
+| greatest NF | 2.02 dB | 2.29 dB | 2.87 dB | 3.20 dB |
+
+The inductors and RD1 were retuned for the drawn core on the schematic with the
+first extraction's wire capacitance added. The bare schematic therefore peaks
+near 22.5 GHz and its S11 is at worst -8.29 dB (slow_hot). The design notes give
+the figures with the capacitance and the straps.
 
 ## Use
 
@@ -175,6 +185,7 @@ that much.
 | `make fit` | reruns the noise-match fit and rewrites fit/array.csv |
 | `make review` | comparison runs of the design review (noise with RB1 noiseless, stage 1's Zin with and without its load, S-parameters at slow_hot) |
 | `make powersweep` | S21 at slow_hot, noise figure and power at tt with iref from 0.6 to 1.0 times its value (`iref_scale` in spice/klamp.spice), one line a scale |
+| `make straps` | S21, S11 and NF at tt and slow_hot with and without the estimated strap resistors, from benches/straps.toml, outside CI |
 | `make crossings` | sparam, noise and startup at the crossings of the specification's ranges, from benches/crossings.toml, outside CI; prints every figure and signoff's verdicts |
 | `make qsweep` | least K and mu from 1 to 60 GHz at every corner for inductor q of 10, 15, 20, 30, 40 and 50 at 23 GHz |
 | `make noiseparams` | the whole amplifier's NFmin, Rn, Zopt and Gamma_opt at 23 GHz beside Zin and S11, at tt and slow_hot, fitted by the solver of the noise fit |
