@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps layout layout-plot
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 	tclsh benches/table.tcl
 
 netlist: $(NETLISTS)
@@ -44,25 +44,25 @@ layout-plot: build/klamp_core.gds
 fit:
 	tclsh fit/noise_fit.tcl
 
-plots: netlist
+plots: netlist layout
 	tclsh benches/plot.tcl
 
-review: netlist
+review: netlist layout
 	tclsh benches/review.tcl
 
-qsweep: netlist
+qsweep: netlist layout
 	tclsh benches/qsweep.tcl
 
-noiseparams: netlist
+noiseparams: netlist layout
 	tclsh benches/noiseparams.tcl
 
 test: netlist
 	tclsh tests/all.tcl
 
-powersweep: netlist
+powersweep: netlist layout
 	tclsh benches/powersweep.tcl
 
-crossings: netlist
+crossings: netlist layout
 	tclsh benches/crossings.tcl
 
 straps: netlist

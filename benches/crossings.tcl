@@ -34,7 +34,7 @@ proc crossings::format {columns} {
     set names [dict keys [dict get $columns [lindex $corners 0]]]
     set width 16
     set lines {}
-    lappend lines "KLAMP at the crossings (schematic, signoff sim of benches/crossings.toml)"
+    lappend lines "KLAMP at the crossings (extracted core, signoff sim of benches/crossings.toml)"
     set header [::format %-16s figure]
     foreach corner $corners {
         append header [::format " %${width}s" $corner]

@@ -100,7 +100,7 @@ proc noiseparams::format {corner result} {
 
 proc noiseparams::main {} {
     variable corners
-    puts "NOISE PARAMETERS OF KLAMP AT 23 GHZ (schematic, signoff sim of the noiseparams bench)"
+    puts "NOISE PARAMETERS OF KLAMP AT 23 GHZ (extracted core, signoff sim of the noiseparams bench)"
     foreach corner $corners {
         set log [table::simulate noiseparams $corner]
         puts [format $corner [evaluate {*}[points $log]]]

@@ -21,7 +21,7 @@ set output doc/klamp_tt.png
 set script [string map [list @WIDE@ $wide @BAND@ $band @OUT@ $output] {
 set terminal pngcairo size 900,380 font "sans,9"
 set output "@OUT@"
-set multiplot layout 1,2 title "KLAMP at tt, schematic (signoff sim sparam and noise, make plots)"
+set multiplot layout 1,2 title "KLAMP at tt, extracted core (signoff sim sparam and noise, make plots)"
 set grid
 set xlabel "frequency (GHz)"
 set ylabel "dB"

@@ -32,7 +32,7 @@ proc powersweep::figures {folder scale} {
 proc powersweep::format {rows} {
     variable iref_ma
     set lines {}
-    lappend lines "KLAMP power sweep (schematic, signoff sim with --at iref_scale)"
+    lappend lines "KLAMP power sweep (extracted core, signoff sim with --at iref_scale)"
     lappend lines [::format "%-6s %8s %14s %14s %10s %10s" scale "iref mA" "S21 min dB" "S21 23G dB" "NF max dB" "power mW"]
     lappend lines [::format "%-6s %8s %14s %14s %10s %10s" "" "" slow_hot slow_hot tt tt]
     foreach {scale figures} $rows {

@@ -82,7 +82,7 @@ proc qsweep::main {} {
         set log [file join build signoff klamp.sim.qsweep spec qsweep $corner run.log]
         lappend rows {*}[rows $log $corner]
     }
-    puts "LEAST K AND MU FROM 1 TO 60 GHZ OVER THE INDUCTORS' Q AT 23 GHZ (schematic, signoff sim of the qsweep bench)"
+    puts "LEAST K AND MU FROM 1 TO 60 GHZ OVER THE INDUCTORS' Q AT 23 GHZ (extracted core, signoff sim of the qsweep bench)"
     puts [format $rows]
 }
 

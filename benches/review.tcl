@@ -32,11 +32,12 @@ proc rb1_noiseless {} {
     set channel [open $netlist w]
     puts -nonewline $channel $text
     close $channel
-    return [table::figures [table::simulate noise tt $folder] {nf_22_db nf_23_db nf_24_db}]
+    return [table::figures [table::simulate noise tt $folder --schematic] {nf_22_db nf_23_db nf_24_db}]
 }
 
 set names {nf_22_db nf_23_db nf_24_db}
-set with [table::figures [table::simulate noise] $names]
+# The variant lives in the leaf netlists, so both runs are of the schematic.
+set with [table::figures [table::simulate noise tt . --schematic] $names]
 set without [rb1_noiseless]
 puts "NOISE FIGURE AT TT, RB1 AS DRAWN AND NOISELESS (schematic)"
 foreach name $names {
@@ -44,13 +45,13 @@ foreach name $names {
         [expr {[dict get $with $name] - [dict get $without $name]}]]
 }
 
-set zin [table::figures [table::simulate zin] {zin_re_ohm zin_im_ohm zin_bare_re_ohm zin_bare_im_ohm}]
+set zin [table::figures [table::simulate zin tt . --schematic] {zin_re_ohm zin_im_ohm zin_bare_re_ohm zin_bare_im_ohm}]
 puts "STAGE 1 INPUT IMPEDANCE AT 23 GHZ, TT (schematic)"
 puts [format "with its load     %6.1f %+6.1fj ohm" [dict get $zin zin_re_ohm] [dict get $zin zin_im_ohm]]
 puts [format "collector on AC ground %6.1f %+6.1fj ohm" [dict get $zin zin_bare_re_ohm] [dict get $zin zin_bare_im_ohm]]
 
 set hot [table::figures [table::simulate sparam slow_hot] {s21_22_db s21_23_db s21_24_db s11_max_db k_min}]
-puts "SPARAM AT SLOW_HOT (schematic)"
+puts "SPARAM AT SLOW_HOT (extracted core)"
 dict for {name value} $hot {
     puts [format "%-12s %8.3f" $name $value]
 }

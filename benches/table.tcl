@@ -69,12 +69,12 @@ proc table::all_figures {log} {
 # ONE BENCH AT ONE CORNER
 
 # Runs signoff sim in the project at folder and returns the deck's ngspice log.
-proc table::simulate {bench {corner tt} {folder .}} {
+proc table::simulate {bench {corner tt} {folder .} args} {
     variable config
     set here [pwd]
     cd $folder
     try {
-        if {[catch {exec signoff sim $config $bench --corner $corner 2>@1} output]} {
+        if {[catch {exec signoff sim $config $bench --corner $corner {*}$args 2>@1} output]} {
             error "signoff sim $bench at $corner failed in $folder:\n$output"
         }
     } finally {
