@@ -168,15 +168,14 @@ set RF [cell lna_rail XRF]
 set RT1 [cell lna_bias XRT1]
 set M1 [entry lna_rail XM1]
 set follower [lindex $M1 1]
-set rows [lindex $M1 3]
-regexp {_ng([0-9]+)$} $follower -> ng
-set pitch 15                                 ;# follower rows
+set cells [lindex $M1 3]
+lassign [fingers $follower] w_follower ng
 
 # Rail block and bias below the vss strap: row B on the bottom edge, row A of
 # caps, row D of the reference cascodes and ties, then the bias tracks. The
 # rail strap is the top edge, so c1 reaches its pin in a few microns.
 set yB 5
-set hB [expr {max(4 + ($rows - 1) * $pitch + 12, [top $RF] + 3, [mim_l [lindex $CG 0]] + 7, [mim_l $CT2] + 7, [top $RT1] + 4)}]
+set hB [expr {max($w_follower + 10, [top $RF] + 3, [mim_l [lindex $CG 0]] + 7, [mim_l $CT2] + 7, [top $RT1] + 4)}]
 set yA [expr {$yB + $hB + 8}]
 set rowA_top [expr {$yA + max([mim_l [lindex $CD 0]], [mim_l $CT1]) + 0.6}]
 set yD [expr {$rowA_top + 6}]
@@ -491,55 +490,68 @@ foreach x [lrange $x_cd 1 end] {
 }
 
 # ROW B: FOLLOWER
+# The follower is split into cells side by side with a substrate tie between
+# them and at both ends, because a tie only above and below its 80 um fingers
+# leaves their middle more than 20 um away (LU.b). Odd strips go down to the
+# vdd bus, even strips up to the rail bus, each on Metal2 over its full length.
 set X 12
-set x_end [expr {$X + 0.23 + 1.38 * $ng}]
-set x_source [expr {$X + 125}]
-for {set row 0} {$row < $rows} {incr row} {
-    set Y [expr {$yB + 4 + $row * $pitch}]
-    place $follower $X $Y
-    at $X $Y
+set Y [expr {$yB + 4}]
+set segment [expr {1.38 * $ng + 3.0}]
+set span [expr {($cells - 1) * $segment + 1.38 * $ng + 0.3}]
+set x_end [expr {$X + $span + 2.0}]
+set x_ties [expr {$cells * $segment - 0.85}]
+at $X $Y
+for {set c 0} {$c < $cells} {incr c} {
+    set x0 [expr {$c * $segment}]
+    place $follower [expr {$X + $x0}] $Y
     for {set k 0} {$k < $ng} {incr k} {
-        set xg [expr {0.34 + 1.38 * $k}]
+        set xg [expr {$x0 + 0.34 + 1.38 * $k}]
         r poly $xg -1.2 [expr {$xg + 1.0}] -0.18
         r pc [expr {$xg + 0.15}] -1.05 [expr {$xg + 0.85}] -0.55
     }
-    r m1 -0.27 -1.3 [expr {$x_end - $X + 3.2}] -0.4
-    s 1 3 [expr {$x_end - $X + 1.4}] -1.2 [expr {$x_end - $X + 3.1}] -0.5
     for {set k 0} {$k <= $ng} {incr k} {
-        set xs [expr {0.07 + 1.38 * $k}]
-        if {$k % 2 == 0} {
-            r m1 [expr {$xs - 0.07}] 0.3 [expr {$xs + 0.23}] 1.3
-            r via1 [expr {$xs - 0.025}] 0.4 [expr {$xs + 0.185}] 1.2
-            r m2 [expr {$xs - 0.07}] -3.5 [expr {$xs + 0.23}] 1.3
+        set xs [expr {$x0 + 0.07 + 1.38 * $k}]
+        r m1 [expr {$xs - 0.07}] 0.3 [expr {$xs + 0.23}] [expr {$w_follower - 0.3}]
+        r via1 [expr {$xs - 0.025}] 0.4 [expr {$xs + 0.185}] [expr {$w_follower - 0.4}]
+        if {$k % 2} {
+            r m2 [expr {$xs - 0.07}] -3.5 [expr {$xs + 0.23}] [expr {$w_follower - 0.3}]
         } else {
-            r m1 [expr {$xs - 0.07}] 6.7 [expr {$xs + 0.23}] 7.7
-            r via1 [expr {$xs - 0.025}] 6.8 [expr {$xs + 0.185}] 7.6
-            r m2 [expr {$xs - 0.07}] 6.7 [expr {$xs + 0.23}] 10.6
+            r m2 [expr {$xs - 0.07}] 0.3 [expr {$xs + 0.23}] [expr {$w_follower + 2.6}]
         }
     }
-    r m2 -0.07 -3.5 [expr {$x_end - $X}] -1.7
-    s 2 3 [expr {$x_source - $X}] -3.4 [expr {$x_source - $X + 2}] -1.8
-    r m2 -6.0 8.8 [expr {$x_end - $X}] 10.6
-    s 2 3 -6.0 8.9 -4.0 10.5
-    # substrate ties under the row, out to the Metal5 at the left edge
-    r psd -0.27 -3.2 [expr {$x_end - $X}] -2.2
-    r m1 [expr {0.5 - $X}] -3.3 [expr {$x_end - $X}] -2.1
-    r psc -0.1 -3.0 [expr {$x_end - $X - 0.2}] -2.4
-    s 1 5 [expr {0.5 - $X}] -3.2 [expr {2.5 - $X}] -2.2
 }
-set y_top_row [expr {$yB + 4 + ($rows - 1) * $pitch}]
+r m1 -0.27 -1.3 [expr {$x_end - $X + 3.2}] -0.4
+s 1 3 [expr {$x_end - $X + 1.4}] -1.2 [expr {$x_end - $X + 3.1}] -0.5
+
+# substrate ties below, above and between the cells, out to the Metal5 at the left edge
+for {set c 0} {$c <= $cells} {incr c} {
+    set xt [expr {$c * $segment - 1.85}]
+    r psd $xt 0 [expr {$xt + 1}] [expr {$w_follower + 4.0}]
+    r psc [expr {$xt + 0.2}] 0.3 [expr {$xt + 0.8}] [expr {$w_follower - 0.3}]
+    r m1 [expr {$xt + 0.1}] 0 [expr {$xt + 0.9}] [expr {$w_follower + 4.1}]
+}
+foreach {low high} [list -3.2 -2.2 [expr {$w_follower + 3.0}] [expr {$w_follower + 4.0}]] {
+    r psd -1.85 $low $x_ties $high
+    r psc -1.65 [expr {$low + 0.2}] [expr {$x_ties - 0.2}] [expr {$high - 0.2}]
+    r m1 [expr {0.5 - $X}] [expr {$low - 0.1}] $x_ties [expr {$high + 0.1}]
+    s 1 5 [expr {0.5 - $X}] $low [expr {2.5 - $X}] $high
+}
 rect m5 0 $yB 3 [expr {$yA + 5}]
 rect m5 0 $yA [expr {$x_ct1 + 1}] [expr {$yA + 5}]
 
-# vdd: drain column down to the pin on the bottom edge
-rect m3 [expr {$X - 6}] 0.5 [expr {$X - 4}] [expr {$y_top_row + 10.6}]
+# vdd: lower bus to the drain column and down to the pin on the bottom edge
+r m2 -6.0 -3.5 $span -1.7
+s 2 3 -6.0 -3.4 -4.0 -1.8
+rect m3 [expr {$X - 6}] 0.5 [expr {$X - 4}] [expr {$Y + $w_follower + 2.6}]
 stack 3 7 [expr {$X - 6}] 0.5 [expr {$X - 4}] 3.0
 pin vdd 3 [expr {$X - 6}] 0 [expr {$X - 4}] 3.0
 
-# rail: source column up to a TopMetal1 tab on the first decoupling cap
-rect m3 $x_source [expr {$yB + 0.5}] [expr {$x_source + 2}] [expr {$y_top_row + 15}]
-stack 3 6 $x_source [expr {$y_top_row + 13}] [expr {$x_source + 2}] [expr {$y_top_row + 15}]
-rect m6 [expr {$x_source - 0.35}] [expr {$y_top_row + 12.65}] [expr {$x_source + 2.35}] [expr {$yA + 5}]
+# rail: upper bus stacked to TopMetal1 along its length, one tab up to the first decoupling cap
+r m2 0 [expr {$w_follower + 0.8}] $span [expr {$w_follower + 2.6}]
+s 2 6 0.1 [expr {$w_follower + 0.9}] [expr {$span - 0.1}] [expr {$w_follower + 2.5}]
+set x_tab [expr {[lindex $x_cd 0] + 4}]
+if {$X + $span < $x_tab + 10} {error "the rail bus ends short of the first decoupling cap"}
+rect m6 $x_tab [expr {$Y + $w_follower + 0.55}] [expr {$X + $span}] [expr {$yA + 5}]
 
 # g: gate column to the gate filter caps beside the follower
 set CG1 [lindex $CG 1]
@@ -549,8 +561,8 @@ set x_cg0 [expr {$x_cg1 + [mim_w $CG1] + 1.2 + $gap}]
 place $CG1 $x_cg1 $yB
 place $CG0 $x_cg0 $yB
 set y2 [expr {$yB + 2}]
-rect m3 [expr {$x_end + 1.4}] [expr {$y2 - 1.8}] [expr {$x_end + 3.1}] [expr {$y_top_row - 0.4}]
 set y_gs [expr {$yB + [mim_l $CG1] + 3.5}]
+rect m3 [expr {$x_end + 1.4}] [expr {$y2 - 1.8}] [expr {$x_end + 3.1}] [expr {$y_gs + 2}]
 stack 3 6 [expr {$x_end + 1.4}] $y_gs [expr {$x_end + 3.1}] [expr {$y_gs + 2}]
 rect m6 [expr {$x_end + 1.05}] [expr {$y_gs - 0.35}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
 rect m6 [expr {$x_cg1 + 1}] [expr {$yB + [mim_l $CG1] - 3}] [expr {$x_cg1 + 6}] [expr {$y_gs + 2.35}]
@@ -763,7 +775,7 @@ foreach {x c net} [list $x_rs1 $RS1 top1 $x_rs2b $RS2B top2] {
 }
 
 # CT2 last in row B; both mirror caps reach their tracks from a tab
-set x_ct2 [expr {$x_rs2b + 6}]
+set x_ct2 [clear [expr {$x_rs2b + 6}] [expr {[mim_w $CT2] - 9.7}]]
 place $CT2 $x_ct2 $yB
 rect m5 [expr {$x_ct2 + 5}] [expr {$yB + [mim_l $CT2]}] [expr {$x_ct2 + 25}] $yA
 foreach {x y c net} [list $x_ct1 $yA $CT1 t1 $x_ct2 $yB $CT2 t2] {
@@ -884,8 +896,8 @@ pin rail1 12 [expr {$x_iso + 0.5}] [expr {$y_max - 5}] [expr {$x_iso + 3.5}] $y_
 # write a core that LVS will refuse.
 foreach block [array names leaf] {
     foreach item $leaf($block) {
-        lassign $item name cell nets rows
-        incr needed($cell) $rows
+        lassign $item name cell nets copies
+        incr needed($cell) $copies
     }
 }
 foreach cell [lsort [array names needed]] {

@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 BUILD = "build/layout"
 LEAVES = ["lna_input", "lna_second", "lna_bias", "lna_rail"]
-FINGERS_PER_ROW = 100  # the follower is split into rows of at most this many gates
+FINGERS_PER_CELL = 24  # a wider MOS is drawn as equal cells side by side
 
 PCELL = {"rppd": "rppd", "rsil": "rsil", "rhigh": "rhigh", "cap_cmim": "cmim",
          "sg13_hv_nmos": "nmosHV", "sg13_lv_pmos": "pmos", "npn13G2": "npn13G2"}
@@ -64,13 +64,13 @@ def variant(device):
         return "cmim_w%s_l%s" % (tag(w), tag(l)), {"w": microns(w), "l": microns(l)}, 1
     if model in MOS:
         w, l, ng = number(p["w"]), number(p["l"]), int(p.get("ng", "1"))
-        rows = math.ceil(ng / FINGERS_PER_ROW)
-        while ng % rows:
-            rows += 1
-        gates = ng // rows
+        cells = math.ceil(ng / FINGERS_PER_CELL)
+        while ng % cells:
+            cells += 1
+        gates = ng // cells
         width = w * gates / ng
         name = "%s_w%s_l%s_ng%d" % (MOS[model], tag(width), tag(l), gates)
-        return name, {"w": microns(width), "l": microns(l), "ng": str(gates)}, rows
+        return name, {"w": microns(width), "l": microns(l), "ng": str(gates)}, cells
     if model == "npn13G2":
         nx = int(p.get("Nx", "1"))
         return "npn13G2_nx%d" % nx, {"Nx": str(nx)}, 1
@@ -108,7 +108,7 @@ table = []
 for leaf in LEAVES:
     entries = []
     for device in read_leaf("build/%s.spice" % leaf):
-        name, params, rows = variant(device)
+        name, params, cells = variant(device)
         if name not in made:
             source = pcell_layout.create_cell(PCELL[device["model"]], "SG13_dev", params)
             if source is None:
@@ -120,7 +120,7 @@ for leaf in LEAVES:
                 well_tie(target, number(params["w"]) / int(params["ng"]))
             made[name] = target
         entries.append("{%s %s {%s} %d}" % (device["name"].replace("[", "(").replace("]", ")"),
-                                            name, " ".join(device["nets"]), rows))
+                                            name, " ".join(device["nets"]), cells))
     table.append("set leaf(%s) {\n    %s\n}" % (leaf, "\n    ".join(entries)))
 
 os.makedirs(BUILD, exist_ok=True)

@@ -116,12 +116,12 @@ T {CG 2 x 5.6 pF. The follower's gate adds about
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -300 0 0 {name=M1
 l=1u
 w=4800u
-ng=600
+ng=60
 m=1
-as=9.144e-10
+as=9.36e-10
 ad=9.12e-10
-ps=5.0446e-3
-pd=5.028e-3
+ps=4.9834e-3
+pd=4.8228e-3
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -134,11 +134,12 @@ N 820 -270 820 -240 {lab=rail}
 C {lab_pin.sym} 820 -240 0 1 {name=p22 sig_type=std_logic lab=rail}
 N 820 -300 920 -300 {lab=vss}
 C {lab_pin.sym} 920 -300 0 1 {name=p23 sig_type=std_logic lab=vss}
-T {M1 4800/1, 600 fingers of 8 um: VGS 0.99 to 1.07 V
-at 6.2 mA and 1.05 V at 8 mA (tt). VDS stays above
-1.25 V. L = 2 um would add 85 mV of VGS, which
-slow_cold cannot spare. as/ad/ps/pd follow the kit
-formulas for an even finger count.} 700 -200 0 0 0.2 0.2 {}
+T {M1 4800/1, 60 fingers of 80 um: VGS 1.00 to 1.08 V
+at 6.2 mA and 1.07 V at 8 mA (tt), 12 mV above the
+same device in 8 um fingers. VDS stays above 1.25 V.
+L = 2 um would add 85 mV of VGS, which slow_cold
+cannot spare. as/ad/ps/pd follow the kit formulas
+for an even finger count.} 700 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 60 0 0 {name=CD[4:0]
 model=cap_cmim
 w=73u
