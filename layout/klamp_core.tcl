@@ -791,7 +791,7 @@ foreach {x y c net} [list $x_ct1 $yA $CT1 t1 $x_ct2 $yB $CT2 t2] {
 # Each cascode's source bus rises on its left to cr, the drains to top; each
 # PMOS has its source bus on top and its drain bus on t.
 set y_d [expr {$yD + 4}]
-set x_d 64
+set x_d 70
 foreach stage {1 2} {
     set MC [cell lna_bias XMC$stage]
     set MT [cell lna_bias XMT$stage]

@@ -61,12 +61,12 @@ one VSG above GT, whatever T1 does. TOP1 then follows CR1.} -40 -300 0 0 0.2 0.2
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -260 0 0 {name=MC1
 l=1u
 w=112u
-ng=14
+ng=8
 m=1
-as=23.68e-12
+as=25.48e-12
 ad=21.28e-12
-ps=133.92e-6
-pd=117.32e-6
+ps=143.64e-6
+pd=115.04e-6
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -75,7 +75,7 @@ C {lab_pin.sym} 460 -260 0 0 {name=p36 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 500 -290 0 1 {name=p37 sig_type=std_logic lab=top1}
 C {lab_pin.sym} 500 -230 0 1 {name=p38 sig_type=std_logic lab=cr1}
 C {lab_pin.sym} 500 -260 0 1 {name=p39 sig_type=std_logic lab=vss}
-T {MC1 112/1 um, 14 fingers: cascode at M1's current density
+T {MC1 112/1 um, 8 fingers: cascode at M1's current density
 in lna_rail, so CR1 sits at the rail like the array's collectors.} 560 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 -40 0 0 {name=CT1
 model=cap_cmim
@@ -171,12 +171,12 @@ so that TOP2 sits at TOP1.} 1260 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1780 -260 0 0 {name=MC2
 l=1u
 w=192u
-ng=24
+ng=16
 m=1
-as=38.88e-12
+as=40.08e-12
 ad=36.48e-12
-ps=217.72e-6
-pd=201.12e-6
+ps=222.68e-6
+pd=198.08e-6
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1760 -260 0 0 {name=p44 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1800 -290 0 1 {name=p45 sig_type=std_logic lab=top2}
 C {lab_pin.sym} 1800 -230 0 1 {name=p46 sig_type=std_logic lab=cr2}
 C {lab_pin.sym} 1800 -260 0 1 {name=p47 sig_type=std_logic lab=vss}
-T {MC2 192/1 um, 24 fingers: as MC1 at 0.42 mA.} 1860 -300 0 0 0.2 0.2 {}
+T {MC2 192/1 um, 16 fingers: as MC1 at 0.42 mA.} 1860 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -40 0 0 {name=CT2
 model=cap_cmim
 w=60u
