@@ -235,16 +235,21 @@ Rail and VCE from the startup bench (``signoff run``), first cut against now:
 ========= ============= ============= =============
 corner    rail V        vce_min V     vce_max V
 ========= ============= ============= =============
-tt        1.131 / 1.174 1.091 / 1.134 1.115 / 1.157
-slow_cold 0.952 / 0.988 0.916 / 0.952 0.936 / 0.978
-slow_hot  0.921 / 0.993 0.874 / 0.946 0.905 / 0.988
-fast_cold 1.353 / 1.353 1.320 / 1.322 1.335 / 1.337
-fast_hot  1.314 / 1.360 1.271 / 1.318 1.297 / 1.343
+tt        1.131 / 1.162 1.091 / 1.123 1.115 / 1.151
+slow_cold 0.952 / 0.975 0.916 / 0.940 0.936 / 0.967
+slow_hot  0.921 / 0.982 0.874 / 0.937 0.905 / 0.981
+fast_cold 1.353 / 1.340 1.320 / 1.310 1.335 / 1.330
+fast_hot  1.314 / 1.350 1.271 / 1.309 1.297 / 1.339
 ========= ============= ============= =============
 
-The least VCE keeps 46 mV above 0.9 V and the greatest 57 mV below 1.4 V. Stage
+The least VCE keeps 37 mV above 0.9 V and the greatest 61 mV below 1.4 V. Stage
 1 sits 35 to 47 mV below the rail (RISO, the series resistance of L1 and the
 drop in Le), stage 2 about 17 mV.
+
+M1 is drawn in 60 fingers of 80 um, because the extracted core simulates every
+finger on its own. Wide fingers need about 12 mV more VGS than the 8 um fingers
+of the earlier layout, so the rail sits 11 to 13 mV lower at every corner than
+with those. With this layout S21 of the extracted core is 0.013 to 0.017 dB lower.
 
 Mirror references
 -----------------

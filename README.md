@@ -154,6 +154,13 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
 - Every PMOS cell carries its own NWell with an ntap tied to its source, because
   MT1, MT2 and MPR each have the body on their own source. Every NMOS has a
   substrate tie along it, since the deck wants a tie within 20 um (LU.b).
+- The extraction simulates every finger as a PSP instance, so the large NMOS have
+  wide fingers: M1 60 of 80 um, MC1 8 of 14 um and MC2 16 of 12 um. The extracted
+  core holds 101 MOS instances, and the kick bench takes about 80 s at tt.
+- M1 is three cells of 20 fingers side by side, with substrate ties between them,
+  above and below, so no part of a finger is more than 20 um from a tie. Its rail
+  bus runs along the top, stacked up to TopMetal1, and one tab joins it to the
+  first decoupling cap.
 - The inductor pins are on the edge where each spiral will sit: lb_in, b1, e1 and
   vss on the left, c1 and rail1 on the top beside C12, c2 and rail on the right.
 
@@ -161,9 +168,9 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
 |---|---|
 | DRC (kit deck) | no errors |
 | LVS | match, 81 devices |
-| S21, 22 to 24 GHz, extracted core | 18.01 dB at tt, 15.66 dB at slow_hot, 20.37 dB at fast_cold |
-| Wiring capacitance | 2,896 fF |
-| Area | 187,400 um2 (467 x 401 um) |
+| S21, 22 to 24 GHz, extracted core | 18.00 dB at tt, 15.65 dB at slow_hot, 20.36 dB at fast_cold |
+| Wiring capacitance | 2,715 fF |
+| Area | 186,300 um2 (465 x 401 um) |
 
 The figures are from `signoff run signoff/klamp_core.toml` (bench sparam, C-only
 extraction). Wire resistance is not extracted. Estimated from sheet resistance and
