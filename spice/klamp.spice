@@ -4,12 +4,12 @@
 * INDUCTORS
 * Tuned with both stages, the bias and the rail in place; the textbook input
 * match (Le near 40 pH, Lb near 500 pH) is far off once Cmu sees stage 1's gain.
-* Retuned for the drawn core: the first extraction's wire capacitance pulled
-* the c1 tank and the input resonance down, so the bare schematic now peaks
-* near 22.5 GHz and its S11 sits near -8.3 dB at slow_hot.
+* Retuned for the drawn core, whose wiring capacitance pulls the c1 tank and
+* the input resonance down. The bare schematic therefore peaks higher and
+* matches worse (S11 near -8 dB at slow_hot) than the extracted core.
 .param l_b=251p   $ S11 deepest near 22.8 GHz on the drawn core; with the other changes NF rises by at most 0.03 dB there and 0.05 dB on the bare schematic
-.param l_e=95p    $ Re(Zin) near 45 ohm; ind_q15's DC resistance here also sets stage 1's current, so less would raise the power
-.param l_1=199p   $ c1 tank centres S21 on the drawn core (24 GHz within 0.9 dB of the peak at tt); less takes the bare schematic's least K toward 1 (1.02 at 185 pH, slow_cold, Q 50)
+.param l_e=95p    $ Re(Zin) near 50 ohm on the extracted core; ind_q15's DC resistance here also sets stage 1's current, so less would raise the power
+.param l_1=185p   $ c1 tank centres S21 on the extracted core (22 and 24 GHz within 0.9 dB of the 21 GHz peak at tt); smaller lowers the least K, 1.28 here (slow_cold, Q 50)
 .param l_2=200p   $ shunt L of the output match with COUT, c2 tank above the band; lower costs S21, higher tilts it down
 
 * BENCH REFERENCE
