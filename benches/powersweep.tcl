@@ -51,7 +51,7 @@ proc powersweep::main {} {
     file delete -force $folder
     set at iref_scale=[join $scales ,]
     foreach {bench corner names} $runs {
-        table::run $config $bench $corner [file join $folder $bench] --at $at
+        table::run_past_rows $config $bench $corner [file join $folder $bench] --at $at
     }
     set rows {}
     foreach scale $scales {

@@ -235,11 +235,11 @@ proc straps::main {} {
         }
         foreach bench [dict keys $wanted] {
             set out [file join $folder runs plain $bench $corner]
-            table::run $plain $bench $corner $out --schematic
+            table::run_past_rows $plain $bench $corner $out --schematic
             dict set columns $corner plain [dict merge [dict get $columns $corner plain] [figures $out $bench $corner]]
 
             set out [file join $folder runs straps $bench $corner]
-            table::run $config $bench $corner $out
+            table::run_past_rows $config $bench $corner $out
             dict set columns $corner straps [dict merge [dict get $columns $corner straps] [figures $out $bench $corner]]
         }
     }

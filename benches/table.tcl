@@ -93,6 +93,31 @@ proc table::run {config bench corner out args} {
     return $output
 }
 
+# A sweep that goes past a row on purpose: signoff sim exits non-zero when a
+# row is missed, which is accepted only when missed rows are all it reports.
+# The figures are still read from each run's log, so a run that failed to
+# simulate stops the table there.
+proc table::run_past_rows {config bench corner out args} {
+    if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$args 2>@1} output]} {
+        if {![missed_only $output]} {
+            error "signoff sim $bench at $corner failed:\n$output"
+        }
+    }
+    return $output
+}
+
+proc table::missed_only {output} {
+    set missed 0
+    foreach line [split $output \n] {
+        if {[regexp {^row \S+, missed( on the schematic)?: } $line]} {
+            incr missed
+        } elseif {[regexp -nocase {error|fail|void|could not|timed? ?out} $line] && $line ne "child process exited abnormally"} {
+            return 0
+        }
+    }
+    return [expr {$missed > 0}]
+}
+
 # TABLE
 
 proc table::format {figures} {

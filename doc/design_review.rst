@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second set of cases was
-worked through it later. Each finding below gives the failing case, its
-severity, what was done and the test or run that covers it. The runs are on
-the schematic at the five corners of the specification, and the design notes
-give their figures.
+The plan was reviewed before design work, and later sets of cases were
+worked through the first cut and through the rework of its rail and bias.
+Each finding below gives the failing case, its severity, what was done and the
+test or run that covers it. The rows and runs named are on the extracted core
+at the five corners of the specification unless they say otherwise, and the
+design notes give their figures.
 
 First review
 ------------
@@ -90,8 +91,9 @@ First review
      - ind_q15 has a Q of 6.5 at 10 GHz, which alone can hold K above 1, and
        K and mu cannot see internal loops.
      - medium
-     - The sparam bench reruns K and mu with Q = 15 at 10 GHz and prints the
-       worse; the kick bench pulses rfin and the rail.
+     - The sparam bench reruns K and mu with low-loss inductors and prints
+       the worse (Q = 50 at 23 GHz since case T1); the kick bench pulses rfin
+       and the rail.
      - rows rollett_k, mu, kick and kick_growth at every corner
    * - R11
      - The start-up ramp begins at zero current, where HBT self-heating can
@@ -143,6 +145,10 @@ Second review
 Third review
 ------------
 
+The first cut's schematic, benches and sign-off results were read again, and
+runs outside the project checked them. The noise bench's NF agreed with an
+independent computation at all five corners. These cases needed work.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -168,19 +174,20 @@ Third review
        on the falling slope of the gain, and the layout's capacitance will
        pull both lower.
      - medium
-     - Retuned on the whole amplifier with staggered tanks. S21 is within
-       0.8 dB of its peak from 20 to 24 GHz, and S11 is deepest at
-       23.75 GHz, about 3 % high. The gain peak itself stays at 21 GHz,
-       where the transistors' fT sets the slope.
+     - Retuned with staggered tanks on the schematic, then Lb, L1, L2 and RD1
+       again for the drawn core. On the extracted core S21 at tt peaks at
+       21 GHz, with 22 and 24 GHz within 0.9 dB of the peak. S11's broad
+       minimum lies at 24.25 GHz, 1 % above the band.
      - sparam bench at tt; design targets in the design notes
    * - T3
      - The whole amplifier's Zopt is 40 + j28 ohm while Zin is 36 + j1 ohm,
        so a 50 ohm source costs 0.23 dB over NFmin.
      - medium
-     - Lb and CIN retuned with the rest of the amplifier. NF at 50 ohm is
-       within 0.1 dB of NFmin, but \|Gamma_opt - S11*\| stays near 0.4. A lossless
-       input network cannot change it, and the Miller shift that sets it
-       costs more noise to reduce than it gives back (design notes, Noise and
+     - Lb and CIN retuned with the rest of the amplifier. On the extracted
+       core a 50 ohm source costs 0.16 dB over NFmin and \|Gamma_opt -
+       S11*\| is 0.31, so neither target is met. A lossless input network
+       cannot change the distance, and the Miller shift that sets it costs
+       more noise to reduce than it gives back (design notes, Noise and
        power match).
      - ``make noiseparams`` at tt and slow_hot
    * - T4
@@ -189,7 +196,7 @@ Third review
      - medium
      - The follower's gate divider now ends on two diode-connected hv NMOS,
        which track the follower's VGS over process and temperature, so the
-       rail spans 0.99 to 1.36 V. The arrays hold 0.946 to 1.344 V.
+       rail spans 0.98 to 1.35 V. The arrays hold 0.938 to 1.340 V.
      - rows vce_min and vce_max at every corner; the crossing runs
    * - T5
      - Stage 2 runs +6.0 % at fast_cold against the 5 % target, because the
@@ -197,7 +204,7 @@ Third review
      - low
      - Each reference is cascoded by an hv NMOS whose gate copies the rail's
        gate reference, so it sits within 0.06 V of its array's VCE. Both
-       stage currents hold within -1.7 to +2.3 % of tt.
+       stage currents hold within -2.0 to +2.0 % of tt.
      - ic1_ma and ic2_ma from the startup bench at every corner
    * - T6
      - lna_input and lna_second are rows of devices joined by labels only.

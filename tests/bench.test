@@ -191,3 +191,25 @@ test figures-no-log {a log that is not there stops the table} -body {
 
 cleanupTests
 file delete -force $scratch
+
+# SWEEPS PAST A ROW
+
+test missed-only-rows {missed rows alone are accepted} -body {
+    table::missed_only "sparam slow_hot iref_scale=0.6: s21_min_db=13.1\nrow s21, missed: 13.1 dB (at least 15) at slow_hot\nrow s11, met: -10.7 dB (at most -8) at slow_hot\nchild process exited abnormally"
+} -result 1
+
+test missed-on-schematic {a row missed on the schematic counts as missed} -body {
+    table::missed_only "row s11, missed on the schematic: -7.9 dB (at most -8) at slow_hot\nNot a sign-off. Schematic of klamp_core\nchild process exited abnormally"
+} -result 1
+
+test missed-with-error {a simulation error beside a missed row is refused} -body {
+    table::missed_only "row s21, missed: 13.1 dB (at least 15) at slow_hot\nError: no such vector s21\nchild process exited abnormally"
+} -result 0
+
+test missed-none {a non-zero exit with no missed row is refused} -body {
+    table::missed_only "sparam slow_hot: run voided\nchild process exited abnormally"
+} -result 0
+
+test missed-empty {an empty output is refused} -body {
+    table::missed_only ""
+} -result 0
