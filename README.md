@@ -88,6 +88,20 @@ and one with Q = 50 at 23 GHz, which stands in for a drawn spiral below the band
 pulse at rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout.
 The planted fault le_ten_times (Le entered as 950 pH) is caught by row s11.
 
+The noise and power matches do not fall on one point. `make noiseparams` fits the
+whole amplifier's noise parameters at 23 GHz on the extracted core:
+
+| Figure | tt | slow_hot |
+|---|---|---|
+| NFmin | 2.10 dB | 2.97 dB |
+| Zopt | 34.3 + j14.8 ohm | 32.5 + j8.3 ohm |
+| Zin | 49.3 + j7.5 ohm | 42.8 + j10.0 ohm |
+| \|Gamma_opt - S11*\| (design target at most 0.15) | 0.31 | 0.27 |
+| NF from 50 ohm less NFmin (design target at most 0.1 dB) | 0.16 dB | 0.17 dB |
+
+Both targets are missed. The Miller effect of stage 1's load sets the distance,
+which a lossless input network cannot change (design notes, Noise and power match).
+
 C-only extraction carries no wire resistance, so the extracted S21 overstates the
 drawn core. `make straps` puts hand estimates of the array straps' resistance into
 copies of the leaves (schematic), where they cost 1.0 dB of S21 and 0.3 dB of noise
