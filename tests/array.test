@@ -46,7 +46,6 @@ test array-count-reads {the counter finds a known array and refuses a missing ne
     list $found [catch {array_count $netlist c b e}]
 } -result {2 1}
 
-cleanupTests
 
 # The startup bench reads RD2's current from a copy of it outside the core,
 # since an extracted core has no device to probe.
@@ -75,3 +74,12 @@ test array-rd2-copy {the startup bench's copy of RD2 has RD2's size} -body {
 test array-rd2-copy-missing {a missing element fails} -body {
     element_size [file join $root build lna_second.spice] XNONE
 } -returnCodes error -match glob -result {no XNONE in *}
+
+# The cascode gate reference in lna_bias copies the rail's gate reference.
+foreach {copy original} {XRG1 XRTOP XRG2 XRBOT XMG2 XMD2 XMG1 XMD1} {
+    test array-gate-copy-$copy "$copy in lna_bias has the size of $original in lna_rail" -body {
+        expr {[element_size [file join $root build lna_bias.spice] $copy] eq [element_size [file join $root build lna_rail.spice] $original]}
+    } -result 1
+}
+
+cleanupTests

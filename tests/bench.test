@@ -189,7 +189,6 @@ test figures-no-log {a log that is not there stops the table} -body {
     table::figures [file join $scratch absent.log] {k_min}
 } -returnCodes error -match glob -result {no log *}
 
-cleanupTests
 file delete -force $scratch
 
 # SWEEPS PAST A ROW
@@ -213,3 +212,5 @@ test missed-none {a non-zero exit with no missed row is refused} -body {
 test missed-empty {an empty output is refused} -body {
     table::missed_only ""
 } -result 0
+
+cleanupTests

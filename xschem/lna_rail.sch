@@ -37,7 +37,7 @@ C {lab_pin.sym} -400 -170 0 0 {name=p7 sig_type=std_logic lab=stk}
 T {RTOP 23k, RBOT 42k: Vref = Vstk + k(vdd - Vstk)
 with k = 0.64. The first cut's 0.72 to a stack of
 two VBE put 0.36 V of supply range on the rail.
-Divider current 6 to 13 uA.} -340 -290 0 0 0.2 0.2 {}
+Divider current 5.5 to 16.5 uA.} -340 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -380 0 0 0 {name=MD2
 l=1u
 w=5u
