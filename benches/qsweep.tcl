@@ -28,6 +28,15 @@ proc qsweep::rows {log corner} {
         }
         lappend rows $row
     }
+    # alterparam on a missing subcircuit or parameter changes nothing and says
+    # nothing, so a corner whose K does not move with Q is refused.
+    set values {}
+    foreach q $qualities {
+        lappend values [dict get $figures k_min_q$q]
+    }
+    if {[llength [lsort -unique -real $values]] == 1} {
+        error "K at $corner is the same for every Q: the inductors' Q did not change"
+    }
     return $rows
 }
 

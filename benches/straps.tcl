@@ -7,15 +7,16 @@ namespace eval straps {
     # Hand estimates for the drawn core, since the C-only extraction has no
     # wire resistance. Each is the typical sheet resistance of the strap's
     # metal (the kit's Magic deck: TopMetal1 18 mohm/sq, TopMetal2 11 mohm/sq)
-    # times its squares from the block pin to the middle of the array, with the
-    # stubs and vias counted as equivalent squares of that metal.
+    # times equivalent squares: a strap loaded evenly along the array and fed
+    # from one end counts as a third of its length, and the stubs and vias are
+    # counted as squares of that metal.
     #
     #   block       net  devices          terminal   ohms   working
     variable table {
         lna_input   b1   XQ1              base       1.25   {TopMetal1, 18 x 69 sq}
         lna_input   e1   XQ1              emitter    0.45   {TopMetal2, 11 x 41 sq}
         lna_input   c1   XQ1              collector  0.83   {TopMetal1, 18 x 46 sq}
-        klamp_core  c1   {xinput xsecond} any        0.56   {TopMetal1, 18 x 31 sq, c1 strap to the L1 pin}
+        klamp_core  c1   {xinput xsecond} any        0.60   {TopMetal1, 18 x 33 sq, c1 strap to the L1 pin}
         lna_second  b2   XQ2              base       1.4    {TopMetal1, 18 x 78 sq}
         lna_second  vss  XQ2              emitter    0.23   {TopMetal2, 11 x 21 sq}
         lna_second  c2   XQ2              collector  1.1    {TopMetal1, 18 x 61 sq}

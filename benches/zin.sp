@@ -17,7 +17,7 @@ xdut rfin rfout vdd 0 iref klamp
 * The collector and RD1 sit on a stiff source at the tt rail, so stage 1 sees
 * none of L1, C12 or stage 2. A second copy of stage 2, fed from the same
 * source, loads b2_bare as in the amplifier: its base currents flow through
-* MF2 and set the split of iref between the two mirrors.
+* RB2 and the MT2 tie and set the split of iref between the two mirrors.
 vbare rfin_bare 0 dc 0 ac 1 portnum 3 z0 50
 xinput rfin_bare lb_bare b1_bare e1_bare c1_bare c1_bare 0 lna_input
 xbias iref_bare lb_bare b2_bare vdd 0 lna_bias

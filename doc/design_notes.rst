@@ -24,8 +24,11 @@ than the 17.5 mW target.
 
 Stage 1 runs 4.78 mA at tt, not 22 x 0.24 mA = 5.28 mA. The series resistance
 of ind_q15 for Le (0.92 ohm, sized for Q = 15 at 23 GHz) also sits in the DC
-path and degenerates the array by about 4.5 mV. A drawn inductor has less DC
-resistance, so the drop will change with the real inductor. At 0.22 mA a
+path and degenerates the array by about 4.5 mV. A drawn Le will have a DC
+resistance of its own, and the bias depends on it: with an ideal Le stage 1
+would run about exp(4.5 mV / VT), some 19 %, more current, or about 2.3 mW
+more from vdd. The inductor models given with the IP must carry Le's DC
+resistance. At 0.22 mA a
 device the fit's Fmin is within 0.003 dB of its minimum.
 
 Stability
@@ -33,7 +36,7 @@ Stability
 
 * **Stage 2 alone is potentially unstable.** With 16 devices and an inductive
   load, its least K was 0.12 near 11 GHz in the first sizing runs (scratch
-  decks of stage 2 alone). Cmu against an inductive load gives a negative
+  decks of stage 2 alone, schematic). Cmu against an inductive load gives a negative
   input conductance of about -w^2 Cmu gm L2. RF2 and CF2 (shunt feedback from
   c2 to b2), the de-Q resistors RD1 across L1 and RD2 across L2, the base
   resistor RS2 and 12 devices at 5 mA hold it. Without RF2 the least K falls
@@ -41,13 +44,13 @@ Stability
   Q = 50, scratch runs).
 * **A shared rail closed a loop from c2 back to c1.** With the real follower
   and its 40 pF in place, K fell to 0.60 at 8 GHz while the same netlist with
-  an ideal rail gave 1.24. Stage 1 has a branch of its own: RISO (5 ohm rsil)
+  an ideal rail gave 1.24 (first cut, schematic). Stage 1 has a branch of its own: RISO (5 ohm rsil)
   from the rail to rail1, with CL1 (2 pF) on rail1. rail1 is a port of
   lna_rail, lna_input and klamp_core, and L1 and RD1 end on it.
 * **The first cut was stable only through the inductor model's loss.**
   ind_q15 is a fixed series R, so its Q falls in proportion to frequency
-  (2.5 at 4 GHz for Q = 15). With Q = 50 the first cut's least K was 0.61 at
-  3.8 GHz and its least mu 0.9965 at 5.5 GHz (fast_cold). Below the band L2
+  (2.6 at 4 GHz for Q = 15). With Q = 50 the first cut's least K was 0.61 at
+  3.8 GHz and its least mu 0.9965 at 5.5 GHz (fast_cold, schematic). Below the band L2
   is nearly a short at c2 and COUT a large series reactance, so the output
   port was almost lossless (\|S22\| 0.996 at 4 GHz) and a fraction of an ohm
   of negative resistance from stage 2 was enough. In scratch runs a 10 ohm
@@ -57,11 +60,13 @@ Stability
   figure. The fix is ROUT, a 1 kohm rppd from rfout to vss. Below the band
   c2 sees it through COUT's reactance, where it is the dominant loss, and in
   the band it costs 0.17 dB of S21. It also gives rfout a DC path. Without
-  ROUT mu falls to 1.002.
+  ROUT the least K is 0.73 at 5.25 GHz and the least mu 0.9998 (schematic,
+  fast_cold, Q = 50). Without RD2 they are 0.94 and 0.92, and without RD1
+  0.64 and 0.18 (schematic, slow_cold, Q = 50).
 * The sparam bench reruns K and mu with Q = 50 at 23 GHz and reports the worse
   of both runs. ``make qsweep`` runs Q = 10 to 50 at every corner. K falls
-  monotonically with Q, and above 20 GHz its minimum is the in-band peaking
-  of the tanks. The least mu over all six runs of a corner is always at
+  monotonically with Q, and its minimum lies at 17.75 to 23.25 GHz, the
+  peaking of the tanks near the band. The least mu over all six runs of a corner is always at
   Q = 50.
 
 ========= ===== ===== ===== ===== ===== ===== ======
@@ -89,7 +94,8 @@ The response is staggered: the c1 node peaks below the band, heavily loaded,
 and the c2 tank resonates above it, so S21 is flat across the band and falls
 to about 5 dB at 10 GHz.
 
-The first drawn core to pass DRC and LVS gave 15.82 dB of S21 at slow_hot. Its wiring
+The drawn core, once its wiring was trimmed (see The drawn core), gave
+15.82 dB of S21 at slow_hot. Its wiring
 capacitance pulled the c1 tank and the input resonance down. We retuned Lb,
 L1, L2 and RD1 on scratch decks of the schematic with every capacitance of that
 extraction added, with and without the strap resistors of ``make straps``,
@@ -99,9 +105,9 @@ from 20.5 to 21 GHz for 0.03 of K at slow_cold.
 
 At tt S21 peaks at 21 GHz (19.41 dB) and is 19.27, 18.94 and 18.51 dB at 22,
 23 and 24 GHz, so both band edges are within 0.9 dB of the peak. S11 is -18.8,
--22.5 and -24.1 dB at 22, 23 and 24 GHz. Its minimum is broad and lies at
-24.25 GHz (-24.11 dB, within 0.1 dB from 23.75 to 24.75 GHz), just outside
-the band. A larger Lb did not move it in and made S11 at 22 GHz worse (Lb at
+-22.5 and -24.1 dB at 22, 23 and 24 GHz. Its local minimum near the band is
+broad and lies at 24.25 GHz (-24.11 dB, within 0.1 dB from 23.75 to
+24.75 GHz), just outside it. A deeper one lies at 35.75 GHz. A larger Lb did not move it in and made S11 at 22 GHz worse (Lb at
 262 pH: -18.1 dB, scratch runs). S22 is at worst -10.9 dB at tt and -8.9 dB
 at fast_hot (no row).
 
@@ -144,7 +150,7 @@ shrink that shift, but every step of RD1 that we tried cost more noise figure
 than the match gave back (RD1 near 80 ohm: distance 0.28, NF 2.19 dB, scratch
 run of the first cut), a Cbe across the array lowered it to 0.22 at 200 fF for
 1.2 dB of NFmin, and N1 from 18 to 22 left it unchanged. We favoured S11,
-which holds -15.0 dB or better at every corner.
+which holds -14.97 dB or better at every corner.
 
 NFmin is 0.36 dB above the first cut. Lb is 251 pH and its ind_q15 loss sits
 ahead of the array, and the wiring capacitance of b1 and e1 (26 and 23 fF to
@@ -193,7 +199,7 @@ Rail
 
 The follower's gate reference is a divider from vdd to a stack of two
 diode-connected sg13_hv_nmos (MD2 and MD1, 5/1 um), so that
-Vref = Vstk + k (vdd - Vstk) with k = 0.64 (RTOP 23 kohm, RBOT 42 kohm). The
+Vref = Vstk + k (vdd - Vstk) with k = 0.64 (RTOP 23 kohm, RBOT 41 kohm). The
 diodes run near M1's current density, and MD2's source sits near the rail, so
 the stack follows M1's VGS over process and temperature.
 
@@ -247,11 +253,10 @@ TOP1 settles 0.08 to 0.29 V above CR1 and follows the rail, whatever VBE and
 the base currents do. MT2 is MT1 widened to 11.4 um by the ratio of the base
 currents, and TOP2 sits within 3 mV of TOP1. RS1 and RS2 (0.41 and 0.24 kohm)
 split iref by their ratio alone. CF1 (1 pF) across MT1 makes TOP1 and T1 one
-node for the loop, and CT1 stays its dominant pole. The references sit 0.04
-to 0.06 V under their arrays at the fast corners, where MC1 and MC2 keep 0.08
-to 0.10 V of drain voltage, and at most 0.03 V over them at slow_hot (scratch
-transients of the startup deck on the schematic, before the wide-finger
-follower).
+node for the loop, and CT1 stays its dominant pole. On the extracted core the
+references sit 24 to 52 mV under their arrays at the fast corners, where the
+cascodes run short of drain voltage, and up to 42 mV over them at slow_hot
+(scratch reruns of the startup deck with the reference collectors printed).
 
 The iref pin sits at 1.27 to 1.48 V. With iref 10 % high it rises by 13 to
 24 mV. A 100/1 um sg13_hv_pmos mirror from vdd in place of the bench's ideal
@@ -263,43 +268,46 @@ transients).
 
 Stage 1 keeps a temperature slope of its own. Le's series resistance drops
 about 4.5 mV in the emitter, which is a larger share of VT cold than hot. With
-an ideal Le, stage 1 at fast_cold is -0.4 % rather than -2.4 % (scratch run on
-the schematic).
+an ideal Le, stage 1 at fast_cold was -0.4 % rather than -2.4 % (scratch run
+on the schematic of the rework, before the wide-finger follower; the extracted
+core gives -2.0 %).
 
 Crossings
 ---------
 
 ``make crossings`` runs sparam, noise and startup from benches/crossings.toml
 at the crossings of the specification's ranges, on the extracted core.
-Every row holds at each of them, so no case was added as a row. The wcs
-passives at tt cost 1.0 dB of S21 and 0.3 dB of noise figure, and the
-crossing at ss, 2.75 V and -40 C puts the iref pin at its highest, 1.55 V.
+Every row holds at each of them, so no case was added as a row. The passive
+crossings keep the transistors typical (tt MOS and HBT) and move the
+resistors and capacitors alone. With bcs passives S21 falls to 17.87 dB,
+and with wcs passives it rises to 19.04 dB. The crossing at ss,
+2.75 V and -40 C puts the iref pin at its highest, 1.55 V.
 
 ================ ========== ========== ========== ========== ==========
 figure           tt         ss, -40 C, ff, 85 C,  tt, wcs    tt, bcs
                             2.75 V     2.25 V     passives   passives
 ================ ========== ========== ========== ========== ==========
-S21 least, dB    18.51      19.08      18.03      17.54      19.32
-S11 greatest, dB -18.79     -17.26     -18.39     -16.40     -23.15
-K least          1.509      1.289      1.723      1.459      1.575
-mu least         1.085      1.073      1.097      1.077      1.096
-NF greatest, dB  2.28       1.95       2.53       2.59       2.03
-settle, us       6.7        7.7        6.2        8.0        8.0
+S21 least, dB    18.51      19.08      18.03      19.04      17.87
+S11 greatest, dB -18.79     -17.26     -18.39     -16.77     -21.38
+K least          1.509      1.289      1.723      1.352      1.687
+mu least         1.085      1.073      1.097      1.076      1.097
+NF greatest, dB  2.28       1.95       2.53       2.20       2.37
+settle, us       6.7        7.7        6.2        8.6        5.0
 vce_min, V       1.125      1.249      1.002      1.117      1.133
-vce_max, V       1.152      1.274      1.030      1.150      1.158
-rail, V          1.162      1.283      1.040      1.157      1.167
-ic1, mA          4.779      4.764      4.797      4.784      4.753
-ic2, mA          4.943      4.947      4.954      4.916      4.956
-iref pin, V      1.405      1.545      1.220      1.479      1.328
-power, mW        26.02      28.58      23.48      25.96      25.99
+vce_max, V       1.152      1.274      1.030      1.147      1.158
+rail, V          1.161      1.283      1.040      1.156      1.167
+ic1, mA          4.779      4.764      4.797      4.784      4.776
+ic2, mA          4.943      4.947      4.954      4.956      4.930
+iref pin, V      1.405      1.545      1.220      1.432      1.369
+power, mW        26.02      28.58      23.48      26.06      25.99
 ================ ========== ========== ========== ========== ==========
 
 Gate filter
 -----------
 
-The follower's gate adds about 4.7 pF to CG, so CG is 11.2 pF and the corner
-is 9.6 kHz at tt, 8.1 kHz at slow_hot and 11.7 kHz at fast_cold (supply
-bench).
+CG is 11.2 pF, and the follower's gate adds about 4.7 pF, so the gate node
+carries about 16 pF behind the 1 Mohm RF. The corner is 9.6 kHz at tt,
+8.1 kHz at slow_hot and 11.7 kHz at fast_cold (supply bench).
 
 The drawn core
 --------------
@@ -354,24 +362,24 @@ them:
 figure              tt       tt, straps   slow_hot slow_hot,
                                                    straps
 =================== ======== ============ ======== ============
-S21 least, dB       20.31    19.22        17.81    16.81
-S11 greatest, dB    -8.85    -10.29       -7.95    -9.29
+S21 least, dB       20.31    19.21        17.81    16.80
+S11 greatest, dB    -8.85    -10.33       -7.95    -9.32
 NF greatest, dB     2.08     2.36         2.96     3.30
 =================== ======== ============ ======== ============
 
-The straps cost 1.0 to 1.1 dB of S21 and 0.28 to 0.34 dB of noise figure.
+The straps cost 1.0 to 1.1 dB of S21 and 0.28 to 0.35 dB of noise figure.
 They help S11, since their loss sits in the input. The bare schematic carries
 neither the wiring capacitance nor the straps, so it is not the netlist of any
 row. Its S11 at slow_hot is -7.95 dB, because the inductors were tuned for the
 extracted core.
 
 The margin is thin. Taking the straps' 1.0 dB from the extracted figures puts
-the least S21 at slow_hot near 15.15 dB and the worst mismatch sample near
-15.0 dB, at the limit. Every
-retune point that reached 16.5 dB at slow_hot with the straps rested on the
-estimated strap resistance for its stability (K 0.94 with the capacitance
-alone, scratch runs). More gain needs more current than the 26.4 mW held here,
-or a lower-loss interstage.
+the least S21 at slow_hot near 15.14 dB and the worst mismatch sample near
+15.0 dB, at the limit. Every retune point that reached 16.5 dB at slow_hot
+with the straps rested on the estimated strap resistance for its stability
+(K 0.94 with the capacitance alone, scratch runs). More gain needs more
+current than the 26.0 mW drawn now (design target at most 26.4 mW), or a
+lower-loss interstage.
 
 Simulation time
 ---------------

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work, and later sets of cases were
 worked through the first cut and through the rework of its rail and bias.
 Each finding below gives the failing case, its severity, what was done and the
-test or run that covers it. The rows and runs named are on the extracted core
-at the five corners of the specification unless they say otherwise, and the
-design notes give their figures.
+test or run that covers it. A failing case quotes the design as it was found,
+mostly the first cut's schematic. The fixes and the rows and runs named are on
+the extracted core at the five corners of the specification unless they say
+otherwise, and the design notes give their figures.
 
 First review
 ------------
@@ -25,7 +26,8 @@ First review
        stage gain near 14, so Zin lands near 25 + j70 ohm and S11 near -3 dB.
      - high
      - N1 comes from the fit alone. Le, Lb, L1, C12 and stage 2 were sized
-       together on the whole amplifier (Le 95 pH, Lb 130 pH).
+       together on the whole amplifier (first cut Le 95 pH and Lb 126 pH,
+       now 95 and 251 pH).
      - row s11 at every corner; bench zin (stage 1 Zin with and without its
        load) and ``make review``
    * - R2
@@ -62,8 +64,9 @@ First review
      - A 1 Mohm divider string has a Thevenin resistance of 50 to 90 kohm, so
        16 pF gives 110 to 200 kHz, not 10 kHz.
      - medium
-     - A 100 kohm divider feeds a separate 1 Mohm rppd into 11 pF of
-       cap_cmim, which with the follower's gate makes about 16 pF.
+     - A divider (100 kohm in the first cut, 64 kohm now) feeds a separate
+       1 Mohm rppd into 11 pF of cap_cmim, which with the follower's gate
+       makes about 16 pF.
      - gate_corner_khz from the supply bench; row supply_rejection
    * - R7
      - The noise fit solves singular impedance sets and accepts negative Rn
@@ -160,7 +163,7 @@ independent computation at all five corners. These cases needed work.
      - Covered by
    * - T1
      - With the same series-R inductors at q = 50, K falls to 0.61 at 3.8 GHz
-       at fast_cold. The q = 15 model has a Q of 2.5 at 4 GHz, which any drawn
+       at fast_cold. The q = 15 model has a Q of 2.6 at 4 GHz, which any drawn
        spiral beats, so the first cut was stable only through the model's
        loss below the band. The rerun of R10 at 10 GHz did not show it.
      - high
@@ -269,5 +272,8 @@ crossings, with scratch decks outside the project.
        below their arrays at the fast corners, and the rail divider draws
        5.5 to 16.5 uA.
      - low
-     - The notes now give the figures of the PMOS-tie design.
+     - The notes give the figures of the PMOS-tie design on the extracted
+       core: the references sit 24 to 52 mV under their arrays at the fast
+       corners and up to 42 mV over them at slow_hot, and the divider draws
+       5.5 to 16.5 uA.
      - design notes

@@ -1,6 +1,6 @@
 * Lumped inductor, Q = q at 23 GHz (default 15)
 * The series R is fixed, so Q falls in proportion to frequency below the band
-* (2.5 at 4 GHz for q = 15). The sparam bench reruns with q = 50 by alterparam,
+* (2.6 at 4 GHz for q = 15). The sparam bench reruns with q = 50 by alterparam,
 * and make qsweep runs q from 10 to 50, so that K and mu do not rest on this loss.
 
 .subckt ind_q15 a b l=100p q=15

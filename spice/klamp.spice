@@ -7,7 +7,7 @@
 * Retuned for the drawn core, whose wiring capacitance pulls the c1 tank and
 * the input resonance down. The bare schematic therefore peaks higher and
 * matches worse (S11 near -8 dB at slow_hot) than the extracted core.
-.param l_b=251p   $ S11 deepest near 22.8 GHz on the drawn core; with the other changes NF rises by at most 0.03 dB there and 0.05 dB on the bare schematic
+.param l_b=251p   $ input match on the extracted core, S11 -18.8 dB at 22 GHz and -24.1 dB at 24 GHz (tt); more Lb worsens 22 GHz (-18.1 dB at 262 pH)
 .param l_e=95p    $ Re(Zin) near 50 ohm on the extracted core; ind_q15's DC resistance here also sets stage 1's current, so less would raise the power
 .param l_1=185p   $ c1 tank centres S21 on the extracted core (22 and 24 GHz within 0.9 dB of the 21 GHz peak at tt); smaller lowers the least K, 1.28 here (slow_cold, Q 50)
 .param l_2=200p   $ shunt L of the output match with COUT, c2 tank above the band; lower costs S21, higher tilts it down

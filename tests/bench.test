@@ -213,4 +213,21 @@ test missed-empty {an empty output is refused} -body {
     table::missed_only ""
 } -result 0
 
+# THE Q = 50 RERUN REACHES THE INDUCTORS
+# alterparam on a missing subcircuit or parameter changes nothing and says
+# nothing, so the names that the sparam bench alters must exist.
+test sparam-alters-ind-q15 {ind_q15 takes q, its loss divides by q, and klamp's inductors are ind_q15} -body {
+    set channel [open [file join $root spice ind_q15.spice]]
+    set model [read $channel]
+    close $channel
+    set channel [open [file join $root spice klamp.spice]]
+    set amplifier [read $channel]
+    close $channel
+    set channel [open [file join $root benches sparam.sp]]
+    set deck [read $channel]
+    close $channel
+    list [regexp -line {^\.subckt ind_q15 a b .*\mq=} $model] [regexp -line {^R1 mid b \{[^\n]*/q\}} $model] \
+        [regexp -all -line {^x\S+ \S+ \S+ ind_q15 l=} $amplifier] [regexp -line {^alterparam ind_q15 q=50$} $deck]
+} -result {1 1 4 1}
+
 cleanupTests

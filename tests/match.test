@@ -49,6 +49,10 @@ test qsweep-missing {a figure that the log lacks stops the sweep} -body {
     qsweep::rows [file join $cases qsweep_missing.out] tt
 } -returnCodes error -match glob -result {*has no figure k_ghz_q50}
 
+test qsweep-unchanged {a K that does not move with Q means the rerun did nothing} -body {
+    qsweep::rows [file join $cases qsweep_unchanged.out] tt
+} -returnCodes error -match glob -result {K at tt is the same for every Q*}
+
 test qsweep-no-rows {an empty sweep has no worst row} -body {
     qsweep::least {} k
 } -returnCodes error -result {no rows}

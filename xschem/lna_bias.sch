@@ -26,7 +26,7 @@ C {lab_pin.sym} -200 -590 0 0 {name=p7 sig_type=std_logic lab=top1}
 T {RS1 0.41k and RS2 0.24k split iref in the ratio of
 the two references. TOP1 and TOP2 sit at one level,
 so the ratio alone sets the split. The 0.1 V drop
-keeps the iref pin at most 1.5 V.} -140 -680 0 0 0.2 0.2 {}
+keeps the iref pin at 1.55 V or less.} -140 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -260 0 0 {name=MT1
 l=1u
 w=10u
@@ -99,7 +99,7 @@ m=1
 }
 C {lab_pin.sym} 220 -70 0 0 {name=p10 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 220 -10 0 0 {name=p11 sig_type=std_logic lab=br1}
-T {RT1 50.9k = N1*RB1 + Rbeta = 48.4k + 2.5k.
+T {RT1 50.6k = N1*RB1 + Rbeta, about 48.4k + 2.5k.
 N1*RB1 repeats the drop of the N1 base
 currents in RB1. Rbeta = N1(N1+1)VT/Istage
 (2.5k at 27 C, 3.0k at 85 C) returns the N1+1
@@ -208,7 +208,7 @@ m=1
 }
 C {lab_pin.sym} 1520 -70 0 0 {name=p22 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1520 -10 0 0 {name=p23 sig_type=std_logic lab=br2}
-T {RT2 28.65k = N2*RB2 + Rbeta = 27.84k + 0.81k.
+T {RT2 28.5k = N2*RB2 + Rbeta, about 27.8k + 0.8k.
 N2*RB2 repeats the drop of the N2 base
 currents in RB2. Rbeta = N2(N2+1)VT/Istage
 (0.81k at 27 C, 0.97k at 85 C) returns the N2+1

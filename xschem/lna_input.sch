@@ -39,11 +39,10 @@ b=0
 m=1
 }
 T {RD1 138 ohm across L1: de-Q of the c1
-tank. Least K 0.76 without it
-(fast_cold, inductor Q 50). Up from
-127 ohm for 0.11 dB of S21 at slow_hot
-on the drawn core; the bare schematic's
-least K falls from 1.08 to 1.05 for it.} 50 -220 0 0 0.2 0.2 {}
+tank. Least K 0.64 without it (schematic,
+slow_cold, inductor Q 50). Up from 127 ohm
+for 0.11 dB of S21 at slow_hot with the
+wiring capacitance.} 50 -220 0 0 0.2 0.2 {}
 T {Lb (off this block)} -280 -40 0 0 0.18 0.18 {}
 T {Le to vss (off this block)} -60 100 0 0 0.15 0.15 {}
 T {L1 to rail (off this block)} 180 -140 0 0 0.15 0.15 {}

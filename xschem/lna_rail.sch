@@ -34,7 +34,7 @@ N -400 -250 -400 -270 {lab=vref}
 C {lab_pin.sym} -400 -270 0 0 {name=p6 sig_type=std_logic lab=vref}
 N -400 -190 -400 -170 {lab=stk}
 C {lab_pin.sym} -400 -170 0 0 {name=p7 sig_type=std_logic lab=stk}
-T {RTOP 23k, RBOT 42k: Vref = Vstk + k(vdd - Vstk)
+T {RTOP 23k, RBOT 41k: Vref = Vstk + k(vdd - Vstk)
 with k = 0.64. The first cut's 0.72 to a stack of
 two VBE put 0.36 V of supply range on the rail.
 Divider current 5.5 to 16.5 uA.} -340 -290 0 0 0.2 0.2 {}
@@ -134,9 +134,9 @@ N 820 -270 820 -240 {lab=rail}
 C {lab_pin.sym} 820 -240 0 1 {name=p22 sig_type=std_logic lab=rail}
 N 820 -300 920 -300 {lab=vss}
 C {lab_pin.sym} 920 -300 0 1 {name=p23 sig_type=std_logic lab=vss}
-T {M1 4800/1, 60 fingers of 80 um: VGS 1.00 to 1.08 V
-at 6.2 mA and 1.07 V at 8 mA (tt), 12 mV above the
-same device in 8 um fingers. VDS stays above 1.25 V.
+T {M1 4800/1, 60 fingers of 80 um, about 9.7 mA at tt:
+the wide fingers need 11 to 13 mV more VGS than 8 um
+fingers (schematic). VDS stays above 1.25 V.
 L = 2 um would add 85 mV of VGS, which slow_cold
 cannot spare. as/ad/ps/pd follow the kit formulas
 for an even finger count.} 700 -200 0 0 0.2 0.2 {}

@@ -50,7 +50,7 @@ m=1
 }
 T {RF2 580 ohm: shunt feedback, flattens S21
 over 20 to 24 GHz and stabilises stage 2
-(K 0.89 with the first 1.05 kohm).} -20 -230 0 0 0.2 0.2 {}
+(K 0.89 with the first 1.05 kohm, schematic).} -20 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -160 1 0 {name=CF2
 model=cap_cmim
 w=25.8u
@@ -69,7 +69,8 @@ b=0
 m=1
 }
 T {RD2 1.1 kohm across L2: light de-Q
-of the output tank.} 190 -260 0 0 0.2 0.2 {}
+of the output tank. Least K 0.94 and mu 0.92
+without it (schematic, slow_cold, Q 50).} 190 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 330 -60 3 0 {name=COUT
 model=cap_cmim
 w=10.06u
@@ -90,8 +91,9 @@ m=1
 }
 T {ROUT 1 kohm: loss at rfout, which COUT's
 reactance makes the main output loss below
-the band. Least K 0.37 at 5 GHz without it
-(fast_cold, inductor Q 50). 0.17 dB of S21.} 520 60 0 0 0.2 0.2 {}
+the band. Least K 0.73 at 5.25 GHz and mu
+0.9998 without it (schematic, fast_cold,
+inductor Q 50). 0.17 dB of S21.} 520 60 0 0 0.2 0.2 {}
 T {L2 to rail (off this block)} 250 -180 0 0 0.15 0.15 {}
 T {RB2 from lna_bias} -380 100 0 0 0.15 0.15 {}
 N -660 0 -560 0 {lab=c1}

@@ -45,7 +45,7 @@ the datasheet are still to come (see [Open items](#open-items)).
 | rfin | input | RF input, 50 ohm, DC-blocked on chip |
 | rfout | output | RF output, 50 ohm, DC-blocked by COUT |
 | vdd | supply | 2.5 V (2.25 to 2.75 V) |
-| iref | input | bias reference, 0.657 mA pushed in from a source on vdd, fixed over temperature; the pin sits at 1.27 to 1.48 V (at most 1.49 V with iref 10 % high), so at 2.25 V the source keeps at least 0.84 V |
+| iref | input | bias reference, 0.657 mA pushed in from a source on vdd, fixed over temperature; the pin sits at 1.27 to 1.48 V at the five corners (1.55 V at the crossing of ss, 2.75 V and -40 C, and up to 24 mV more with iref 10 % high), so at 2.25 V the source keeps at least 0.84 V |
 | vss | ground | |
 
 iref should be present when vdd rises. With vdd up and no iref, the unloaded rail
@@ -78,7 +78,7 @@ a model yet.
 | Least VCE of the arrays (vce_min) | at least 0.85 V | 1.125 V | 0.938 V | slow_hot |
 | Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.152 V | 1.340 V | fast_hot |
 | Kick, late envelope over peak (kick) | at most 0.01 | 0.0037 | 0.0038 | slow_cold |
-| Kick, envelope growth per window (kick_growth) | at most 1 | 0.90 | 0.92 | fast_cold |
+| Kick, envelope growth per window (kick_growth) | at most 1 | 0.90 | 0.91 | fast_cold |
 | Model S21 against the transistors (model_s21) | within 0.5 dB | not built | | |
 | Input P1dB (p1db, stretch) | at least -20 dBm | not built | | |
 
@@ -106,7 +106,7 @@ C-only extraction carries no wire resistance, so the extracted S21 overstates th
 drawn core. `make straps` puts hand estimates of the array straps' resistance into
 copies of the leaves (schematic), where they cost 1.0 dB of S21 and 0.3 dB of noise
 figure at tt and slow_hot. Taken together, the drawn core's least S21 at slow_hot
-would be about 15.2 dB, and under mismatch about 15.0 dB. The design notes give the
+would be about 15.1 dB, and under mismatch about 15.0 dB. The design notes give the
 margins and what was tried.
 
 ## Layout
