@@ -2,7 +2,7 @@
 
 KLAMP is a 23 GHz low-noise amplifier IP on IHP SG13G2 for the receive path of a
 line-of-sight microwave link. Two common-emitter stages of npn13G2 arrays give
-18.9 dB of gain and a 2.3 dB noise figure at 23 GHz on the extracted core at the
+18.9 dB of gain and a 2.25 dB noise figure at 23 GHz on the extracted core at the
 typical corner. The input array is sized so that its optimum source impedance at
 the minimum-noise current density lies near 50 ohm, and the emitter and base
 inductors then set the input match. The collectors run from an on-chip rail of
