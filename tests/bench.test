@@ -227,7 +227,7 @@ test sparam-alters-ind-q15 {ind_q15 takes q, its loss divides by q, and klamp's 
     set deck [read $channel]
     close $channel
     list [regexp -line {^\.subckt ind_q15 a b .*\mq=} $model] [regexp -line {^R1 mid b \{[^\n]*/q\}} $model] \
-        [regexp -all -line {^x\S+ \S+ \S+ ind_q15 l=} $amplifier] [regexp -line {^alterparam ind_q15 q=50$} $deck]
-} -result {1 1 4 1}
+        [regexp -all -line {^x\S+ \S+ \S+ ind_q15 l=} $amplifier] [regexp -line {^foreach q 15 50$} $deck] [regexp -line {^\s*alterparam ind_q15 q=\$q$} $deck]
+} -result {1 1 4 1 1}
 
 cleanupTests
