@@ -39,6 +39,8 @@ print s11_22_db s11_23_db s11_24_db s11_max_db s22_max_db
 * stay in their plot, so the worst of the runs is carried in variables.
 set k_worst = 1e30
 set mu_worst = 1e30
+set wr_singlescale
+set wr_vecnames
 foreach q 15 50
   alterparam ind_q15 q=$q
   reset
@@ -64,9 +66,13 @@ foreach q 15 50
     let s21_wide = db(s_2_1)
     let s11_wide = db(s_1_1)
     let s22_wide = db(s_2_2)
-    set wr_singlescale
-    set wr_vecnames
     wrdata sparam_wide.dat s21_wide s11_wide s22_wide k mu
+    * wrs2p takes the reference impedance of its option line from Rbase
+    let Rbase = 50
+    wrs2p klamp.s2p
+  end
+  if $q = 50
+    wrdata stability_q50.dat k mu
   end
 end
 echo "k_min = $k_worst"
