@@ -43,6 +43,21 @@ proc powersweep::format {rows} {
     return [join $lines \n]
 }
 
+# DATA FILE
+
+# The same rows for plotting, one header line of names, iref rising.
+proc powersweep::write_data {rows path} {
+    variable iref_ma
+    set channel [open $path w]
+    puts $channel "scale iref_ma s21_min_db s21_23_db nf_max_db power_mw"
+    foreach {scale figures} $rows {
+        puts $channel [::format "%s %.4f %.4f %.4f %.4f %.4f" $scale [expr {$iref_ma*$scale}] \
+            [dict get $figures s21_min_db] [dict get $figures s21_23_db] \
+            [dict get $figures nf_max_db] [dict get $figures power_mw]]
+    }
+    close $channel
+}
+
 proc powersweep::main {} {
     variable config
     variable folder
@@ -58,6 +73,7 @@ proc powersweep::main {} {
         lappend rows $scale [figures $folder $scale]
     }
     puts [format $rows]
+    write_data $rows [file join $folder powersweep.dat]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
