@@ -8,7 +8,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps layout layout-plot
+.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps layout layout-plot touchstone datasheet-plots datasheet-tables
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -67,6 +67,18 @@ crossings: netlist layout
 
 straps: netlist
 	tclsh benches/straps.tcl
+
+# DATASHEET
+# The plots and tables read the folders that signoff run and make powersweep
+# left in build/, and run nothing themselves.
+touchstone: netlist layout
+	tclsh benches/touchstone.tcl
+
+datasheet-plots:
+	tclsh benches/datasheet_plots.tcl
+
+datasheet-tables:
+	tclsh benches/datasheet.tcl
 
 check: netlist test layout
 	@for config in $(CONFIGS); do \
