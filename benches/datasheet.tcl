@@ -310,13 +310,16 @@ proc datasheet::format_limit {row} {
 # where it was found, the margin to the limit and the netlist it came from.
 proc datasheet::row_table {run rows values} {
     set lines {}
-    lappend lines ".. list-table::" "   :header-rows: 1" ""
+    lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 40 12 10 10 14 10 14" ""
     lappend lines "   * - Row" "     - Limit" "     - tt" "     - Worst" "     - Where" "     - Margin" "     - From"
     foreach row $rows {
         set name [dict get $row name]
         set label $name
         if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
-            append label " (stretch)"
+            append label ", stretch"
+        }
+        if {[dict exists $row about]} {
+            set label "[dict get $row about] ($label)"
         }
         set cells [list $label [format_limit $row]]
         if {![dict exists $values $name]} {
@@ -351,17 +354,16 @@ proc datasheet::row_table {run rows values} {
 proc datasheet::cascade_table {run} {
     variable corners
     variable mixer_nf_db
-    set rule [::format "%-18s %-12s %-12s %-12s" [string repeat = 18] [string repeat = 12] [string repeat = 12] [string repeat = 12]]
-    set lines [list $rule]
-    lappend lines [::format "%-18s %-12s %-12s %-12s" corner "S21, dB" "NF, dB" "cascade, dB"]
-    lappend lines $rule
+    set layout "%-18s %-16s %-16s %s"
+    set rule [::format $layout [string repeat = 18] [string repeat = 16] [string repeat = 16] [string repeat = 16]]
+    set lines [list $rule [::format $layout corner "S21 (dB)" "NF (dB)" "cascade NF (dB)"] $rule]
+    set layout "%-18s %-16.2f %-16.2f %.2f"
     foreach corner $corners {
         set gain [dict get [table::figures [file join $run spec sparam $corner run.log] s21_23_db] s21_23_db]
         set noise [dict get [table::figures [file join $run spec noise $corner run.log] nf_23_db] nf_23_db]
-        lappend lines [::format "%-18s %-12.2f %-12.2f %-12.2f" $corner $gain $noise [cascade_db $noise $gain $mixer_nf_db]]
+        lappend lines [::format $layout $corner $gain $noise [cascade_db $noise $gain $mixer_nf_db]]
     }
-    lappend lines [::format "%-18s %-12.2f %-12.2f %-12.2f" "at the limits" 15 4.5 [cascade_db 4.5 15 $mixer_nf_db]]
-    lappend lines $rule
+    lappend lines [::format $layout "at the limits" 15 4.5 [cascade_db 4.5 15 $mixer_nf_db]] $rule
     return [join $lines \n]
 }
 

@@ -61,11 +61,15 @@ proc plots::one_netlist {files} {
 }
 
 proc plots::run_title {run} {
-    lassign [datasheet::run_name $run] name version verdict changed
-    if {[llength $changed] > 0} {
-        puts "note: sources changed since the run: [join $changed {, }]"
+    variable titles
+    if {![info exists titles($run)]} {
+        lassign [datasheet::run_name $run] name version verdict changed
+        if {[llength $changed] > 0} {
+            puts "note: sources changed since the run: [join $changed {, }]"
+        }
+        set titles($run) $name
     }
-    return $name
+    return $titles($run)
 }
 
 # S-PARAMETERS

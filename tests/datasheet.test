@@ -160,8 +160,8 @@ test row-table {tt, worst, where, margin and source of each row, and the rows no
     set rows [lrange $rows 0 1]
     lappend rows {name p1db figure p1db.p1db_in_dbm min -20 unit dBm stretch true}
     set text [datasheet::row_table $run $rows [datasheet::read_values [file join $run spec values.csv]]]
-    lrange [split $text \n] 10 end
-} -result {{   * - s21} {     - at least 15 dB} {     - 18.50 dB} {     - 16.00 dB} {     - slow_hot} {     - 1.00 dB} {     - extracted core} {   * - nf} {     - at most 4.5 dB} {     - 2.30 dB} {     - 3.20 dB} {     - slow_hot} {     - 1.30 dB} {     - extracted core} {   * - p1db (stretch)} {     - at least -20 dBm} {     - see below} {     - see below} {     - see below} {     - see below} {     - see below}}
+    lrange [split $text \n] 11 end
+} -result {{   * - S21, least across 22 to 24 GHz (s21)} {     - at least 15 dB} {     - 18.50 dB} {     - 16.00 dB} {     - slow_hot} {     - 1.00 dB} {     - extracted core} {   * - nf} {     - at most 4.5 dB} {     - 2.30 dB} {     - 3.20 dB} {     - slow_hot} {     - 1.30 dB} {     - extracted core} {   * - p1db, stretch} {     - at least -20 dBm} {     - see below} {     - see below} {     - see below} {     - see below} {     - see below}}
 
 test cascade-table {each corner's S21 and NF at 23 GHz, then the limits} -body {
     set run [run_folder cascade {}]
