@@ -8,7 +8,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps layout layout-plot
+.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps layout layout-plot model
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -41,6 +41,13 @@ build/klamp_core.gds: layout/klamp_core.tcl build/layout/devices.gds
 layout-plot: build/klamp_core.gds
 	$(PYTHON_EXE) layout/plot.py build/klamp_core.gds doc/klamp_core_layout.png
 
+# MODEL
+model: build/klamp.osdi
+
+build/klamp.osdi: model/klamp.va
+	@mkdir -p build
+	openvaf model/klamp.va -o $@
+
 fit:
 	tclsh fit/noise_fit.tcl
 
@@ -68,7 +75,7 @@ crossings: netlist layout
 straps: netlist
 	tclsh benches/straps.tcl
 
-check: netlist test layout
+check: netlist test layout model
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; status=$$?; \
