@@ -1,0 +1,756 @@
+package require Tcl 8.6
+
+namespace eval model {
+    variable frequency 23e9
+    variable z0 50.0
+    variable t0 290.0
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Leaves of klamp_core by instance, as spice/klamp_core.spice places them
+    variable instances {xinput lna_input xsecond lna_second xbias lna_bias xrail lna_rail}
+
+    # Nets of klamp_core itself: its ports and b2
+    variable core_nets {rfin rfout vdd vss iref lb_in b1 e1 c1 c2 rail rail1 b2}
+
+    # Signal nets of each stage, besides those inside its own leaf
+    variable first_nets {rfin lb_in b1 e1 c1}
+    variable second_nets {b2 c2 rfout}
+
+    # Caps between the two stages' signal nets outside c1 are loads in both
+    # stage runs, which holds only while they are small beside those at c1.
+    variable cross_limit 1e-15
+
+    variable twoport_names {
+        y11_re y11_im y12_re y12_im y21_re y21_im y22_re y22_im
+        s11_re s11_im s21_re s21_im sopt_re sopt_im nfmin_db rn_ohm nf_db
+    }
+    variable card_name klamp_card
+}
+
+# ERRORS
+
+proc model::fail {message} {
+    return -code error -errorcode MODEL $message
+}
+
+proc model::is_number {text} {
+    return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+}
+
+proc model::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# EXTRACTED CAPACITANCE
+
+# Joins continuation lines, so that every card is one line.
+proc model::cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        if {[string match +* $line]} {
+            if {[llength $cards] == 0} {
+                fail "continuation line before any card"
+            }
+            lset cards end "[lindex $cards end] [string trimleft [string range $line 1 end]]"
+        } else {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+# Returns the capacitors of subcircuit cell as a list of {name net net farad}.
+# Every card that starts with C must be exactly "Cname net net value".
+proc model::read_caps {text {cell klamp_core}} {
+    set inside 0
+    set found 0
+    set caps {}
+    foreach card [cards $text] {
+        set fields [regexp -inline -all {\S+} $card]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            if {$inside} {
+                set inside 2
+                break
+            }
+            continue
+        }
+        if {!$inside || ![string match c* $keyword]} {
+            continue
+        }
+        if {[llength $fields] != 4 || ![is_number [lindex $fields 3]] || [lindex $fields 3] < 0} {
+            fail "capacitor card '$card' is not 'Cname net net farad'"
+        }
+        lassign $fields name first second value
+        lappend caps [list $name [string tolower $first] [string tolower $second] [expr {double($value)}]]
+    }
+    if {$found == 0} {
+        fail "no subcircuit $cell in the extracted netlist"
+    }
+    if {$inside != 2} {
+        fail "subcircuit $cell has no .ends"
+    }
+    if {[llength $caps] == 0} {
+        fail "subcircuit $cell holds no capacitor"
+    }
+    return $caps
+}
+
+# Inner nets of each leaf subcircuit: the nodes of its instances that are
+# not its pins.
+proc model::inner_nets {text} {
+    set nets [dict create]
+    set leaf ""
+    foreach card [cards $text] {
+        set fields [regexp -inline -all {\S+} [string tolower $card]]
+        if {[llength $fields] == 0 || [string match {[*$]*} [lindex $fields 0]]} {
+            continue
+        }
+        switch -- [lindex $fields 0] {
+            .subckt {
+                set leaf [lindex $fields 1]
+                set pins [lrange $fields 2 end]
+                dict set nets $leaf {}
+            }
+            .ends {
+                set leaf ""
+            }
+            default {
+                if {$leaf eq "" || [string match .* [lindex $fields 0]]} {
+                    continue
+                }
+                # nodes run up to the model or subcircuit name, the last field before any parameter
+                set end [llength $fields]
+                for {set i 1} {$i < [llength $fields]} {incr i} {
+                    if {[string match *=* [lindex $fields $i]]} {
+                        set end $i
+                        break
+                    }
+                }
+                foreach node [lrange $fields 1 [expr {$end - 2}]] {
+                    if {$node ni $pins && $node ni [dict get $nets $leaf]} {
+                        dict lappend nets $leaf $node
+                    }
+                }
+            }
+        }
+    }
+    return $nets
+}
+
+# The deck node of an extracted net. Nets of klamp_core keep their names
+# (vss is ground), a leaf's inner net INSTANCE_NET becomes INSTANCE.NET and
+# must be a net of that leaf, and Magic's unnamed pieces net_* stay floating
+# nodes of their own. Any other name fails.
+proc model::deck_node {net leaves} {
+    variable instances
+    variable core_nets
+    if {$net eq "vss"} {
+        return 0
+    }
+    if {$net in $core_nets} {
+        return $net
+    }
+    if {[string match net_* $net]} {
+        return $net
+    }
+    foreach {instance leaf} $instances {
+        if {[string match ${instance}_* $net]} {
+            set inner [string range $net [string length $instance]+1 end]
+            if {![dict exists $leaves $leaf]} {
+                fail "no leaf $leaf for net $net"
+            }
+            if {$inner ni [dict get $leaves $leaf]} {
+                fail "extracted net $net is no inner net of $leaf"
+            }
+            return $instance.$inner
+        }
+    }
+    fail "extracted net $net belongs to no leaf of klamp_core"
+}
+
+# Stage whose signal path the net is on: 1, 2, or 0 for the bias, the rail,
+# ground and Magic's floating pieces.
+proc model::side {net} {
+    variable first_nets
+    variable second_nets
+    if {$net in $first_nets || [string match xinput_* $net]} {
+        return 1
+    }
+    if {$net in $second_nets || [string match xsecond_* $net]} {
+        return 2
+    }
+    return 0
+}
+
+# Capacitor cards for one stage deck. Both decks hold the whole core, cut at
+# c1: in stage 1's deck lna_second's input is the node other, and in stage
+# 2's lna_input's collector is. A cap from c1 to the stage-2 side belongs to
+# stage 2 and every other cap at c1 to stage 1. In the deck of the stage that
+# does not own it, the cap's c1 end goes to other, so that each cap at c1 is
+# counted once. Returns the cards, the floating pieces and the capacitance
+# that the deck puts on c1.
+proc model::cap_cards {caps leaves stage other} {
+    set cards {}
+    set floating {}
+    set at_c1 0.0
+    foreach cap $caps {
+        lassign $cap name first second value
+        set nodes {}
+        foreach net [list $first $second] far [list $second $first] {
+            set node [deck_node $net $leaves]
+            if {$net eq "c1"} {
+                set owner [expr {[side $far] == 2 ? 2 : 1}]
+                if {$owner == $stage} {
+                    set at_c1 [expr {$at_c1 + $value}]
+                } else {
+                    set node $other
+                }
+            }
+            if {[string match net_* $node] && $node ni $floating} {
+                lappend floating $node
+            }
+            lappend nodes $node
+        }
+        if {[lindex $nodes 0] ne [lindex $nodes 1]} {
+            lappend cards "c$name [lindex $nodes 0] [lindex $nodes 1] [format %.6g $value]"
+        }
+    }
+    # Magic's floating pieces keep their 1e15 ohm to ground, as in the extraction
+    foreach node $floating {
+        lappend cards "rfloat_$node $node 0 1e15 noisy=0"
+    }
+    return [list $cards $floating $at_c1]
+}
+
+# Sums of the capacitance: all of it, that to floating pieces, that at c1,
+# and that between the two stages' signal nets outside c1.
+proc model::cap_sums {caps} {
+    set total 0.0
+    set floating 0.0
+    set at_c1 0.0
+    set cross 0.0
+    foreach cap $caps {
+        lassign $cap name first second value
+        set total [expr {$total + $value}]
+        if {[string match net_* $first] || [string match net_* $second]} {
+            set floating [expr {$floating + $value}]
+        }
+        if {"c1" in [list $first $second]} {
+            set at_c1 [expr {$at_c1 + $value}]
+        } elseif {[side $first] * [side $second] == 2} {
+            set cross [expr {$cross + $value}]
+        }
+    }
+    return [dict create total $total floating $floating at_c1 $at_c1 cross $cross]
+}
+
+# NGSPICE
+
+# Runs one deck in folder and returns its log. ngspice exits 0 after most
+# errors in a control block, so the log is searched as well.
+proc model::simulate {deck folder name} {
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    write_file $path $deck
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        fail "ngspice failed on $path ($message), see $log"
+    }
+    set text [read_file $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|can't evaluate|no such vector|simulation\(s\) aborted|timestep too small|could not be simulated} $line]} {
+            fail "ngspice reported '[string trim $line]' on $path"
+        }
+    }
+    return $log
+}
+
+# Reads the lines "name = number" of a log for the wanted names. Each must be
+# there exactly once, as a finite number.
+proc model::figures {log names} {
+    set found [dict create]
+    foreach line [split [read_file $log] \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            dict lappend found [string tolower $name] $value
+        }
+    }
+    set figures [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "$log has no figure $name"
+        }
+        set values [dict get $found $name]
+        if {[llength $values] != 1} {
+            fail "$log gives $name [llength $values] times"
+        }
+        set value [lindex $values 0]
+        if {![is_number $value] || abs($value) > 1e30} {
+            fail "$log gives $name as '$value', not a number"
+        }
+        dict set figures $name [expr {double($value)}]
+    }
+    return $figures
+}
+
+# TWO-PORT MEASUREMENT
+
+# Control block that ends every two-port deck: the operating point for a bias
+# probe, then the S-, Y- and noise parameters at the frequency. ngspice gives
+# the noise parameters at the circuit temperature.
+proc model::twoport_control {{probe ""}} {
+    variable frequency
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "set numdgt=12"
+    if {$probe ne ""} {
+        lappend lines "op"
+        lappend lines "let ibias_a = i($probe)"
+        lappend lines "print ibias_a"
+    }
+    lappend lines "sp lin 1 $frequency $frequency 1"
+    foreach name {y_1_1 y_1_2 y_2_1 y_2_2 s_1_1 s_2_1 sopt} {
+        set short [string map {_ ""} $name]
+        lappend lines "let ${short}_re = real($name)"
+        lappend lines "let ${short}_im = imag($name)"
+        lappend lines "print ${short}_re ${short}_im"
+    }
+    lappend lines "let nfmin_db = real(nfmin)"
+    lappend lines "let rn_ohm = real(rn)"
+    lappend lines "let nf_db = real(nf)"
+    lappend lines "print nfmin_db rn_ohm nf_db"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+proc model::db {magnitude} {
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+# Noise figure from a source at 290 K, given one from a source at the
+# circuit temperature (celsius), as ngspice's sp analysis gives it.
+proc model::nf_290 {nf_db celsius} {
+    variable t0
+    set kelvin [expr {$celsius + 273.15}]
+    set factor [expr {1.0 + (10.0 ** ($nf_db / 10.0) - 1.0) * $kelvin / $t0}]
+    return [expr {10.0 * log10($factor)}]
+}
+
+# S21, S11 and the noise figure from 50 ohm at 290 K, in dB, of one run.
+proc model::port_figures {figures celsius} {
+    dict with figures {
+        return [dict create \
+            s21_db [db [expr {hypot($s21_re, $s21_im)}]] \
+            s11_db [db [expr {hypot($s11_re, $s11_im)}]] \
+            nf_db [nf_290 $nf_db $celsius]]
+    }
+}
+
+# Model parameters of one stage from its run: each admittance as g + j omega c,
+# and the noise parameters referred to 290 K (ngspice gives Fmin and Rn at
+# the circuit temperature, celsius). Fails on noise parameters that no
+# physical two-port has (4 Rn Gopt < Fmin - 1).
+proc model::stage_parameters {figures celsius} {
+    variable frequency
+    variable z0
+    variable t0
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set kelvin [expr {$celsius + 273.15}]
+    set parameters [dict create]
+    foreach index {11 12 21 22} {
+        dict set parameters g$index [dict get $figures y${index}_re]
+        dict set parameters c$index [expr {[dict get $figures y${index}_im] / $omega}]
+    }
+
+    set fmin [expr {1.0 + (10.0 ** ([dict get $figures nfmin_db] / 10.0) - 1.0) * $kelvin / $t0}]
+    set rn [expr {[dict get $figures rn_ohm] * $kelvin / $t0}]
+    # Yopt = (1 - Gamma_opt) / (z0 (1 + Gamma_opt))
+    set re [dict get $figures sopt_re]
+    set im [dict get $figures sopt_im]
+    set denominator [expr {$z0 * ((1.0 + $re) ** 2 + $im ** 2)}]
+    if {$denominator <= 0} {
+        fail "Gamma_opt $re$im j is no reflection"
+    }
+    set gopt [expr {(1.0 - $re * $re - $im * $im) / $denominator}]
+    set bopt [expr {-2.0 * $im / $denominator}]
+    if {$rn <= 0 || $gopt <= 0 || $fmin < 1.0} {
+        fail "noise parameters Fmin $fmin, Rn $rn ohm, Gopt $gopt S are not physical"
+    }
+    if {4.0 * $rn * $gopt < ($fmin - 1.0) * (1.0 - 1e-9)} {
+        fail "noise parameters give 4 Rn Gopt = [expr {4.0 * $rn * $gopt}] below Fmin - 1 = [expr {$fmin - 1.0}]"
+    }
+    dict set parameters fmin $fmin
+    dict set parameters rn $rn
+    dict set parameters gopt $gopt
+    dict set parameters bopt $bopt
+    if {[dict exists $figures ibias_a]} {
+        set ibias [dict get $figures ibias_a]
+        if {$ibias <= 0} {
+            fail "stage bias current $ibias A is not positive"
+        }
+        dict set parameters ibias $ibias
+    }
+    return $parameters
+}
+
+# STAGE DECKS
+
+# Both decks hold the whole core from the leaves, with the inductors placed
+# from the parameters of spice/klamp.spice, and are cut at c1. The stage that
+# is not measured keeps its bias and load but gets no signal: lna_second's
+# input is grounded in stage 1's deck, and lna_input's collector has an L1 of
+# its own in stage 2's. A 0 V probe in Le gives stage 1's bias current, and
+# one in L2 stage 2's.
+proc model::stage_deck {stage header leaves caps} {
+    variable root
+    variable instances
+    set other [expr {$stage == 1 ? 0 : "c1_other"}]
+    lassign [cap_cards $caps $leaves $stage $other] cards
+
+    lappend lines "KLAMP stage $stage two-port, leaves with the extracted capacitance"
+    lappend lines ".include $header"
+    foreach {instance leaf} $instances {
+        lappend lines ".include [file join $root build $leaf.spice]"
+    }
+    lappend lines ".include [file join $root spice klamp.spice]"
+    lappend lines ".option reltol=1e-4 noopiter"
+    lappend lines ""
+    lappend lines "* SUPPLY AND BIAS"
+    lappend lines "vsup sup 0 {vdd}"
+    lappend lines "lfeed sup feed 1n"
+    lappend lines "rfeed feed vdd 0.5"
+    lappend lines "iref vdd iref {iref_bias}"
+    lappend lines ""
+    lappend lines "* CORE, CUT AT C1"
+    if {$stage == 1} {
+        lappend lines "xinput rfin lb_in b1 e1 c1 rail1 0 lna_input"
+        lappend lines "xsecond 0 b2 c2 rfout rail 0 lna_second"
+    } else {
+        lappend lines "xinput rfin lb_in b1 e1 c1_other rail1 0 lna_input"
+        lappend lines "xsecond c1 b2 c2 rfout rail 0 lna_second"
+    }
+    lappend lines "xbias iref lb_in b2 vdd 0 lna_bias"
+    lappend lines "xrail vdd rail rail1 0 lna_rail"
+    lappend lines ""
+    lappend lines "* INDUCTORS"
+    lappend lines "xlb lb_in b1 ind_q15 l={l_b}"
+    if {$stage == 1} {
+        lappend lines "vemitter e1 emitter 0"
+        lappend lines "xle emitter 0 ind_q15 l={l_e}"
+        lappend lines "xl1 c1 rail1 ind_q15 l={l_1}"
+        lappend lines "xl2 c2 rail ind_q15 l={l_2}"
+    } else {
+        lappend lines "xle e1 0 ind_q15 l={l_e}"
+        lappend lines "xl1 c1_other rail1 ind_q15 l={l_1}"
+        lappend lines "xl2 rail collector ind_q15 l={l_2}"
+        lappend lines "vcollector collector c2 0"
+    }
+    lappend lines ""
+    lappend lines "* PORTS"
+    if {$stage == 1} {
+        lappend lines "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
+        lappend lines "vp2 p2 0 dc 0 ac 1 portnum 2 z0 50"
+        lappend lines "cblock p2 c1 1u"
+        lappend lines "rload rfout 0 50 noisy=0"
+    } else {
+        lappend lines "rsource rfin 0 50 noisy=0"
+        lappend lines "vp1 c1 0 dc 0 ac 1 portnum 1 z0 50"
+        lappend lines "vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50"
+    }
+    lappend lines ""
+    lappend lines "* EXTRACTED CAPACITANCE"
+    lappend lines {*}$cards
+    lappend lines ""
+    lappend lines [twoport_control [expr {$stage == 1 ? "vemitter" : "vcollector"}]]
+    return "[join $lines \n]\n"
+}
+
+# The whole amplifier, subcircuit klamp over the extracted core, between
+# 50 ohm ports as in the sparam bench.
+proc model::transistor_deck {header netlist} {
+    variable root
+    lappend lines "KLAMP transistors between 50 ohm ports"
+    lappend lines ".include $header"
+    lappend lines ".include $netlist"
+    lappend lines ".include [file join $root spice klamp.spice]"
+    lappend lines ".option reltol=1e-4 noopiter"
+    lappend lines ""
+    lappend lines "vsup sup 0 {vdd}"
+    lappend lines "lfeed sup feed 1n"
+    lappend lines "rfeed feed vdd 0.5"
+    lappend lines "iref vdd iref {iref_bias}"
+    lappend lines "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
+    lappend lines "vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50"
+    lappend lines "xdut rfin rfout vdd 0 iref klamp"
+    lappend lines ""
+    lappend lines [twoport_control]
+    return "[join $lines \n]\n"
+}
+
+# MODEL CARD
+
+# The .model card of module klamp from the two stages' parameters.
+proc model::card {first second {title ""}} {
+    variable frequency
+    variable card_name
+    if {$title ne ""} {
+        lappend lines "* $title"
+    }
+    lappend lines ".model $card_name klamp freq=$frequency"
+    foreach stage {1 2} parameters [list $first $second] {
+        foreach group {{g11 c11 g12 c12} {g21 c21 g22 c22} {ibias fmin rn gopt bopt}} {
+            set fields {}
+            foreach name $group {
+                if {![dict exists $parameters $name]} {
+                    fail "stage $stage has no parameter $name"
+                }
+                lappend fields "${name}_$stage=[format %.10g [dict get $parameters $name]]"
+            }
+            lappend lines "+ [join $fields]"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# The model between 50 ohm ports, at the circuit temperature (celsius).
+proc model::model_deck {card_path osdi celsius} {
+    variable card_name
+    lappend lines "KLAMP Verilog-A model between 50 ohm ports"
+    lappend lines ".include $card_path"
+    lappend lines ".temp $celsius"
+    lappend lines "nklamp rfin c1 rfout 0 $card_name"
+    lappend lines "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50"
+    lappend lines "vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50"
+    lappend lines ""
+    set control [twoport_control]
+    regsub {^\.control\n} $control ".control\npre_osdi $osdi\n" control
+    lappend lines $control
+    return "[join $lines \n]\n"
+}
+
+# STABILITY OF THE CARD
+
+proc model::det3 {m} {
+    lassign $m a b c
+    return [expr {
+        [lindex $a 0] * ([lindex $b 1] * [lindex $c 2] - [lindex $b 2] * [lindex $c 1])
+      - [lindex $a 1] * ([lindex $b 0] * [lindex $c 2] - [lindex $b 2] * [lindex $c 0])
+      + [lindex $a 2] * ([lindex $b 0] * [lindex $c 1] - [lindex $b 1] * [lindex $c 0])}]
+}
+
+# Count of roots with a non-negative real part of a real polynomial, given
+# from the highest power down, by the Routh array. A zero in the first
+# column counts as such a root.
+proc model::right_roots {coefficients} {
+    while {[llength $coefficients] > 1 && [lindex $coefficients 0] == 0} {
+        set coefficients [lrange $coefficients 1 end]
+    }
+    if {[llength $coefficients] < 2} {
+        return 0
+    }
+    set rows [list [lmap {a b} $coefficients {set a}] [lmap {a b} $coefficients {if {$b eq ""} {set b 0} {set b}}]]
+    set degree [expr {[llength $coefficients] - 1}]
+    while {[llength $rows] < $degree + 1} {
+        set upper [lindex $rows end-1]
+        set lower [lindex $rows end]
+        set pivot [lindex $lower 0]
+        if {$pivot == 0} {
+            return $degree
+        }
+        set next {}
+        for {set i 0} {$i < [llength $upper] - 1} {incr i} {
+            set far [expr {$i + 1 < [llength $lower] ? [lindex $lower [expr {$i + 1}]] : 0}]
+            lappend next [expr {($pivot * [lindex $upper [expr {$i + 1}]] - [lindex $upper 0] * $far) / double($pivot)}]
+        }
+        if {[llength $next] == 0} {
+            set next {0}
+        }
+        lappend rows $next
+    }
+    set changes 0
+    set previous [lindex $rows 0 0]
+    foreach row [lrange $rows 1 end] {
+        set value [lindex $row 0]
+        if {$value == 0} {
+            return [expr {max($degree, 1)}]
+        }
+        if {($value > 0) != ($previous > 0)} {
+            incr changes
+        }
+        set previous $value
+    }
+    return $changes
+}
+
+# Poles in the right half-plane of the card's linear model between 50 ohm
+# ports: the roots of det(G + s C) over the nodes rfin, c1 and rfout.
+proc model::unstable_poles {first second} {
+    variable frequency
+    variable z0
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set conductance [lrepeat 3 [lrepeat 3 0.0]]
+    set capacitance [lrepeat 3 [lrepeat 3 0.0]]
+    foreach parameters [list $first $second] nodes {{0 1} {1 2}} {
+        foreach i {0 1} {
+            foreach j {0 1} {
+                set row [lindex $nodes $i]
+                set column [lindex $nodes $j]
+                set index [expr {$i + 1}][expr {$j + 1}]
+                lset conductance $row $column [expr {[lindex $conductance $row $column] + [dict get $parameters g$index]}]
+                # C is scaled by omega, so that both matrices are in siemens
+                lset capacitance $row $column [expr {[lindex $capacitance $row $column] + $omega * [dict get $parameters c$index]}]
+            }
+        }
+    }
+    foreach node {0 2} {
+        lset conductance $node $node [expr {[lindex $conductance $node $node] + 1.0 / $z0}]
+    }
+
+    # det(G + s C) = a0 + a1 s + a2 s^2 + a3 s^3, by columns taken from C
+    set a [list [det3 $conductance] 0.0 0.0 [det3 $capacitance]]
+    foreach columns {{0} {1} {2} {0 1} {0 2} {1 2}} {
+        set mixed $conductance
+        foreach column $columns {
+            foreach row {0 1 2} {
+                lset mixed $row $column [lindex $capacitance $row $column]
+            }
+        }
+        set power [llength $columns]
+        lset a $power [expr {[lindex $a $power] + [det3 $mixed]}]
+    }
+    return [right_roots [lreverse $a]]
+}
+
+# COMPILE
+
+proc model::compile {source osdi} {
+    file delete $osdi
+    if {[catch {exec openvaf $source -o $osdi 2>@1} message]} {
+        fail "openvaf failed on $source: $message"
+    }
+    if {![file exists $osdi]} {
+        fail "openvaf wrote no $osdi"
+    }
+    return $osdi
+}
+
+# CHARACTERISATION
+
+# Stage runs at one corner in folder, then the card klamp_card.spice and the
+# compiled model klamp.osdi beside them. Another command bench can source
+# this file and call it to get the model at its own corner. Returns the
+# paths, both stages' parameters and the sums of the extracted capacitance.
+proc model::characterise {folder header netlist celsius title} {
+    variable root
+    variable instances
+    variable cross_limit
+    variable twoport_names
+
+    # EXTRACTED CAPACITANCE
+    set caps [read_caps [read_file $netlist]]
+    set texts {}
+    foreach {instance leaf} $instances {
+        lappend texts [read_file [file join $root build $leaf.spice]]
+    }
+    set leaves [inner_nets [join $texts \n]]
+    set sums [cap_sums $caps]
+    if {[dict get $sums cross] > $cross_limit} {
+        fail "[format %.3g [expr {[dict get $sums cross] * 1e15}]] fF couples the two stages outside c1, which the cascade cannot hold"
+    }
+
+    # STAGE RUNS
+    set stages {}
+    foreach stage {1 2} {
+        set log [simulate [stage_deck $stage $header $leaves $caps] $folder stage$stage]
+        lappend stages [stage_parameters [figures $log [list ibias_a {*}$twoport_names]] $celsius]
+    }
+    lassign $stages first second
+    if {[unstable_poles $first $second] > 0} {
+        fail "the model card has poles in the right half-plane between 50 ohm ports, so a transient would run away"
+    }
+
+    # CARD AND MODEL
+    set card_path [file join $folder klamp_card.spice]
+    write_file $card_path [card $first $second $title]
+    set osdi [compile [file join $root model klamp.va] [file join $folder klamp.osdi]]
+    return [dict create card $card_path osdi $osdi first $first second $second sums $sums]
+}
+
+# RUN
+
+proc model::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; the model bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+proc model::main {} {
+    variable twoport_names
+    set folder [setting SIGNOFF_DIR]
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set celsius [setting SIGNOFF_TEMP]
+    set corner [setting SIGNOFF_CORNER]
+    set vdd [setting SIGNOFF_VDD]
+    if {![is_number $celsius]} {
+        fail "SIGNOFF_TEMP '$celsius' is not a temperature"
+    }
+
+    # MODEL
+    set title "KLAMP model card at $corner ($vdd V, $celsius C), from the model bench's stage runs on the leaves with the extracted capacitance"
+    set result [characterise $folder $header $netlist $celsius $title]
+    set log [simulate [model_deck [dict get $result card] [dict get $result osdi] $celsius] $folder model]
+    set model [port_figures [figures $log $twoport_names] $celsius]
+
+    # TRANSISTORS
+    set log [simulate [transistor_deck $header $netlist] $folder transistors]
+    set transistors [port_figures [figures $log $twoport_names] $celsius]
+
+    # FIGURES
+    set sums [dict get $result sums]
+    foreach {name value} [list \
+        caps_total_ff [expr {[dict get $sums total] * 1e15}] \
+        caps_floating_ff [expr {[dict get $sums floating] * 1e15}] \
+        caps_c1_ff [expr {[dict get $sums at_c1] * 1e15}] \
+        caps_cross_ff [expr {[dict get $sums cross] * 1e15}] \
+        stage1_ibias_ma [expr {[dict get $result first ibias] * 1e3}] \
+        stage2_ibias_ma [expr {[dict get $result second ibias] * 1e3}] \
+        model_s21_db [dict get $model s21_db] \
+        transistor_s21_db [dict get $transistors s21_db] \
+        s21_error_db [error_db [dict get $model s21_db] [dict get $transistors s21_db]] \
+        model_s11_db [dict get $model s11_db] \
+        transistor_s11_db [dict get $transistors s11_db] \
+        model_nf_db [dict get $model nf_db] \
+        transistor_nf_db [dict get $transistors nf_db]] {
+        puts "$name = [format %.4f $value]"
+    }
+}
+
+proc model::error_db {model transistors} {
+    return [expr {abs($model - $transistors)}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch model::main message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}
