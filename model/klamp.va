@@ -60,9 +60,10 @@ module klamp(rfin, c1, rfout, vss);
 
         // STAGE 1
         // Each y = g + j omega c is exact at freq alone. A negative c is kept
-        // as it is (stage 1's y22 is inductive at 23 GHz, for one). The model
-        // bench refuses a card whose cascade has a pole in the right
-        // half-plane between 50 ohm ports, so that its transients settle.
+        // as it is (stage 1's y22 is inductive at every corner in the model
+        // bench's runs on the extracted core). The bench refuses a card whose
+        // cascade has a pole in the right half-plane between 50 ohm ports,
+        // so that its transients settle.
         I(rfin, vss) <+ g11_1 * V(rfin, vss) + c11_1 * ddt(V(rfin, vss));
         I(rfin, vss) <+ g12_1 * V(c1, vss) + c12_1 * ddt(V(c1, vss));
         I(c1, vss) <+ g22_1 * V(c1, vss) + c22_1 * ddt(V(c1, vss));
