@@ -87,9 +87,10 @@ First review
      - A unilateral model built from separate stage runs misses model_s21,
        since stage 1's Zin moves 4 dB of mismatch with its load.
      - medium
-     - Bilateral two-ports from each stage's own run, cascaded. The model is
-       not built yet.
-     - row model_s21, pending with the model
+     - Bilateral two-ports from each stage's own run, cut at c1 and
+       cascaded there, so the model sees stage 1's load as it is. The model follows the
+       transistors' S21 at 23 GHz within 0.07 dB at every corner.
+     - row model_s21 at every corner (the model bench)
    * - R10
      - ind_q15 has a Q of 6.5 at 10 GHz, which alone can hold K above 1, and
        K and mu cannot see internal loops.

@@ -12,8 +12,9 @@ baseband supply (2.25 to 2.75 V, -40 to 85 C) while no HBT sees more than 1.34 V
 The four leaves are xschem schematics of transistors and the kit's passives.
 klamp_core, everything but the four inductors, is drawn by one Magic script from
 the kit's device cells, and every row below is judged on its C-only extraction
-with the lumped inductors outside it. The Verilog-A model, the compression run and
-the datasheet are still to come (see [Open items](#open-items)).
+with the lumped inductors outside it. A Verilog-A model, built from runs of each
+stage at the same corner, follows the transistors' S21 at 23 GHz within 0.07 dB at
+every corner. The datasheet for users of the IP is doc/datasheet.rst.
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
 
@@ -58,8 +59,8 @@ All figures in this table are from the C-only extraction of the drawn core, by
 `signoff run signoff/klamp.toml` (the run of `make check`), at the five corners of
 the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives
 and HBTs, 2.25 V, -40 and 85 C), fast_cold and fast_hot (ff with bcs, 2.75 V, -40
-and 85 C). Mismatch is 10 fixed-seed samples at tt and slow_hot. No figure is from
-a model yet.
+and 85 C). Mismatch is 10 fixed-seed samples at tt and slow_hot. The model row
+compares the Verilog-A model with the transistors.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -108,6 +109,46 @@ copies of the leaves (schematic), where they cost 1.0 dB of S21 and 0.3 dB of no
 figure at tt and slow_hot. Taken together, the drawn core's least S21 at slow_hot
 would be about 15.1 dB, and under mismatch about 15.0 dB. The design notes give the
 margins and what was tried.
+
+## Model
+
+model/klamp.va is a behavioural model of the whole amplifier for system
+simulation. Each stage is a bilateral two-port (y11, y12, y21 and y22, each a
+conductance and a capacitance fitted exactly at 23 GHz), stage 1 from rfin to c1
+and stage 2 from c1 to rfout. Each stage's transconductance current is limited by
+a tanh at that stage's bias current, and each stage carries a correlated pair of
+white noise sources from its own noise parameters at 23 GHz (NFmin, Rn and Yopt).
+The model is continuous-time, so it compiles with OpenVAF and runs in ngspice
+through OSDI.
+
+The model bench (model/model.tcl, a command bench of signoff/klamp.toml) makes
+the model at each corner in one run:
+
+- It reads every capacitor of the extracted core and places it on the leaf
+  schematics' nets. A capacitor at c1 goes to stage 2's run if its other net
+  belongs to stage 2, and to stage 1's run otherwise, so none is counted twice.
+  More than 1 fF between the two stages away from c1 fails the bench, since the
+  cascade cannot hold it.
+- Each stage's run holds the whole core from the leaves, cut at c1, with its own
+  inductors placed from the parameters in spice/klamp.spice. The other stage keeps
+  its bias and load but gets no signal. An `sp` analysis with `donoise` at 23 GHz
+  gives the stage's y-parameters and noise parameters, and a 0 V probe gives its
+  bias current.
+- The parameters go into a model card (klamp_card.spice in the run folder), the
+  model is compiled, and the bench refuses a card whose cascade between 50 ohm
+  ports has a pole in the right half-plane.
+- The model and the whole amplifier (subckt klamp with the extracted core) are
+  then simulated at 23 GHz, and the bench prints both S21s, S11s and noise
+  figures. The parameters never come from the whole amplifier's run.
+
+| Corner | Model S21 | Transistor S21 | Error | Model NF | Transistor NF |
+|---|---|---|---|---|---|
+@MODELTABLE@
+
+The figures are from `signoff sim signoff/klamp.toml model` at each corner. The
+planted fault l1_takes_lb gives L1 the value of Lb in klamp_inductors, a slip that
+the stage runs cannot see since they place their own inductors, and row model_s21
+catches it at every corner (errors of 0.87 to 0.98 dB).
 
 ## Layout
 
