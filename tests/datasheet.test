@@ -225,7 +225,7 @@ test compression-known {pin, pout and gain of a compression file} -body {
 } -result {{-30.0 -20.0 -10.0} {19.0 18.8 14.0}}
 
 test compression-swapped {pout and gain in each other's place fail} -body {
-    plots::read_compression [file join $cases compression_swapped.dat]
+    plots::read_compression [file join $cases datasheet_compression_swapped.dat]
 } -returnCodes error -match glob -result {*at -30.0 dBm the gain is -11.0 dB, but pout - pin is 49.000 dB}
 
 test compression-missing {a missing compression file fails the plot} -body {
