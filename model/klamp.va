@@ -5,12 +5,14 @@
 module klamp(rfin, c1, rfout, vss);
     inout rfin, c1, rfout, vss;
     electrical rfin, c1, rfout, vss;
-    electrical drive1, drive2;                  // y21 currents times rscale
+    electrical device1, device2;                // device currents times rscale
+    electrical excess1, excess2;                // their excess over the limit, times rscale
     electrical voltage1, current1;              // stage 1 noise, en1 and iu1
     electrical voltage2, current2;              // stage 2 noise, en2 and iu2
 
     parameter real freq = 23e9 from (0:inf);    // frequency of the fit, Hz
     parameter real rscale = 1e3 from (0:inf);   // ohm
+    parameter real lag = 1e-12 from [0:inf);    // s, on the current nodes
 
     // STAGE 1, RFIN TO C1
     parameter real g11_1 = 0;                   // S
@@ -21,6 +23,10 @@ module klamp(rfin, c1, rfout, vss);
     parameter real c21_1 = 0;
     parameter real g22_1 = 0;
     parameter real c22_1 = 0;
+    parameter real ga1_1 = 0;                    // device current against v1
+    parameter real ca1_1 = 0;
+    parameter real gh_1 = 0;                     // device current to port 2 current
+    parameter real ch_1 = 0;
     parameter real ibias_1 = 1e-3 from (0:inf); // A
     parameter real fmin_1 = 1 from [1:inf);     // at 290 K, not in dB
     parameter real rn_1 = 0 from [0:inf);       // ohm, at 290 K
@@ -36,6 +42,10 @@ module klamp(rfin, c1, rfout, vss);
     parameter real c21_2 = 0;
     parameter real g22_2 = 0;
     parameter real c22_2 = 0;
+    parameter real ga1_2 = 0;                    // device current against v1
+    parameter real ca1_2 = 0;
+    parameter real gh_2 = 0;                     // device current to port 2 current
+    parameter real ch_2 = 0;
     parameter real ibias_2 = 1e-3 from (0:inf);
     parameter real fmin_2 = 1 from [1:inf);
     parameter real rn_2 = 0 from [0:inf);
@@ -45,6 +55,8 @@ module klamp(rfin, c1, rfout, vss);
     real omega;
     real gcor_1, bcor_1, gu_1;
     real gcor_2, bcor_2, gu_2;
+    real ga1l_1, ca1l_1, ghl_1, chl_1;
+    real ga1l_2, ca1l_2, ghl_2, chl_2;
 
     analog begin
         omega = 2 * `M_PI * freq;
@@ -58,6 +70,13 @@ module klamp(rfin, c1, rfout, vss);
         bcor_2 = -bopt_2;
         gu_2 = max(rn_2 * (gopt_2 * gopt_2 - gcor_2 * gcor_2), 0);
 
+        // LAG DIVIDED OUT AT FREQ
+        // (g + j omega c)(1 + j omega lag) = g - omega^2 c lag + j omega (c + g lag)
+        ga1l_1 = ga1_1 - omega * omega * ca1_1 * lag;  ca1l_1 = ca1_1 + ga1_1 * lag;
+        ghl_1 = gh_1 - omega * omega * ch_1 * lag;     chl_1 = ch_1 + gh_1 * lag;
+        ga1l_2 = ga1_2 - omega * omega * ca1_2 * lag;  ca1l_2 = ca1_2 + ga1_2 * lag;
+        ghl_2 = gh_2 - omega * omega * ch_2 * lag;     chl_2 = ch_2 + gh_2 * lag;
+
         // STAGE 1
         // Each y = g + j omega c is exact at freq alone. A negative c is kept
         // as it is (stage 1's y22 is inductive at every corner in the model
@@ -68,19 +87,36 @@ module klamp(rfin, c1, rfout, vss);
         I(rfin, vss) <+ g12_1 * V(c1, vss) + c12_1 * ddt(V(c1, vss));
         I(c1, vss) <+ g22_1 * V(c1, vss) + c22_1 * ddt(V(c1, vss));
 
-        // y21 is mostly imaginary at freq, so tanh limits its whole current,
-        // g21 v + c21 dv/dt, which is carried on drive1.
-        I(drive1, vss) <+ V(drive1, vss) / rscale;
-        I(drive1, vss) <+ -(g21_1 * V(rfin, vss) + c21_1 * ddt(V(rfin, vss)));
-        I(c1, vss) <+ ibias_1 * tanh(V(drive1, vss) / (rscale * ibias_1));
+        I(c1, vss) <+ g21_1 * V(rfin, vss) + c21_1 * ddt(V(rfin, vss));
+
+        // The array's emitter current driven by port 1, a1 v1, is limited by a
+        // tanh at its bias, and the excess is taken off port 2 through
+        // h = y21 / a1. y21 itself is not limited, since it holds the
+        // passives' current gain as well (stage 2's L-match several times
+        // over) and would clip tens of dB early. The emitter current's part
+        // from port 2's voltage is left out: with it, a clipped stage lost
+        // that feedback from its output admittance, which the single-frequency
+        // fit then made active at the harmonics, and the transient ran away
+        // at -6 dBm at tt. Both current nodes lag by 1 ps, which is divided
+        // out of a1 and h at freq. Without the lag the transient takes
+        // the derivative of an algebraic node through h and stops on a too
+        // small time step (0.5 ps was not enough at tt).
+        I(device1, vss) <+ V(device1, vss) / rscale + lag / rscale * ddt(V(device1, vss));
+        I(device1, vss) <+ -(ga1l_1 * V(rfin, vss) + ca1l_1 * ddt(V(rfin, vss)));
+        I(excess1, vss) <+ V(excess1, vss) / rscale + lag / rscale * ddt(V(excess1, vss));
+        I(excess1, vss) <+ -(V(device1, vss) / rscale - ibias_1 * tanh(V(device1, vss) / (rscale * ibias_1)));
+        I(c1, vss) <+ -(ghl_1 * V(excess1, vss) + chl_1 * ddt(V(excess1, vss))) / rscale;
 
         // STAGE 2
         I(c1, vss) <+ g11_2 * V(c1, vss) + c11_2 * ddt(V(c1, vss));
         I(c1, vss) <+ g12_2 * V(rfout, vss) + c12_2 * ddt(V(rfout, vss));
         I(rfout, vss) <+ g22_2 * V(rfout, vss) + c22_2 * ddt(V(rfout, vss));
-        I(drive2, vss) <+ V(drive2, vss) / rscale;
-        I(drive2, vss) <+ -(g21_2 * V(c1, vss) + c21_2 * ddt(V(c1, vss)));
-        I(rfout, vss) <+ ibias_2 * tanh(V(drive2, vss) / (rscale * ibias_2));
+        I(rfout, vss) <+ g21_2 * V(c1, vss) + c21_2 * ddt(V(c1, vss));
+        I(device2, vss) <+ V(device2, vss) / rscale + lag / rscale * ddt(V(device2, vss));
+        I(device2, vss) <+ -(ga1l_2 * V(c1, vss) + ca1l_2 * ddt(V(c1, vss)));
+        I(excess2, vss) <+ V(excess2, vss) / rscale + lag / rscale * ddt(V(excess2, vss));
+        I(excess2, vss) <+ -(V(device2, vss) / rscale - ibias_2 * tanh(V(device2, vss) / (rscale * ibias_2)));
+        I(rfout, vss) <+ -(ghl_2 * V(excess2, vss) + chl_2 * ddt(V(excess2, vss))) / rscale;
 
         // NOISE
         // Each stage has en in series and in = Ycor en + iu in shunt at its

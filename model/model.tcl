@@ -25,7 +25,21 @@ namespace eval model {
         s11_re s11_im s21_re s21_im sopt_re sopt_im nfmin_db rn_ohm nf_db
     }
     variable card_name klamp_card
+
+    # Figures of the two ac runs that split a stage's device current
+    variable transfer_names {
+        probe_a_re probe_a_im port1_a_re port1_a_im port2_a_re port2_a_im
+        probe_b_re probe_b_im port1_b_re port1_b_im port2_b_re port2_b_im
+    }
+
+    # Steps of the model's compression run: available power in dBm, and
+    # periods a step, of which the last window is measured
+    variable compression_dbm {-56 -53 -50 -46 -42 -38 -35 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10}
+    variable compression_periods 48
+    variable samples_per_period 64
 }
+
+source [file join $model::root benches compression.tcl]
 
 # ERRORS
 
@@ -314,7 +328,7 @@ proc model::figures {log names} {
 # Control block that ends every two-port deck: the operating point for a bias
 # probe, then the S-, Y- and noise parameters at the frequency. ngspice gives
 # the noise parameters at the circuit temperature.
-proc model::twoport_control {{probe ""}} {
+proc model::twoport_control {{probe ""} {nodes ""}} {
     variable frequency
     lappend lines ".control"
     lappend lines "set num_threads=1"
@@ -335,6 +349,23 @@ proc model::twoport_control {{probe ""}} {
     lappend lines "let rn_ohm = real(rn)"
     lappend lines "let nf_db = real(nf)"
     lappend lines "print nfmin_db rn_ohm nf_db"
+
+    # Probe current against both port voltages, one port driven at a time.
+    # The port sources keep their 50 ohm in an ac analysis, so both ports
+    # move in each run and the two runs are solved together.
+    if {$probe ne "" && $nodes ne ""} {
+        lassign $nodes first second
+        foreach run {a b} driven {vp1 vp2} quiet {vp2 vp1} {
+            lappend lines "alter @$driven\[acmag\]=1"
+            lappend lines "alter @$quiet\[acmag\]=0"
+            lappend lines "ac lin 1 $frequency $frequency"
+            foreach {name vector} [list probe_$run i($probe) port1_$run v($first) port2_$run v($second)] {
+                lappend lines "let ${name}_re = real($vector)"
+                lappend lines "let ${name}_im = imag($vector)"
+                lappend lines "print ${name}_re ${name}_im"
+            }
+        }
+    }
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]
@@ -407,7 +438,67 @@ proc model::stage_parameters {figures celsius} {
         }
         dict set parameters ibias $ibias
     }
+    if {[dict exists $figures probe_a_re]} {
+        set parameters [dict merge $parameters [transfer_parameters $figures $omega]]
+    }
     return $parameters
+}
+
+# COMPLEX ARITHMETIC
+
+proc model::complex {figures name} {
+    return [list [dict get $figures ${name}_re] [dict get $figures ${name}_im]]
+}
+
+proc model::times {x y} {
+    lassign $x a b
+    lassign $y c d
+    return [list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]]
+}
+
+proc model::magnitude {x} {
+    return [expr {hypot([lindex $x 0], [lindex $x 1])}]
+}
+
+proc model::minus {x y} {
+    return [list [expr {[lindex $x 0] - [lindex $y 0]}] [expr {[lindex $x 1] - [lindex $y 1]}]]
+}
+
+proc model::over {x y} {
+    lassign $x a b
+    lassign $y c d
+    set magnitude [expr {$c * $c + $d * $d}]
+    if {$magnitude == 0} {
+        fail "division by a complex zero"
+    }
+    return [list [expr {($a * $c + $b * $d) / $magnitude}] [expr {($b * $c - $a * $d) / $magnitude}]]
+}
+
+# The device current of a stage as a1 v1 + a2 v2, from the two ac runs with
+# one port driven at a time, and h = y21 / a1, the share of a change of
+# device current that reaches port 2 with port 2 shorted. The model limits
+# the device current at the bias and takes the excess off y21's current
+# through h, because y21 itself holds the passives' current gain (stage 2's
+# L-match) and would clip far too early.
+proc model::transfer_parameters {figures omega} {
+    foreach run {a b} {
+        set probe($run) [complex $figures probe_$run]
+        set port1($run) [complex $figures port1_$run]
+        set port2($run) [complex $figures port2_$run]
+    }
+    set determinant [minus [times $port1(a) $port2(b)] [times $port2(a) $port1(b)]]
+    set scale [expr {[magnitude $port1(a)] * [magnitude $port2(b)] + [magnitude $port2(a)] * [magnitude $port1(b)]}]
+    if {[magnitude $determinant] <= 1e-9 * $scale} {
+        fail "the two ac runs drive the same port voltages, so the device current cannot be split between them"
+    }
+    set a1 [over [minus [times $probe(a) $port2(b)] [times $port2(a) $probe(b)]] $determinant]
+    if {[magnitude $a1] == 0} {
+        fail "the device current does not follow port 1"
+    }
+    set h [over [complex $figures y21] $a1]
+    return [dict create \
+        ga1 [lindex $a1 0] ca1 [expr {[lindex $a1 1] / $omega}] \
+        gh [lindex $h 0] ch [expr {[lindex $h 1] / $omega}]]
 }
 
 # STAGE DECKS
@@ -431,6 +522,10 @@ proc model::stage_deck {stage header leaves caps} {
     }
     lappend lines ".include [file join $root spice klamp.spice]"
     lappend lines ".option reltol=1e-4 noopiter"
+    if {$stage == 2} {
+        lappend lines ""
+        lappend lines [emitter_copy [read_file [file join $root build lna_second.spice]]]
+    }
     lappend lines ""
     lappend lines "* SUPPLY AND BIAS"
     lappend lines "vsup sup 0 {vdd}"
@@ -444,7 +539,8 @@ proc model::stage_deck {stage header leaves caps} {
         lappend lines "xsecond 0 b2 c2 rfout rail 0 lna_second"
     } else {
         lappend lines "xinput rfin lb_in b1 e1 c1_other rail1 0 lna_input"
-        lappend lines "xsecond c1 b2 c2 rfout rail 0 lna_second"
+        lappend lines "xsecond c1 b2 c2 rfout rail 0 emitter lna_second_emitter"
+        lappend lines "vemitter emitter 0 0"
     }
     lappend lines "xbias iref lb_in b2 vdd 0 lna_bias"
     lappend lines "xrail vdd rail rail1 0 lna_rail"
@@ -459,8 +555,7 @@ proc model::stage_deck {stage header leaves caps} {
     } else {
         lappend lines "xle e1 0 ind_q15 l={l_e}"
         lappend lines "xl1 c1_other rail1 ind_q15 l={l_1}"
-        lappend lines "xl2 rail collector ind_q15 l={l_2}"
-        lappend lines "vcollector collector c2 0"
+        lappend lines "xl2 c2 rail ind_q15 l={l_2}"
     }
     lappend lines ""
     lappend lines "* PORTS"
@@ -478,8 +573,32 @@ proc model::stage_deck {stage header leaves caps} {
     lappend lines "* EXTRACTED CAPACITANCE"
     lappend lines {*}$cards
     lappend lines ""
-    lappend lines [twoport_control [expr {$stage == 1 ? "vemitter" : "vcollector"}]]
+    lappend lines [twoport_control vemitter [expr {$stage == 1 ? {rfin c1} : {c1 rfout}}]]
     return "[join $lines \n]\n"
+}
+
+# A copy of lna_second whose array emitters leave by a pin of their own, so
+# that a probe reads stage 2's device current. Every array line must match.
+proc model::emitter_copy {text} {
+    set lines {}
+    set count 0
+    set devices 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt lna_second (.*)$} $line -> pins]} {
+            set line ".subckt lna_second_emitter $pins emitter"
+            incr count
+        } elseif {[regexp -nocase {^XQ2} $line]} {
+            incr devices
+            if {![regsub {^(\S+ c2 b2) vss (vss npn13G2 .*)$} $line {\1 emitter \2} line]} {
+                fail "array line '$line' of lna_second is not 'XQ2 c2 b2 vss vss npn13G2'"
+            }
+        }
+        lappend lines $line
+    }
+    if {$count != 1 || $devices == 0} {
+        fail "lna_second's netlist has [expr {$count ? "" : "no .subckt line and "}]$devices array devices"
+    }
+    return [join $lines \n]
 }
 
 # The whole amplifier, subcircuit klamp over the extracted core, between
@@ -515,7 +634,7 @@ proc model::card {first second {title ""}} {
     }
     lappend lines ".model $card_name klamp freq=$frequency"
     foreach stage {1 2} parameters [list $first $second] {
-        foreach group {{g11 c11 g12 c12} {g21 c21 g22 c22} {ibias fmin rn gopt bopt}} {
+        foreach group {{g11 c11 g12 c12} {g21 c21 g22 c22} {ga1 ca1 gh ch} {ibias fmin rn gopt bopt}} {
             set fields {}
             foreach name $group {
                 if {![dict exists $parameters $name]} {
@@ -543,6 +662,116 @@ proc model::model_deck {card_path osdi celsius} {
     regsub {^\.control\n} $control ".control\npre_osdi $osdi\n" control
     lappend lines $control
     return "[join $lines \n]\n"
+}
+
+# COMPRESSION
+
+# The model between a 50 ohm source and load, one transient a power step.
+# Each run is written on a uniform grid, since the DFT of the measurement
+# needs whole periods of uniform samples.
+proc model::compression_deck {card_path osdi celsius folder} {
+    variable card_name
+    variable frequency
+    variable compression_dbm
+    variable compression_periods
+    variable samples_per_period
+    set step [expr {1.0 / ($frequency * $samples_per_period)}]
+    set stop [expr {$compression_periods / $frequency}]
+
+    lappend lines "KLAMP Verilog-A model, 23 GHz tone stepped in power"
+    lappend lines ".include $card_path"
+    lappend lines ".temp $celsius"
+    lappend lines ".param amplitude=1m"
+    lappend lines "vsource src 0 dc 0 sin(0 {amplitude} $frequency)"
+    lappend lines "rsource src rfin 50 noisy=0"
+    lappend lines "nklamp rfin c1 rfout 0 $card_name"
+    lappend lines "rload rfout 0 50 noisy=0"
+    lappend lines ""
+    lappend lines ".control"
+    lappend lines "pre_osdi $osdi"
+    lappend lines "set num_threads=1"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "set numdgt=12"
+    set index 0
+    foreach dbm $compression_dbm {
+        incr index
+        # EMF amplitude whose available power into 50 ohm is dbm
+        set amplitude [expr {sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** ($dbm / 10.0))}]
+        lappend lines "alterparam amplitude=[format %.10g $amplitude]"
+        lappend lines "reset"
+        lappend lines "tran [format %.10g $step] [format %.10g $stop] 0 [format %.10g $step]"
+        lappend lines "linearize v(src) v(rfout) v(c1)"
+        lappend lines "wrdata [file join $folder compression_$index.dat] v(src) v(rfout) v(c1)"
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+# Measures each step of the run in folder: the fundamentals over the last
+# window of the step and over the window a quarter of the step earlier,
+# which must agree within the measurement's settling bound. Returns one dict
+# a step (pin_dbm, pout_dbm, gain_db, stage1_db), as the transistor run gives.
+proc model::compression_steps {folder} {
+    variable compression_dbm
+    variable compression_periods
+    variable frequency
+    set window $compression::window_periods
+    set period [expr {1.0 / $frequency}]
+    set steps {}
+    set index 0
+    foreach scheduled $compression_dbm {
+        incr index
+        lassign [compression::read_wrdata [file join $folder compression_$index.dat]] names times values
+        foreach key {src rfout c1} {
+            set position [lsearch -exact $names v($key)]
+            if {$position < 0} {
+                fail "compression_$index.dat has no column v($key)"
+            }
+            set column($key) [lindex $values $position]
+        }
+        set sample [compression::uniform_step $times]
+        set pout {}
+        foreach end [list [expr {$compression_periods - $compression_periods / 4}] $compression_periods] {
+            lassign [compression::window $times $sample [expr {($end - $window) * $period}] $window] first count
+            foreach key {src rfout c1} {
+                set amplitude($key) [compression::amplitude [compression::phasor $times $column($key) $first $count]]
+            }
+            lappend pout [compression::load_dbm $amplitude(rfout)]
+        }
+        set change [expr {[lindex $pout 1] - [lindex $pout 0]}]
+        if {abs($change) > $compression::settle_db} {
+            fail "the model's step at $scheduled dBm has not settled: Pout moves by [format %.4f $change] dB"
+        }
+        set pin [compression::available_dbm $amplitude(src)]
+        if {abs($pin - $scheduled) > $compression::schedule_db} {
+            fail "the model's step scheduled at $scheduled dBm has [format %.4f $pin] dBm available"
+        }
+        set gain [expr {[lindex $pout 1] - $pin}]
+        lappend steps [dict create pin_dbm $scheduled pout_dbm [expr {$scheduled + $gain}] gain_db $gain \
+            stage1_db [expr {20.0 * log10($amplitude(c1) / $amplitude(src))}]]
+    }
+    return $steps
+}
+
+proc model::compression_run {result folder celsius} {
+    simulate [compression_deck [dict get $result card] [dict get $result osdi] $celsius $folder] $folder compression
+    set steps [compression_steps $folder]
+    compression::write_curve [file join $folder model_p1db_curve.dat] $steps
+    set curve {}
+    set stage1 {}
+    foreach figures [compression::by_power $steps] {
+        lappend curve [list [dict get $figures pin_dbm] [dict get $figures gain_db]]
+        lappend stage1 [dict get $figures stage1_db]
+    }
+    set point [compression::point $curve]
+    set small [compression::mean [lrange $stage1 0 [expr {$compression::small_steps - 1}]]]
+    return [dict create \
+        model_p1db_in_dbm [dict get $point pin_dbm] \
+        model_p1db_out_dbm [dict get $point pout_dbm] \
+        model_gain_small_db [dict get $point gain_db] \
+        model_stage1_drop_db [expr {$small - [compression::at_point $point $stage1]}]]
 }
 
 # STABILITY OF THE CARD
@@ -662,6 +891,7 @@ proc model::characterise {folder header netlist celsius title} {
     variable instances
     variable cross_limit
     variable twoport_names
+    variable transfer_names
 
     # EXTRACTED CAPACITANCE
     set caps [read_caps [read_file $netlist]]
@@ -679,7 +909,7 @@ proc model::characterise {folder header netlist celsius title} {
     set stages {}
     foreach stage {1 2} {
         set log [simulate [stage_deck $stage $header $leaves $caps] $folder stage$stage]
-        lappend stages [stage_parameters [figures $log [list ibias_a {*}$twoport_names]] $celsius]
+        lappend stages [stage_parameters [figures $log [list ibias_a {*}$twoport_names {*}$transfer_names]] $celsius]
     }
     lassign $stages first second
     if {[unstable_poles $first $second] > 0} {
@@ -719,6 +949,7 @@ proc model::main {} {
     set result [characterise $folder $header $netlist $celsius $title]
     set log [simulate [model_deck [dict get $result card] [dict get $result osdi] $celsius] $folder model]
     set model [port_figures [figures $log $twoport_names] $celsius]
+
 
     # TRANSISTORS
     set log [simulate [transistor_deck $header $netlist] $folder transistors]

@@ -113,6 +113,37 @@ test model-twoport-reversed {with the VCCS turned round the gain is in y12 and y
         [near 0.015 [dict get $parameters g11]]
 } -result {1 1 1}
 
+# Device current of a known two-port: the probe carries 30 mS v1 + v2 / 300 ohm,
+# and y21 = 30 mS - j omega 20 fF, so h = y21 / a1 = 1 - j omega 20 fF / 30 mS.
+proc transfer {nodes} {
+    set deck "[read_case model_transfer.sp]\n[model::twoport_control vprobe $nodes]\n"
+    set log [model::simulate $deck $::scratch transfer]
+    set names [list ibias_a {*}$model::twoport_names {*}$model::transfer_names]
+    return [model::stage_parameters [model::figures $log $names] 27]
+}
+
+test model-transfer-known {the device current's share of v1 and its path to port 2 come back within 1e-6} -body {
+    all_near [dict create ga1 0.03 gh 1.0 ch [expr {-20e-15 / 0.03}]] [transfer {p1 p2}]
+} -result {}
+
+test model-transfer-swapped {with the port nodes given the other way round, a1 is the v2 share instead} -body {
+    set parameters [transfer {p2 p1}]
+    list [near 0.03 [dict get $parameters ga1]] [near [expr {1.0 / 300}] [dict get $parameters ga1]]
+} -result {0 1}
+
+test model-transfer-same-runs {two ac runs with the same port voltages fail} -body {
+    set figures [dict create y21_re 0.03 y21_im 0]
+    foreach run {a b} {
+        dict set figures probe_${run}_re 1e-3
+        dict set figures probe_${run}_im 0
+        dict set figures port1_${run}_re 0.5
+        dict set figures port1_${run}_im 0
+        dict set figures port2_${run}_re 0.25
+        dict set figures port2_${run}_im 0
+    }
+    model::transfer_parameters $figures 1e11
+} -returnCodes error -match glob -result {*cannot be split*}
+
 test model-twoport-broken {a deck that ngspice refuses fails} -body {
     twoport model_broken.sp 27
 } -returnCodes error -match glob -result {ngspice failed on *}
@@ -228,9 +259,9 @@ test model-nf-290 {a noise figure at the circuit temperature is referred to 290 
 set osdi [model::compile [file join $root model klamp.va] [file join $scratch klamp.osdi]]
 
 set first [dict create g11 0.015 c11 120e-15 g12 -0.005 c12 -20e-15 g21 0.025 c21 -300e-15 \
-    g22 0.012 c22 -30e-15 ibias 4e-3 fmin 1.4 rn 8.0 gopt 0.02 bopt -0.005]
+    g22 0.012 c22 -30e-15 ga1 0.02 ca1 -500e-15 gh 1.1 ch -1e-12 ibias 4e-3 fmin 1.4 rn 8.0 gopt 0.02 bopt -0.005]
 set second [dict create g11 0.02 c11 300e-15 g12 0.004 c12 -30e-15 g21 0.04 c21 2.5e-12 \
-    g22 0.03 c22 150e-15 ibias 5e-3 fmin 1.0 rn 0.0 gopt 0.0 bopt 0.0]
+    g22 0.03 c22 150e-15 ga1 0.09 ca1 -100e-15 gh -0.3 ch 30e-12 ibias 5e-3 fmin 1.0 rn 0.0 gopt 0.0 bopt 0.0]
 
 proc model_run {first second celsius} {
     set path [file join $::scratch klamp_card.spice]
@@ -262,11 +293,15 @@ test model-va-noise {behind a noiseless stage 2 the model's noise parameters are
     all_near [dict filter $::first key fmin rn gopt bopt] $result 1e-5
 } -result {}
 
-test model-va-tanh {stage 1's current follows g21 v for a small input and stops at ibias for a large one} -body {
+# With y21 = h a1 the output current is h ibias tanh(a1 v / ibias): a device
+# current of 25 mS v that stops at 1 mA, carried to c1 four times over.
+test model-va-tanh {stage 1's current follows g21 v for a small input and stops at h ibias for a large one} -body {
     set card [file join $scratch tanh_card.spice]
     model::write_file $card [model::card \
-        [dict create g11 0.02 c11 0 g12 0 c12 0 g21 0.1 c21 0 g22 0.01 c22 0 ibias 1e-3 fmin 1 rn 0 gopt 0 bopt 0] \
-        [dict create g11 0 c11 0 g12 0 c12 0 g21 0 c21 0 g22 0.02 c22 0 ibias 1e-3 fmin 1 rn 0 gopt 0 bopt 0]]
+        [dict create g11 0.02 c11 0 g12 0 c12 0 g21 0.1 c21 0 g22 0.01 c22 0 ga1 0.025 ca1 0 gh 4 ch 0 \
+             ibias 1e-3 fmin 1 rn 0 gopt 0 bopt 0] \
+        [dict create g11 0 c11 0 g12 0 c12 0 g21 0 c21 0 g22 0.02 c22 0 ga1 1 ca1 0 gh 0 ch 0 \
+             ibias 1e-3 fmin 1 rn 0 gopt 0 bopt 0]]
     set deck [join [list "tanh limiting of stage 1" ".include $card" "nklamp rfin c1 rfout 0 klamp_card" \
         "vin rfin 0 dc 0" ".control" "pre_osdi $osdi" "set numdgt=12" \
         "foreach level 1e-3 1 -1" "alter vin dc = \$level" "op" "let c1_v = v(c1)" "echo \"c1_v = \$&c1_v\"" "end" ".endc" ".end"] \n]
@@ -275,8 +310,8 @@ test model-va-tanh {stage 1's current follows g21 v for a small input and stops 
         if {![regexp {^c1_v = (\S+)} $line -> value]} continue
         set value
     }]
-    list [llength $values] [near [expr {-1e-3 * tanh(0.1) / 0.01}] [lindex $values 0]] \
-        [near -0.1 [lindex $values 1]] [near 0.1 [lindex $values 2]]
+    list [llength $values] [near [expr {-4e-3 * tanh(0.025) / 0.01}] [lindex $values 0]] \
+        [near -0.4 [lindex $values 1]] [near 0.4 [lindex $values 2]]
 } -result {3 1 1 1}
 
 file delete -force $scratch
