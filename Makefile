@@ -8,7 +8,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps layout layout-plot
+.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps p1db layout layout-plot
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -67,6 +67,9 @@ crossings: netlist layout
 
 straps: netlist
 	tclsh benches/straps.tcl
+
+p1db: netlist layout
+	tclsh benches/p1db.tcl
 
 check: netlist test layout
 	@for config in $(CONFIGS); do \
