@@ -427,5 +427,48 @@ test compression-5.16 {no folder and no SIGNOFF_DIR fails} -body {
     }
 } -result {1 0 1}
 
+# MAKE P1DB TABLE
+
+source [file join $root benches p1db.tcl]
+
+# A run folder as the p1db bench leaves it, with every figure made unequal
+proc run_folder {name {skip ""}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    file copy -force [curve_file $name.dat $::rising] [file join $folder p1db_curve.dat]
+    set lines {}
+    set value 1.5
+    foreach figure $p1db::figures {
+        if {$figure ne $skip} {
+            lappend lines "$figure = $value"
+        }
+        set value [expr {$value + 1}]
+    }
+    write_file [file join $folder post.log] [join $lines \n]\n
+    return $folder
+}
+
+test p1db-1.1 {table: one line a step, lowest first, then each figure with its own value} -body {
+    set lines [split [p1db::report [run_folder table]] \n]
+    list [llength $lines] [lindex $lines 2] [lindex $lines 25] [lindex $lines end]
+} -result [list 37 [format "%9.2f %9.2f %9.3f" -50 [expr {-50 + [tanh_gain -50]}] [tanh_gain -50]] \
+    [format "%9.2f %9.2f %9.3f" -4 [expr {-4 + [tanh_gain -4]}] [tanh_gain -4]] [format "%-16s %9.4g" stage2_drop_db 10.5]]
+
+test p1db-1.2 {table: a figure missing from the post script's log fails} -body {
+    p1db::report [run_folder missing ie1_min_ma]
+} -returnCodes error -match glob -result {*has no figure ie1_min_ma}
+
+test p1db-1.3 {table: a garbled curve fails} -body {
+    set folder [run_folder garbled_curve]
+    file copy -force [file join $cases compression_garbled.dat] [file join $folder p1db_curve.dat]
+    p1db::report $folder
+} -returnCodes error -match glob -result {*is not a number}
+
+test p1db-1.4 {table: a run without the post script's log fails} -body {
+    set folder [run_folder no_log]
+    file delete [file join $folder post.log]
+    p1db::report $folder
+} -returnCodes error -match glob -result {no log *}
+
 file delete -force $scratch
 cleanupTests
