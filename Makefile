@@ -8,7 +8,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps layout layout-plot model touchstone datasheet-plots datasheet-tables
+.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps p1db layout layout-plot model touchstone datasheet-plots datasheet-tables
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -74,6 +74,10 @@ crossings: netlist layout
 
 straps: netlist
 	tclsh benches/straps.tcl
+
+# The transistor run takes about 42 minutes; the model's runs in seconds.
+p1db: netlist layout model
+	tclsh benches/p1db.tcl
 
 # DATASHEET
 # The plots and tables read the folders that signoff run and make powersweep
