@@ -2,11 +2,13 @@ package require Tcl 8.6
 
 source [file join [file dirname [info script]] table.tcl]
 source [file join [file dirname [info script]] compression.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] model model.tcl]
 
 namespace eval p1db {
     variable config benches/p1db.toml
     variable folder build/p1db
     variable corner tt
+    variable celsius 27
     variable figures {
         p1db_in_dbm p1db_out_dbm gain_small_db ie1_swing_ratio ie1_min_ma vce1_min_v
         vce2_min_v c2_swing_v stage1_drop_db stage2_drop_db
@@ -39,10 +41,34 @@ proc p1db::report {run} {
     return [join $lines \n]
 }
 
+# The Verilog-A model's compression at the same corner: the model bench makes
+# the card, and the model is driven with the same steps of a 23 GHz tone.
+proc p1db::model_report {} {
+    variable folder
+    variable corner
+    variable celsius
+    set out [file join $folder model]
+    file delete -force $out
+    table::run signoff/klamp.toml model $corner $out
+    set run [file join $out spec model $corner]
+    set result [dict create card [file join $run klamp_card.spice] osdi [file join $run klamp.osdi]]
+    set figures [model::compression_run $result $run $celsius]
+    file copy -force [file join $run model_p1db_curve.dat] [file join $folder model.dat]
+    set lines [list "Verilog-A model at $corner, card from the model bench (signoff sim of signoff/klamp.toml)"]
+    dict for {name value} $figures {
+        lappend lines [::format "%-22s %9.4g" $name $value]
+    }
+    return [join $lines \n]
+}
+
 proc p1db::main {} {
     variable config
     variable folder
     variable corner
+
+    file mkdir $folder
+    puts [model_report]
+    puts ""
 
     set out [file join $folder run]
     file delete -force $out
