@@ -381,6 +381,75 @@ with the straps rested on the estimated strap resistance for its stability
 current than the 26.0 mW drawn now (design target at most 26.4 mW), or a
 lower-loss interstage.
 
+Model
+-----
+
+The model bench cuts the amplifier at c1 and runs each stage on the leaf
+schematics with the extracted capacitance added, both at the same corner as
+the whole amplifier. Each stage's y-parameters and noise parameters at
+23 GHz go into the card as conductances and capacitances. The cascade follows
+the transistors within 0.07 dB of S21, 1.2 dB of S11 and 0.002 dB of noise
+figure at the five corners (the model bench in ``signoff run
+signoff/klamp.toml``; the README gives the table).
+
+The first compression form put the tanh on each stage's whole y21 current at
+its bias. Stage 2's y21 from c1 to a shorted rfout holds the L-match's
+current gain, 0.38 S against an array current of about 0.09 S per volt at
+c1, so the model was already 0.4 dB down at -40 dBm (tt). We now split each
+array's own emitter current from the two port voltages, with a probe in the
+stage run (Le's return for stage 1, and the array's emitters brought out of a
+copy of lna_second for stage 2). The tanh limits that current at its bias,
+and the excess is taken off port 2 through h = y21 / a1.
+
+* **The emitter current's share of the output voltage made the transient
+  run away.** With a2 v2 in the limited current, a clipped stage lost that
+  feedback from its output admittance. Fitted at 23 GHz alone, the rest was
+  active at other frequencies, and at tt the gain grew without bound from
+  -6 dBm. The limit now follows port 1 alone.
+* **The excess path stopped the transient on a too small time step.** h
+  differentiates a node that is itself algebraic in a derivative of the
+  input. A lag of 1 ps on the two current nodes, divided out of a1 and h at
+  23 GHz, cures it. 0.1, 0.3 and 0.5 ps were not enough at tt.
+* **The model's compression is pessimistic.** At tt its input P1dB is
+  -29.0 dBm against the transistors' -19.7 dBm (``make p1db``). A tanh at the
+  bias clips the array's current symmetrically, while the HBT's current grows
+  past its bias on the positive half and its mean rises. At slow_hot the
+  model's transient still ran away from -26 dBm, and at slow_cold a step at
+  -22 dBm moved 0.025 dB between its last two windows, so the compression
+  run is kept out of the model bench and made at tt alone. signoff/pending
+  lists this.
+
+Compression
+-----------
+
+``make p1db`` runs benches/p1db.sp from benches/p1db.toml at tt on the
+extracted core. A 23 GHz tone from 50 ohm is stepped in available power in
+one transient, each step held until the output power in its last window is
+within 0.02 dB of the window a quarter of the step earlier, since the drive
+moves both stages' bias through slow loops. benches/compression.tcl takes the
+fundamental by a DFT over whole periods and interpolates the 1 dB point. The
+run takes 42 minutes on one core, which keeps it out of CI.
+
+================================ ============
+Figure (make p1db, tt)           Value
+================================ ============
+Small-signal gain                18.89 dB
+Input P1dB                       -19.68 dBm
+Output P1dB                      -1.79 dBm
+Stage 1 gain change at P1dB      +0.52 dB
+Stage 2 gain change at P1dB      -1.52 dB
+Stage 1 emitter swing over bias  0.34
+Least stage 1 emitter current    3.63 mA
+Least VCE of stage 1             1.03 V
+Least c2 voltage                 0.77 V
+c2 swing (fundamental)           0.36 V
+Model input P1dB                 -29.0 dBm
+================================ ============
+
+Stage 2 compresses first, while stage 1 expands slightly. Stage 1's emitter
+current swings by a third of its bias at the compression point, so stage 1's
+4.8 mA is not what limits the stretch row. The row is met by 0.3 dB.
+
 Simulation time
 ---------------
 
