@@ -323,7 +323,7 @@ proc datasheet::row_table {run rows values} {
         }
         set cells [list $label [format_limit $row]]
         if {![dict exists $values $name]} {
-            lappend cells "see below" "see below" "see below" "see below" "see below"
+            lappend cells "not in this run" "" "" "" "see below"
         } else {
             set sense [expr {[dict exists $row min] ? "min" : "max"}]
             set limit [dict get $row $sense]
@@ -337,6 +337,9 @@ proc datasheet::row_table {run rows values} {
             }
             lassign [worst $entries $sense] where value
             set from [netlist [entry_folder $run [dict get $row figure] $where]]
+            if {[string match model.* [dict get $row figure]]} {
+                set from "model against the $from"
+            }
             lappend cells $typical [format_value $value $unit] $where
             lappend cells [format_value [margin $value $sense $limit] $unit] $from
         }

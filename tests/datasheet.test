@@ -161,7 +161,7 @@ test row-table {tt, worst, where, margin and source of each row, and the rows no
     lappend rows {name p1db figure p1db.p1db_in_dbm min -20 unit dBm stretch true}
     set text [datasheet::row_table $run $rows [datasheet::read_values [file join $run spec values.csv]]]
     lrange [split $text \n] 11 end
-} -result {{   * - S21, least across 22 to 24 GHz (s21)} {     - at least 15 dB} {     - 18.50 dB} {     - 16.00 dB} {     - slow_hot} {     - 1.00 dB} {     - extracted core} {   * - nf} {     - at most 4.5 dB} {     - 2.30 dB} {     - 3.20 dB} {     - slow_hot} {     - 1.30 dB} {     - extracted core} {   * - p1db, stretch} {     - at least -20 dBm} {     - see below} {     - see below} {     - see below} {     - see below} {     - see below}}
+} -result {{   * - S21, least across 22 to 24 GHz (s21)} {     - at least 15 dB} {     - 18.50 dB} {     - 16.00 dB} {     - slow_hot} {     - 1.00 dB} {     - extracted core} {   * - nf} {     - at most 4.5 dB} {     - 2.30 dB} {     - 3.20 dB} {     - slow_hot} {     - 1.30 dB} {     - extracted core} {   * - p1db, stretch} {     - at least -20 dBm} {     - not in this run} {     -} {     -} {     -} {     - see below}}
 
 test cascade-table {each corner's S21 and NF at 23 GHz, then the limits} -body {
     set run [run_folder cascade {}]
