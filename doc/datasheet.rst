@@ -89,7 +89,7 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/klamp.toml`` (signoff 1.6c,
-verdict OPEN) on the sources of commit 3667b29, at the five corners of the
+verdict PASS) on the sources of commit 9e7b1da, at the five corners of the
 specification and with 10 fixed-seed mismatch samples at tt and slow_hot.
 ``make datasheet-tables`` prints the table of rows and the cascade table
 below from that run's folders.
@@ -212,11 +212,11 @@ printed but gate nothing.
      - extracted core
    * - Verilog-A model S21 at 23 GHz against the transistors, absolute difference (model_s21)
      - at most 0.5 dB
-     - see below
-     - see below
-     - see below
-     - see below
-     - see below
+     - 0.06 dB
+     - 0.07 dB
+     - slow_cold
+     - 0.43 dB
+     - model against the extracted core
    * - Noise figure from .noise at 23 GHz, typical corner (nf_23_typ, stretch)
      - at most 3.5 dB
      - 2.25 dB
@@ -226,10 +226,10 @@ printed but gate nothing.
      - extracted core
    * - Input-referred 1 dB compression at 23 GHz, transistor transient (p1db, stretch)
      - at least -20 dBm
-     - see below
-     - see below
-     - see below
-     - see below
+     - not in this run
+     -
+     -
+     -
      - see below
    * - Late envelope over peak after a pulse at rfin and one at the rail, greatest of rail, c1, c2 and rfout (kick)
      - at most 0.01
@@ -246,12 +246,23 @@ printed but gate nothing.
      - 0.08503
      - extracted core
 
-The model and compression rows were not measured in this run. Their figures
-go here:
+Row model_s21 compares the Verilog-A model's S21 at 23 GHz with that of the
+transistors at the same corner, each from the model bench of the run. The
+compression row p1db is not part of the run, because its transient takes
+42 minutes. ``make p1db`` ran it at tt on the extracted core:
 
-* model_s21, the model's S21 at 23 GHz against the transistors: not yet
-  measured
-* p1db, the input-referred 1 dB compression point at tt: not yet measured
+================================ ============ ============
+Figure (make p1db, tt)           Transistors  Model
+================================ ============ ============
+Small-signal gain                18.89 dB     19.01 dB
+Input P1dB (stretch, -20 dBm)    -19.68 dBm   -29.04 dBm
+Output P1dB                      -1.79 dBm    -11.03 dBm
+================================ ============ ============
+
+The transistors meet the stretch limit by 0.3 dB. Stage 2 compresses first,
+and stage 1's emitter current swings by 0.34 of its bias at that point. The
+model's compression is 9.4 dB pessimistic and is given at tt alone (see
+Model below).
 
 The supply rejection row is the greatest transfer from vdd to rfout from
 1 MHz to 1 GHz with both ports terminated. The kick rows come from a 5 ps
@@ -316,6 +327,44 @@ signoff/klamp_core.toml``), with the RF path running left to right from rfin
 to rfout. Each inductor's two pins sit side by side on the edge where its
 spiral will go: lb_in, b1, e1 and vss on the left, c1 and rail1 on the top,
 c2 and rail on the right.
+
+Model
+-----
+
+model/klamp.va is a Verilog-A model of KLAMP for system simulation. It joins
+two bilateral two-ports at c1, each fitted exactly at 23 GHz from a run of
+that stage at the corner in question, with the drawn core's extracted
+capacitance. Each stage carries correlated white noise sources from its own
+noise parameters and limits its array's current with a tanh at its bias.
+``make model`` compiles it into build/klamp.osdi. The model bench writes a
+card for each corner, klamp_card.spice, into its run folder
+(build/signoff/klamp/spec/model/CORNER after ``signoff run``, or the folder
+given to ``signoff sim signoff/klamp.toml model --corner CORNER --out
+FOLDER``). It is placed as::
+
+    .include klamp_card.spice
+    nklamp rfin c1 rfout 0 klamp_card
+
+with ``pre_osdi build/klamp.osdi`` in the control section. The terminals are
+the input, stage 1's output (c1), the output and ground.
+
+============ =========== ================= =========== =============
+Corner       Model S21   Transistor S21    Model NF    Transistor NF
+============ =========== ================= =========== =============
+tt           19.00 dB    18.94 dB          2.254 dB    2.255 dB
+slow_cold    19.49 dB    19.43 dB          1.939 dB    1.940 dB
+slow_hot     16.67 dB    16.62 dB          3.140 dB    3.141 dB
+fast_cold    21.41 dB    21.37 dB          1.470 dB    1.470 dB
+fast_hot     18.56 dB    18.52 dB          2.486 dB    2.488 dB
+============ =========== ================= =========== =============
+
+The figures are at 23 GHz from the model bench of the run above. S11 agrees
+within 1.2 dB. Away from 23 GHz each admittance is a conductance and a
+capacitance, so the model does not follow the band's shape and must not be
+used for stability. Its compression is pessimistic, with an input P1dB of
+-29.0 dBm against the transistors' -19.7 dBm at tt. At slow_hot its
+compression transient ran away from -26 dBm, so large-signal runs of the
+model are supported at tt alone.
 
 Cascade with a mixer
 --------------------

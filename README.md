@@ -80,14 +80,16 @@ compares the Verilog-A model with the transistors.
 | Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.152 V | 1.340 V | fast_hot |
 | Kick, late envelope over peak (kick) | at most 0.01 | 0.0037 | 0.0038 | slow_cold |
 | Kick, envelope growth per window (kick_growth) | at most 1 | 0.90 | 0.91 | fast_cold |
-| Model S21 against the transistors (model_s21) | within 0.5 dB | not built | | |
-| Input P1dB (p1db, stretch) | at least -20 dBm | not built | | |
+| Model S21 against the transistors at 23 GHz (model_s21) | within 0.5 dB | 0.06 dB | 0.07 dB | slow_cold |
+| Input P1dB (p1db, stretch, `make p1db`) | at least -20 dBm | -19.68 dBm | | |
 
 K and mu are the worse of two runs, one with ind_q15 as it is (Q = 15 at 23 GHz)
 and one with Q = 50 at 23 GHz, which stands in for a drawn spiral below the band.
 `make qsweep` runs Q from 10 to 50 at every corner. The kick rows come from a 5 ps
 pulse at rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout.
 The planted fault le_ten_times (Le entered as 950 pH) is caught by row s11.
+The compression run takes 42 minutes, so CI leaves it to `make p1db` (see
+Compression below) and signoff prints row p1db as not measured.
 
 The noise and power matches do not fall on one point. `make noiseparams` fits the
 whole amplifier's noise parameters at 23 GHz on the extracted core:
@@ -143,12 +145,36 @@ the model at each corner in one run:
 
 | Corner | Model S21 | Transistor S21 | Error | Model NF | Transistor NF |
 |---|---|---|---|---|---|
-@MODELTABLE@
+| tt | 19.00 dB | 18.94 dB | 0.061 dB | 2.254 dB | 2.255 dB |
+| slow_cold | 19.49 dB | 19.43 dB | 0.067 dB | 1.939 dB | 1.940 dB |
+| slow_hot | 16.67 dB | 16.62 dB | 0.053 dB | 3.140 dB | 3.141 dB |
+| fast_cold | 21.41 dB | 21.37 dB | 0.042 dB | 1.470 dB | 1.470 dB |
+| fast_hot | 18.56 dB | 18.52 dB | 0.044 dB | 2.486 dB | 2.488 dB |
 
-The figures are from `signoff sim signoff/klamp.toml model` at each corner. The
-planted fault l1_takes_lb gives L1 the value of Lb in klamp_inductors, a slip that
-the stage runs cannot see since they place their own inductors, and row model_s21
-catches it at every corner (errors of 0.87 to 0.98 dB).
+The figures are from the model bench in `signoff run signoff/klamp.toml`, at 23 GHz.
+S11 agrees within 1.2 dB. The planted fault l1_takes_lb gives L1 the value of Lb in
+klamp_inductors, a slip that the stage runs cannot see since they place their own
+inductors, and row model_s21 catches it at every corner (errors of 0.87 to 0.98 dB).
+
+## Compression
+
+`make p1db` steps a 23 GHz tone from -40 to -12 dBm in one transient on the extracted
+core at tt (benches/p1db.sp from benches/p1db.toml). benches/compression.tcl takes
+the fundamental by a DFT over whole periods and finds the 1 dB point.
+
+| Figure (`make p1db`, tt, extracted core) | Transistors | Model |
+|---|---|---|
+| Small-signal gain | 18.89 dB | 19.01 dB |
+| Input P1dB | -19.68 dBm | -29.04 dBm |
+| Output P1dB | -1.79 dBm | -11.03 dBm |
+| Stage 1 emitter current swing over its bias, at P1dB | 0.34 | |
+
+Stage 2 compresses first. Stage 1's current swings by a third of its bias at the
+compression point, and its gain rises by 0.5 dB. The model's compression is
+pessimistic by 9.4 dB, since its tanh clips the array's current at the bias, while
+the HBT's current grows past its bias and the drive raises both stages' bias. The
+model's compression transient also ran away at slow_hot, so it is given at tt alone
+(signoff/pending).
 
 ## Layout
 
@@ -200,14 +226,19 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
 | `make qsweep` | least K and mu from 1 to 60 GHz at every corner for inductor Q of 10, 15, 20, 30, 40 and 50 at 23 GHz |
 | `make noiseparams` | the whole amplifier's NFmin, Rn, Zopt and Gamma_opt at 23 GHz beside Zin and S11, at tt and slow_hot, fitted by the solver of the noise fit |
 | `make crossings` | sparam, noise and startup at the crossings of the specification's ranges, from benches/crossings.toml; prints every figure and signoff's verdicts |
-| `make powersweep` | S21 at slow_hot, noise figure and power at tt with iref from 0.6 to 1.0 times its value (`iref_scale` in spice/klamp.spice) |
+| `make powersweep` | S21 at slow_hot, noise figure and power at tt with iref from 0.6 to 1.0 times its value (`iref_scale` in spice/klamp.spice), also written to build/powersweep/powersweep.dat |
 | `make straps` | S21, S11 and NF at tt and slow_hot with and without the estimated strap resistors, from benches/straps.toml (schematic) |
 | `make plots` | rewrites doc/klamp_tt.png (needs gnuplot) |
+| `make model` | compiles model/klamp.va with OpenVAF into build/klamp.osdi |
+| `make p1db` | the compression run at tt (about 42 minutes) and the model's beside it; curves in build/p1db/transistors.dat and build/p1db/model.dat |
+| `make touchstone` | build/klamp_CORNER.s2p at the five corners: the whole amplifier with the extracted core, 1 to 60 GHz, 50 ohm |
+| `make datasheet-plots` | rewrites the datasheet's PNGs in doc/ from build/signoff/klamp, build/powersweep and build/p1db (needs gnuplot) |
+| `make datasheet-tables` | prints the datasheet's table of rows and its cascade table from the sign-off run in build/signoff/klamp |
 
 The sweeps run outside CI. Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off. While rows or parts are still listed in signoff/pending, the run of
-signoff/klamp.toml ends in `SIGNOFF OPEN`, which `make check` accepts and prints
-along with the list; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
+is signed off. `make check` also accepts `SIGNOFF OPEN`, in which every failure is
+listed in signoff/pending, and prints the list at the end. `SIGNOFF FAIL` or
+`SIGNOFF ERROR` fails it.
 
 ## Tools
 
@@ -217,7 +248,8 @@ along with the list; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
 - Magic 8.3 with the kit's magicrc, and KLayout's Python module, for the layout
 - Tcl 8.6 with tcltest and tcllib (math::linearalgebra for the fit)
 - `signoff`, the sign-off command of this machine; its last line decides
-- gnuplot, for `make plots` only
+- OpenVAF, to compile the Verilog-A model
+- gnuplot, for `make plots` and `make datasheet-plots` only
 
 ## Layout of the repository
 
@@ -226,14 +258,17 @@ along with the list; `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it.
 | xschem/ | the four leaf schematics, one block a file, with each size's reason beside the device |
 | spice/ | klamp_core, klamp and the lumped inductor ind_q15 |
 | layout/ | the device-cell script, the Magic script of the core and the plot script |
-| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin, qsweep, noiseparams), their measurement scripts, the table, plot, review and sweep scripts, and the configurations of the crossings and the strap runs |
+| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin, qsweep, noiseparams, p1db), their measurement scripts, the table, plot, datasheet, review and sweep scripts, and the configurations of the crossings, strap and compression runs |
+| model/ | the Verilog-A model and the model bench, which makes its card from the stage runs |
 | fit/ | the noise-match fit and fit/array.csv, which it writes |
 | signoff/ | the sign-off configurations, the copies of the locked rows, and signoff/pending |
 | tests/ | tcltest files, the runner all.tcl, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table, design notes, plots |
+| doc/ | datasheet, design review table, design notes, plots |
 
 ## Open items
 
-signoff/pending lists every row not met and every part not built: the Verilog-A
-model and row model_s21, the compression run (stretch row p1db), the planted fault
-of the model and the datasheet.
+signoff/pending lists what is not judged in CI: row p1db, whose 42-minute run is
+left to `make p1db` (met at -19.68 dBm), and the model's compression transient, which
+is given at tt alone because it ran away at slow_hot. Every other row of the
+specification is built and met, and `signoff run signoff/klamp.toml` ends in
+`SIGNOFF PASS`.
