@@ -516,6 +516,16 @@ Tool and kit traps met
 * **The r3_cmc resistors warn during the first operating point.** The
   V(i1,c) > vmax warnings come from Newton iterations, not from the bias
   point. They have no effect on the run.
+* **Internal Verilog-A nodes taken to ground lost their ddt terms in
+  noise.** With ``I(node) <+ ...`` the correlated noise of the model came
+  out wrong in ngspice 45. Every internal branch of model/klamp.va is taken
+  to the vss terminal.
+* **Port sources keep their z0 in an ac analysis.** A ``portnum`` source
+  with its AC magnitude altered to 0 is still 50 ohm, so the model bench
+  drives one port at a time and solves the two runs together.
+* **The model bench runs ngspice from the project root**, where a bare
+  ``wrdata`` name lands. Its decks give every data file the run folder's
+  path.
 
 Failures met
 ------------

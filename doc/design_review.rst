@@ -110,8 +110,11 @@ First review
      - At 3 mA a stage, -20 dBm in asks for more swing at c2 than the rail
        allows.
      - medium (stretch)
-     - Stage 2 runs 5 mA. The compression run is not built yet.
-     - row p1db, pending with the compression run
+     - Stage 2 runs 5 mA. The transistors' input P1dB is -19.68 dBm at tt,
+       with stage 2 compressing first and stage 1's emitter current
+       swinging by 0.34 of its bias at that point.
+     - row p1db by ``make p1db`` (42 minutes, outside CI), which also
+       prints stage 1's swing
 
 Second review
 -------------
