@@ -197,28 +197,39 @@ proc compression::at_point {point values} {
 
 # STEP SCHEDULE
 
-# The deck's table of steps: a header "pin_dbm start_period stop_period", then
-# one row a step, periods counted from the start of the record
-proc compression::read_schedule {path} {
+# Rows of numbers under a header line that must read exactly header. Each
+# row is returned as {line-number words}.
+proc compression::read_table {path header} {
     set lines [read_lines $path]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne {pin_dbm start_period stop_period}} {
-        error "$path: expected the header 'pin_dbm start_period stop_period', not '[lindex $lines 0]'"
+    set found [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$found ne $header} {
+        error "$path: expected the header '$header', not '[lindex $lines 0]'"
     }
-    set steps {}
+    set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3} {
-            error "$path:$number: [llength $words] fields, not 3"
+        if {[llength $words] != [llength $header]} {
+            error "$path:$number: [llength $words] fields, not [llength $header]"
         }
-        lassign $words pin start stop
         foreach word $words {
             if {![is_number $word]} {
                 error "$path:$number: '$word' is not a number"
             }
         }
+        lappend rows [list $number $words]
+    }
+    return $rows
+}
+
+# The deck's table of steps: a header "pin_dbm start_period stop_period", then
+# one row a step, periods counted from the start of the record
+proc compression::read_schedule {path} {
+    set steps {}
+    foreach row [read_table $path {pin_dbm start_period stop_period}] {
+        lassign $row number words
+        lassign $words pin start stop
         foreach word [list $start $stop] {
             if {$word != round($word) || $word < 0} {
                 error "$path:$number: '$word' is not a whole number of periods"
@@ -392,24 +403,9 @@ proc compression::write_curve {path steps} {
 # A curve file as written above, as a list of {pin_dbm gain_db}. The gain
 # must be Pout less Pin on every row.
 proc compression::read_curve {path} {
-    set lines [read_lines $path]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne {pin_dbm pout_dbm gain_db}} {
-        error "$path: expected the header 'pin_dbm pout_dbm gain_db', not '[lindex $lines 0]'"
-    }
     set curve {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3} {
-            error "$path:$number: [llength $words] fields, not 3"
-        }
-        foreach word $words {
-            if {![is_number $word]} {
-                error "$path:$number: '$word' is not a number"
-            }
-        }
+    foreach row [read_table $path {pin_dbm pout_dbm gain_db}] {
+        lassign $row number words
         lassign $words pin pout gain
         if {abs($pout - $pin - $gain) > 2e-3} {
             error "$path:$number: gain $gain dB is not Pout less Pin ([expr {$pout - $pin}] dB)"
