@@ -117,9 +117,11 @@ margins and what was tried.
 model/klamp.va is a behavioural model of the whole amplifier for system
 simulation. Each stage is a bilateral two-port (y11, y12, y21 and y22, each a
 conductance and a capacitance fitted exactly at 23 GHz), stage 1 from rfin to c1
-and stage 2 from c1 to rfout. Each stage's transconductance current is limited by
-a tanh at that stage's bias current, and each stage carries a correlated pair of
-white noise sources from its own noise parameters at 23 GHz (NFmin, Rn and Yopt).
+and stage 2 from c1 to rfout. Each array's own current is limited by a tanh at its
+bias, and the excess is taken off the stage's output through the passives' current
+gain, since y21 itself holds the L-match's gain and would clip far too early. Each
+stage carries a correlated pair of white noise sources from its own noise
+parameters at 23 GHz (NFmin, Rn and Yopt).
 The model is continuous-time, so it compiles with OpenVAF and runs in ngspice
 through OSDI.
 
@@ -134,8 +136,9 @@ the model at each corner in one run:
 - Each stage's run holds the whole core from the leaves, cut at c1, with its own
   inductors placed from the parameters in spice/klamp.spice. The other stage keeps
   its bias and load but gets no signal. An `sp` analysis with `donoise` at 23 GHz
-  gives the stage's y-parameters and noise parameters, and a 0 V probe gives its
-  bias current.
+  gives the stage's y-parameters and noise parameters. A 0 V probe in the array's
+  emitter return gives its bias current, and two ac runs, one port driven at a
+  time, give the array's current against the input voltage.
 - The parameters go into a model card (klamp_card.spice in the run folder), the
   model is compiled, and the bench refuses a card whose cascade between 50 ohm
   ports has a pole in the right half-plane.
