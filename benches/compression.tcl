@@ -153,7 +153,12 @@ proc compression::point {curve} {
     if {$spread > $flatness_db} {
         error "the lowest $small_steps steps' gain spreads over [format %.3f $spread] dB, more than $flatness_db dB, so they are not small-signal"
     }
-    set small [mean $gains]
+    # The lowest steps already compress a little, by a drop that grows in
+    # proportion to input power, so the small-signal gain is their straight
+    # line in mW taken back to zero power.
+    set small [intercept [lmap row [lrange $sorted 0 $small_steps-1] {
+        list [expr {10 ** ([lindex $row 0] / 10.0)}] [lindex $row 1]
+    }]]
 
     set index 0
     foreach row $sorted {
@@ -179,12 +184,25 @@ proc compression::point {curve} {
         gain_db $small below [expr {$index - 1}] share $share]
 }
 
-proc compression::mean {values} {
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
+# Value at x = 0 of the least-squares line through points {x y}
+proc compression::intercept {points} {
+    set count [llength $points]
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
     }
-    return [expr {$sum / [llength $values]}]
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$count < 2 || $denominator <= 0} {
+        error "the small-signal gain needs two steps at different powers"
+    }
+    return [expr {($sy * $sxx - $sx * $sxy) / $denominator}]
 }
 
 # A figure at the compression point, from its values at the sorted steps
@@ -380,10 +398,12 @@ proc compression::summary {steps} {
     }
     foreach stage {stage1 stage2} {
         set values {}
+        set points {}
         foreach figures $sorted {
             lappend values [dict get $figures ${stage}_db]
+            lappend points [list [expr {10 ** ([dict get $figures pin_dbm] / 10.0)}] [dict get $figures ${stage}_db]]
         }
-        set small [mean [lrange $values 0 $small_steps-1]]
+        set small [intercept [lrange $points 0 $small_steps-1]]
         dict set summary ${stage}_drop_db [expr {$small - [at_point $point $values]}]
     }
     return $summary

@@ -8,6 +8,7 @@ namespace eval datasheet {
     variable configs {signoff/klamp.limits.toml signoff/klamp.toml}
     variable corners {tt slow_cold slow_hot fast_cold fast_hot}
     variable mixer_nf_db 12.0
+    variable command_sources {model/model.tcl model/klamp.va benches/compression.tcl}
 }
 
 # NUMBERS
@@ -277,6 +278,15 @@ proc datasheet::run_name {run} {
             lappend changed $input
         }
     }
+    # Sources that a command bench reads without signoff knowing
+    variable command_sources
+    set stamp [file mtime $path]
+    foreach input $command_sources {
+        set file [file join $root $input]
+        if {![file readable $file] || [file mtime $file] > $stamp} {
+            lappend changed $input
+        }
+    }
     set name "signoff run signoff/[dict get $report name].toml"
     return [list $name [dict get $report version] [dict get $report verdict] $changed]
 }
@@ -323,6 +333,9 @@ proc datasheet::row_table {run rows values} {
         }
         set cells [list $label [format_limit $row]]
         if {![dict exists $values $name]} {
+            if {![dict exists $row stretch] || [dict get $row stretch] ne "true"} {
+                error "binding row $name has no figure in the run"
+            }
             lappend cells "not in this run" "" "" "" "see below"
         } else {
             set sense [expr {[dict exists $row min] ? "min" : "max"}]
@@ -374,6 +387,9 @@ proc datasheet::main {} {
     variable run
     variable configs
     lassign [run_name $run] name version verdict changed
+    if {$verdict ni {PASS OPEN}} {
+        error "the run in $run ended in $verdict, so its figures are not a datasheet's"
+    }
     puts "Run: $name (signoff $version, verdict $verdict), folder $run"
     if {[llength $changed] > 0} {
         puts "Sources changed since the run: [join $changed {, }]"

@@ -761,12 +761,14 @@ proc model::compression_run {result folder celsius} {
     compression::write_curve [file join $folder model_p1db_curve.dat] $steps
     set curve {}
     set stage1 {}
+    set points {}
     foreach figures [compression::by_power $steps] {
         lappend curve [list [dict get $figures pin_dbm] [dict get $figures gain_db]]
         lappend stage1 [dict get $figures stage1_db]
+        lappend points [list [expr {10 ** ([dict get $figures pin_dbm] / 10.0)}] [dict get $figures stage1_db]]
     }
     set point [compression::point $curve]
-    set small [compression::mean [lrange $stage1 0 [expr {$compression::small_steps - 1}]]]
+    set small [compression::intercept [lrange $points 0 [expr {$compression::small_steps - 1}]]]
     return [dict create \
         model_p1db_in_dbm [dict get $point pin_dbm] \
         model_p1db_out_dbm [dict get $point pout_dbm] \

@@ -471,4 +471,12 @@ test p1db-1.4 {table: a run without the post script's log fails} -body {
 } -returnCodes error -match glob -result {no log *}
 
 file delete -force $scratch
+test compression-intercept {the small-signal gain is the lowest steps' line in mW taken to zero, in either order} -body {
+    list [compression::intercept {{1.0 10.0} {2.0 9.0} {3.0 8.0}}] [compression::intercept {{3.0 8.0} {1.0 10.0} {2.0 9.0}}]
+} -result {11.0 11.0}
+
+test compression-intercept-one-power {steps at one power give no line} -body {
+    compression::intercept {{1.0 10.0} {1.0 9.0}}
+} -returnCodes error -match glob -result {*two steps at different powers*}
+
 cleanupTests

@@ -22,11 +22,21 @@ proc write_file {path lines} {
 
 # A sign-off run folder: report.json over one source file, values.csv, and a
 # run folder a corner with cells.spice and the logs of sparam and noise.
+proc datasheet_read {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [string trimright $text]
+}
+
 proc run_folder {name values} {
     set project [file join $::scratch $name]
     set run [file join $project build signoff klamp]
     set source [write_file [file join $project spice klamp.spice] [list "* KLAMP"]]
     set digest [lindex [exec sha256sum $source] 0]
+    foreach input $datasheet::command_sources {
+        file mtime [write_file [file join $project $input] [list "# $input"]] [expr {[clock seconds] - 60}]
+    }
     write_file [file join $run report.json] [list \
         "{\"version\": \"1.6c\", \"name\": \"klamp\", \"verdict\": \"OPEN\"," \
         " \"inputs\": {\"benches/../spice/klamp.spice\": \"$digest\", \"build/klamp_core.gds\": \"0\"}}"]
@@ -147,6 +157,28 @@ test run-name {report.json names the run, and its sources are compared, build/ l
     write_file [file join [file dirname [file dirname [file dirname $run]]] spice klamp.spice] [list "* KLAMP, changed"]
     list $before [lindex [datasheet::run_name $run] 3]
 } -result {{{signoff run signoff/klamp.toml} 1.6c OPEN {}} spice/klamp.spice}
+
+test run-name-command-source {a source that only a command bench reads counts as changed once it is newer than the run} -body {
+    set run [run_folder command {}]
+    file mtime [file join [file dirname [file dirname [file dirname $run]]] model model.tcl] [expr {[clock seconds] + 60}]
+    lindex [datasheet::run_name $run] 3
+} -result model/model.tcl
+
+test run-failed {a run that ended in FAIL gives no datasheet tables} -body {
+    set run [run_folder failed {}]
+    set path [file join $run report.json]
+    write_file $path [list [string map {OPEN FAIL} [datasheet_read $path]]]
+    set datasheet::run $run
+    datasheet::main
+} -cleanup {
+    set datasheet::run build/signoff/klamp
+} -returnCodes error -match glob -result {*ended in FAIL*}
+
+test row-table-binding-missing {a binding row without a figure in the run fails} -body {
+    set run [run_folder binding {s21,tt,18.5,dB,configured}]
+    set rows [list {name nf figure noise.nf_max_db max 4.5 unit dB}]
+    datasheet::row_table $run $rows [datasheet::read_values [file join $run spec values.csv]]
+} -returnCodes error -result {binding row nf has no figure in the run}
 
 test run-not-signoff {a folder of signoff sim, without report.json, fails} -body {
     set run [run_folder simulated {}]

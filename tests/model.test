@@ -314,5 +314,88 @@ test model-va-tanh {stage 1's current follows g21 v for a small input and stops 
         [near -0.4 [lindex $values 1]] [near 0.4 [lindex $values 2]]
 } -result {3 1 1 1}
 
+# Stage 2 alone, driven at c1: its output current is h ibias tanh(a1 v / ibias)
+# with h = -2 and a1 = 50 mS, against 2 mA.
+test model-va-tanh-second {stage 2's current follows g21 v for a small input and stops at h ibias for a large one} -body {
+    set card [file join $scratch tanh_second_card.spice]
+    model::write_file $card [model::card \
+        [dict create g11 0.02 c11 0 g12 0 c12 0 g21 0 c21 0 g22 0 c22 0 ga1 1 ca1 0 gh 0 ch 0 \
+             ibias 1e-3 fmin 1 rn 0 gopt 0 bopt 0] \
+        [dict create g11 0 c11 0 g12 0 c12 0 g21 -0.1 c21 0 g22 0.01 c22 0 ga1 0.05 ca1 0 gh -2 ch 0 \
+             ibias 2e-3 fmin 1 rn 0 gopt 0 bopt 0]]
+    set deck [join [list "tanh limiting of stage 2" ".include $card" "nklamp rfin c1 rfout 0 klamp_card" \
+        "vin c1 0 dc 0" "rin rfin 0 50" ".control" "pre_osdi $osdi" "set numdgt=12" \
+        "foreach level 1e-3 1 -1" "alter vin dc = \$level" "op" "let out_v = v(rfout)" "echo \"out_v = \$&out_v\"" "end" ".endc" ".end"] \n]
+    set log [model::simulate $deck $scratch tanh_second]
+    set values [lmap line [split [model::read_file $log] \n] {
+        if {![regexp {^out_v = (\S+)} $line -> value]} continue
+        set value
+    }]
+    list [llength $values] [near [expr {4e-3 * tanh(0.025) / 0.01}] [lindex $values 0]] \
+        [near 0.4 [lindex $values 1]] [near -0.4 [lindex $values 2]]
+} -result {3 1 1 1}
+
+# Behind a noiseless, matched stage 1 of unit available gain (y21 = 40 mS
+# between 50 ohm on both sides), a 50 ohm source sees stage 2 at its optimum,
+# so the noise figure is stage 2's Fmin exactly.
+test model-va-noise-second {behind a noiseless stage 1 of unit available gain the noise figure is stage 2's Fmin} -body {
+    set quiet [dict create g11 0.02 c11 0 g12 0 c12 0 g21 0.04 c21 0 g22 0.02 c22 0 ga1 0.04 ca1 0 gh 1 ch 0 \
+        ibias 1 fmin 1 rn 0 gopt 0 bopt 0]
+    set noisy [dict create g11 0 c11 0 g12 0 c12 0 g21 0.04 c21 0 g22 0.02 c22 0 ga1 0.04 ca1 0 gh 1 ch 0 \
+        ibias 1 fmin 1.5 rn 20 gopt 0.02 bopt 0]
+    set path [file join $scratch second_noise_card.spice]
+    model::write_file $path [model::card $quiet $noisy "test card"]
+    set log [model::simulate [model::model_deck $path $osdi 27] $scratch second_noise]
+    set figures [model::port_figures [model::figures $log $model::twoport_names] 27]
+    near [expr {10 * log10(1.5)}] [dict get $figures nf_db] 1e-4
+} -result 1
+
+# A stage 1 of a1 = 25 mS limited at 1 mA, h = 4, behind a matched input and
+# ahead of a linear stage 2: its input 1 dB point follows from the tanh alone.
+# The reference is found here by a Fourier sum and bisection.
+proc tanh_ratio {amplitude} {
+    set count 4096
+    set sum 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set angle [expr {2 * acos(-1) * ($index + 0.5) / $count}]
+        set sum [expr {$sum + tanh($amplitude * sin($angle)) * sin($angle)}]
+    }
+    return [expr {2.0 * $sum / $count / $amplitude}]
+}
+
+test model-compression-tanh {the model's compression run finds the 1 dB point of a known tanh within 0.1 dB} -body {
+    set low 0.1
+    set high 5.0
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[tanh_ratio $middle] > 10 ** (-1 / 20.0)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    # device amplitude a1 v(rfin) = ibias x with v(rfin) half the EMF
+    set emf [expr {2.0 * $low * 1e-3 / 0.025}]
+    set expected [expr {10 * log10($emf ** 2 / (8 * 50.0) / 1e-3)}]
+
+    set first [dict create g11 0.02 c11 0 g12 0 c12 0 g21 0.1 c21 0 g22 0.02 c22 0 ga1 0.025 ca1 0 gh 4 ch 0 \
+        ibias 1e-3 fmin 1 rn 0 gopt 0 bopt 0]
+    set second [dict create g11 0 c11 0 g12 0 c12 0 g21 0.02 c21 0 g22 0 c22 0 ga1 0.02 ca1 0 gh 1 ch 0 \
+        ibias 1 fmin 1 rn 0 gopt 0 bopt 0]
+    set folder [file join $scratch compression]
+    file mkdir $folder
+    set card [file join $folder klamp_card.spice]
+    model::write_file $card [model::card $first $second "test card"]
+    set saved $model::compression_dbm
+    set model::compression_dbm {-40 -37 -34 -31 -28 -26 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14}
+    try {
+        set figures [model::compression_run [dict create card $card osdi $osdi] $folder 27]
+    } finally {
+        set model::compression_dbm $saved
+    }
+    list [near $expected [dict get $figures model_p1db_in_dbm] [expr {0.1 / abs($expected)}]] \
+        [expr {abs([dict get $figures model_gain_small_db] - 20 * log10(0.1 * 0.5 / 0.02 * 0.02 * 50 / 2 * 2))}] $expected
+} -match glob -result {1 * *}
+
 file delete -force $scratch
 cleanupTests
