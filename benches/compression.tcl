@@ -432,6 +432,9 @@ proc compression::read_curve {path} {
         }
         lappend curve [list [expr {double($pin)}] [expr {double($gain)}]]
     }
+    if {[llength $curve] == 0} {
+        error "$path holds no step"
+    }
     return $curve
 }
 

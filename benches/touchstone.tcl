@@ -74,6 +74,13 @@ proc touchstone::s21_db {row} {
     return [expr {10.0*log10($s21_re*$s21_re + $s21_im*$s21_im)}]
 }
 
+# |S| in dB of a row's parameter by its place: 0 S11, 1 S21, 2 S12, 3 S22
+proc touchstone::s_db {row place} {
+    set re [lindex $row [expr {1 + 2 * $place}]]
+    set im [lindex $row [expr {2 + 2 * $place}]]
+    return [expr {10.0*log10($re*$re + $im*$im)}]
+}
+
 # The file must hold the sweep exactly: points rows from first to last.
 proc touchstone::check {path} {
     variable points
@@ -91,20 +98,23 @@ proc touchstone::check {path} {
     return $rows
 }
 
-# S21 of the Touchstone file against the deck's own curve of the same run,
-# so that a column out of place or another sweep shows.
+# S21, S11 and S22 of the Touchstone file against the deck's own curves of
+# the same run, so that a column out of place or another sweep shows.
 proc touchstone::compare {path rows wide} {
     set columns [datasheet::read_columns $wide {frequency s21_wide s11_wide s22_wide k mu}]
     set frequencies [dict get $columns frequency]
     if {[llength $frequencies] != [llength $rows]} {
         error "$path has [llength $rows] frequencies and $wide [llength $frequencies]"
     }
-    foreach row $rows frequency $frequencies expected [dict get $columns s21_wide] {
+    foreach row $rows frequency $frequencies s21 [dict get $columns s21_wide] \
+            s11 [dict get $columns s11_wide] s22 [dict get $columns s22_wide] {
         if {abs([lindex $row 0] - $frequency) > 1e-6*$frequency} {
             error "$path has [lindex $row 0] Hz where $wide has $frequency Hz"
         }
-        if {abs([s21_db $row] - $expected) > 0.01} {
-            error "$path gives S21 [::format %.3f [s21_db $row]] dB at $frequency Hz, $wide [::format %.3f $expected] dB"
+        foreach name {S11 S21 S22} place {0 1 3} expected [list $s11 $s21 $s22] {
+            if {abs([s_db $row $place] - $expected) > 0.01} {
+                error "$path gives $name [::format %.3f [s_db $row $place]] dB at $frequency Hz, $wide [::format %.3f $expected] dB"
+            }
         }
     }
 }

@@ -362,9 +362,10 @@ The figures are at 23 GHz from the model bench of the run above. S11 agrees
 within 1.2 dB. Away from 23 GHz each admittance is a conductance and a
 capacitance, so the model does not follow the band's shape and must not be
 used for stability. Its compression is pessimistic, with an input P1dB of
--29.0 dBm against the transistors' -19.7 dBm at tt. At slow_hot its
-compression transient ran away from -26 dBm, so large-signal runs of the
-model are supported at tt alone.
+-29.0 dBm against the transistors' @P1DB@ dBm at tt. At slow_hot its
+compression transient ran away from -26 dBm, and at slow_cold a step at
+-22 dBm did not settle, so large-signal runs of the model are supported at
+tt alone.
 
 Cascade with a mixer
 --------------------

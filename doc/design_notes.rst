@@ -390,7 +390,7 @@ the whole amplifier. Each stage's y-parameters and noise parameters at
 23 GHz go into the card as conductances and capacitances. The cascade follows
 the transistors within 0.07 dB of S21, 1.2 dB of S11 and 0.002 dB of noise
 figure at the five corners (the model bench in ``signoff run
-signoff/klamp.toml``; the README gives the table).
+signoff/klamp.toml``, tabled in the README under Model).
 
 The first compression form put the tanh on each stage's whole y21 current at
 its bias. Stage 2's y21 from c1 to a shorted rfout holds the L-match's
@@ -424,9 +424,10 @@ Compression
 
 ``make p1db`` runs benches/p1db.sp from benches/p1db.toml at tt on the
 extracted core. A 23 GHz tone from 50 ohm is stepped in available power in
-one transient, each step held until the output power in its last window is
-within 0.02 dB of the window a quarter of the step earlier, since the drive
-moves both stages' bias through slow loops. benches/compression.tcl takes the
+one transient. Each step is held for 200 to 2000 periods, since the drive
+raises both stages' bias through slow loops, and the measurement fails a step
+whose output power in its last window differs by more than 0.02 dB from the
+window a quarter of the step earlier. benches/compression.tcl takes the
 fundamental by a DFT over whole periods and interpolates the 1 dB point. The
 run takes 42 minutes on one core, which keeps it out of CI.
 

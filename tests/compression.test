@@ -470,6 +470,14 @@ test p1db-1.4 {table: a run without the post script's log fails} -body {
     p1db::report $folder
 } -returnCodes error -match glob -result {no log *}
 
+test compression-curve-header-only {a curve file with its header alone fails} -body {
+    set path [file join $scratch header_only.dat]
+    set channel [open $path w]
+    puts $channel "pin_dbm pout_dbm gain_db"
+    close $channel
+    compression::read_curve $path
+} -returnCodes error -match glob -result {*holds no step}
+
 file delete -force $scratch
 test compression-intercept {the small-signal gain is the lowest steps' line in mW taken to zero, in either order} -body {
     list [compression::intercept {{1.0 10.0} {2.0 9.0} {3.0 8.0}}] [compression::intercept {{3.0 8.0} {1.0 10.0} {2.0 9.0}}]

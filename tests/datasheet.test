@@ -271,7 +271,7 @@ test touchstone-known {S21 of a Touchstone row in dB} -body {
     list [llength $comments] [llength $rows] [rounded [lmap row $rows {touchstone::s21_db $row}]]
 } -result {1 3 {-6.02 0.00 0.00}}
 
-test touchstone-compare {the file agrees with the deck's own S21} -body {
+test touchstone-compare {the file agrees with the deck's own S21, S11 and S22} -body {
     set path [file join $cases touchstone_known.s2p]
     lassign [touchstone::read $path] comments rows
     touchstone::compare $path $rows [file join $cases touchstone_wide.dat]
@@ -284,6 +284,13 @@ test touchstone-compare-other {S21 unlike the deck's fails} -body {
     lset rows 0 4 0.0
     touchstone::compare $path $rows [file join $cases touchstone_wide.dat]
 } -returnCodes error -match glob -result {*gives S21 0.000 dB at 1000000000.0 Hz*-6.021 dB}
+
+test touchstone-compare-swapped {S11 and S22 swapped in the file fail} -body {
+    set path [file join $cases touchstone_known.s2p]
+    lassign [touchstone::read $path] comments rows
+    set rows [lmap row $rows {list {*}[lrange $row 0 0] {*}[lrange $row 7 8] {*}[lrange $row 3 6] {*}[lrange $row 1 2]}]
+    touchstone::compare $path $rows [file join $cases touchstone_wide.dat]
+} -returnCodes error -match glob -result {*gives S11 -13.979 dB at 1000000000.0 Hz*-20.000 dB}
 
 test touchstone-count {a file with another number of frequencies fails the check} -body {
     touchstone::check [file join $cases touchstone_known.s2p]

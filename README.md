@@ -14,7 +14,8 @@ klamp_core, everything but the four inductors, is drawn by one Magic script from
 the kit's device cells, and every row below is judged on its C-only extraction
 with the lumped inductors outside it. A Verilog-A model, built from runs of each
 stage at the same corner, follows the transistors' S21 at 23 GHz within 0.07 dB at
-every corner. The datasheet for users of the IP is doc/datasheet.rst.
+every corner. The KLAMP datasheet, for users of the IP, is in doc/ beside the
+design notes and the design review.
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
 
@@ -176,7 +177,8 @@ Stage 2 compresses first. Stage 1's current swings by a third of its bias at the
 compression point, and its gain rises by 0.5 dB. The model's compression is
 pessimistic by 9.4 dB, since its tanh clips the array's current at the bias, while
 the HBT's current grows past its bias and the drive raises both stages' bias. The
-model's compression transient also ran away at slow_hot, so it is given at tt alone
+model's compression transient also ran away at slow_hot and did not settle at
+slow_cold, so it is given at tt alone
 (signoff/pending).
 
 ## Layout
@@ -272,6 +274,7 @@ listed in signoff/pending, and prints the list at the end. `SIGNOFF FAIL` or
 
 signoff/pending lists what is not judged in CI: row p1db, whose 42-minute run is
 left to `make p1db` (met at -19.68 dBm), and the model's compression transient, which
-is given at tt alone because it ran away at slow_hot. Every other row of the
+is given at tt alone because it ran away at slow_hot and did not settle at slow_cold.
+Every other row of the
 specification is built and met, and `signoff run signoff/klamp.toml` ends in
 `SIGNOFF PASS`.
