@@ -257,7 +257,7 @@ proc plots::compression {folder output} {
     set model [file join $folder model.dat]
     read_compression $transistors
     read_compression $model
-    set title "KLAMP compression at 23 GHz, tt, transistors (extracted core) and the Verilog-A model, from $folder"
+    set title "KLAMP compression at 23 GHz, tt, make p1db: transistors (extracted core) and the Verilog-A model"
 
     set script "$terminal\nset output \"$output\"\n"
     append script "set multiplot layout 1,2 title \"$title\"\n"

@@ -249,20 +249,21 @@ printed but gate nothing.
 Row model_s21 compares the Verilog-A model's S21 at 23 GHz with that of the
 transistors at the same corner, each from the model bench of the run. The
 compression row p1db is not part of the run, because its transient takes
-42 minutes. ``make p1db`` ran it at tt on the extracted core:
+42 minutes. ``make p1db`` ran it at tt on the extracted core, on the sources
+of commit 7b8fe56:
 
 ================================ ============ ============
 Figure (make p1db, tt)           Transistors  Model
 ================================ ============ ============
-Small-signal gain                18.89 dB     19.01 dB
-Input P1dB (stretch, -20 dBm)    -19.68 dBm   -29.04 dBm
-Output P1dB                      -1.79 dBm    -11.03 dBm
+Small-signal gain                18.91 dB     19.02 dB
+Input P1dB (stretch, -20 dBm)    -19.81 dBm   -29.07 dBm
+Output P1dB                      -1.90 dBm    -11.05 dBm
 ================================ ============ ============
 
-The transistors meet the stretch limit by 0.3 dB. Stage 2 compresses first,
-and stage 1's emitter current swings by 0.34 of its bias at that point. The
-model's compression is 9.4 dB pessimistic and is given at tt alone (see
-Model below).
+The transistors meet the stretch limit by 0.19 dB. Stage 2 compresses first. At that point c2 swings by
+0.35 V and dips to 0.77 V, and stage 1's emitter current swings by 0.33
+of its bias. The model's compression is pessimistic by 9.3 dB and is given at
+tt alone (see Model below).
 
 The supply rejection row is the greatest transfer from vdd to rfout from
 1 MHz to 1 GHz with both ports terminated. The kick rows come from a 5 ps
@@ -316,9 +317,8 @@ is below the 15 dB limit, so iref must not be lowered to save power.
 .. image:: klamp_compression.png
 
 Output power and gain at 23 GHz against input power at tt, from the
-transistors and from the Verilog-A model, with the -20 dBm input limit of
-the p1db stretch row marked. The figures are entered with the compression
-row above.
+transistors and from the Verilog-A model (``make p1db``), with the -20 dBm
+input limit of the p1db stretch row marked.
 
 .. image:: klamp_core_layout.png
 
@@ -362,7 +362,7 @@ The figures are at 23 GHz from the model bench of the run above. S11 agrees
 within 1.2 dB. Away from 23 GHz each admittance is a conductance and a
 capacitance, so the model does not follow the band's shape and must not be
 used for stability. Its compression is pessimistic, with an input P1dB of
--29.0 dBm against the transistors' @P1DB@ dBm at tt. At slow_hot its
+-29.1 dBm against the transistors' -19.8 dBm at tt. At slow_hot its
 compression transient ran away from -26 dBm, and at slow_cold a step at
 -22 dBm did not settle, so large-signal runs of the model are supported at
 tt alone.

@@ -411,7 +411,7 @@ and the excess is taken off port 2 through h = y21 / a1.
   input. A lag of 1 ps on the two current nodes, divided out of a1 and h at
   23 GHz, cures it. 0.1, 0.3 and 0.5 ps were not enough at tt.
 * **The model's compression is pessimistic.** At tt its input P1dB is
-  -29.0 dBm against the transistors' -19.7 dBm (``make p1db``). A tanh at the
+  -29.1 dBm against the transistors' -19.8 dBm (``make p1db``). A tanh at the
   bias clips the array's current symmetrically, while the HBT's current grows
   past its bias on the positive half and its mean rises. At slow_hot the
   model's transient still ran away from -26 dBm, and at slow_cold a step at
@@ -434,22 +434,35 @@ run takes 42 minutes on one core, which keeps it out of CI.
 ================================ ============
 Figure (make p1db, tt)           Value
 ================================ ============
-Small-signal gain                18.89 dB
-Input P1dB                       -19.68 dBm
-Output P1dB                      -1.79 dBm
+Small-signal gain                18.91 dB
+Input P1dB                       -19.81 dBm
+Output P1dB                      -1.90 dBm
 Stage 1 gain change at P1dB      +0.52 dB
 Stage 2 gain change at P1dB      -1.52 dB
-Stage 1 emitter swing over bias  0.34
-Least stage 1 emitter current    3.63 mA
+Stage 1 emitter swing over bias  0.33
+Least stage 1 emitter current    3.64 mA
 Least VCE of stage 1             1.03 V
 Least c2 voltage                 0.77 V
-c2 swing (fundamental)           0.36 V
-Model input P1dB                 -29.0 dBm
+c2 swing (fundamental)           0.35 V
+Model input P1dB                 -29.07 dBm
 ================================ ============
 
-Stage 2 compresses first, while stage 1 expands slightly. Stage 1's emitter
-current swings by a third of its bias at the compression point, so stage 1's
-4.8 mA is not what limits the stretch row. The row is met by 0.3 dB.
+Stage 2 compresses first. Its base swings about 73 mV peak at -20 dBm (a
+scratch run of the deck with v(xdut.b2) written) on an
+array without emitter degeneration. Stage 1 expands slightly, because its
+bias grows with the drive (4.79 mA small-signal, 5.28 mA at -20 dBm, scratch
+runs of the deck). Stage 1's emitter current swings by a third of its bias at
+the compression point, so stage 1's 4.8 mA is not what limits the stretch
+row. c2 stays clear of the rail up to -14 dBm.
+
+* **Short steps read the compression early.** With 120 periods a step the
+  bias had not caught up with the drive and P1dB came out at -21.0 dBm, and
+  900 periods gave -19.90 dBm. Steps from -24 dBm now hold 2000 periods.
+* **The mean of the lowest steps understated the small-signal gain.** At
+  -40, -38 and -36 dBm the gain is already 0.01 to 0.03 dB down, which moved
+  P1dB to -19.68 dBm. The small-signal gain is now the line through those
+  steps in mW taken to zero power, as a third-order drop grows in proportion
+  to input power. The row is met by 0.19 dB.
 
 Simulation time
 ---------------

@@ -110,9 +110,10 @@ First review
      - At 3 mA a stage, -20 dBm in asks for more swing at c2 than the rail
        allows.
      - medium (stretch)
-     - Stage 2 runs 5 mA. The transistors' input P1dB is -19.68 dBm at tt,
+     - Stage 2 runs 5 mA. The transistors' input P1dB is -19.81 dBm at tt,
        with stage 2 compressing first and stage 1's emitter current
-       swinging by 0.34 of its bias at that point.
+       swinging by 0.33 of its bias at that point. c2 swings by 0.35 V
+       and dips to 0.77 V, inside the rail.
      - row p1db by ``make p1db`` (42 minutes, outside CI), which also
        prints stage 1's swing
 

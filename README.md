@@ -82,7 +82,7 @@ compares the Verilog-A model with the transistors.
 | Kick, late envelope over peak (kick) | at most 0.01 | 0.0037 | 0.0038 | slow_cold |
 | Kick, envelope growth per window (kick_growth) | at most 1 | 0.90 | 0.91 | fast_cold |
 | Model S21 against the transistors at 23 GHz (model_s21) | within 0.5 dB | 0.06 dB | 0.07 dB | slow_cold |
-| Input P1dB (p1db, stretch, `make p1db`) | at least -20 dBm | -19.68 dBm | | |
+| Input P1dB (p1db, stretch, `make p1db`) | at least -20 dBm | -19.81 dBm | | |
 
 K and mu are the worse of two runs, one with ind_q15 as it is (Q = 15 at 23 GHz)
 and one with Q = 50 at 23 GHz, which stands in for a drawn spiral below the band.
@@ -168,14 +168,15 @@ the fundamental by a DFT over whole periods and finds the 1 dB point.
 
 | Figure (`make p1db`, tt, extracted core) | Transistors | Model |
 |---|---|---|
-| Small-signal gain | 18.89 dB | 19.01 dB |
-| Input P1dB | -19.68 dBm | -29.04 dBm |
-| Output P1dB | -1.79 dBm | -11.03 dBm |
-| Stage 1 emitter current swing over its bias, at P1dB | 0.34 | |
+| Small-signal gain | 18.91 dB | 19.02 dB |
+| Input P1dB | -19.81 dBm | -29.07 dBm |
+| Output P1dB | -1.90 dBm | -11.05 dBm |
+| Stage 1 emitter current swing over its bias, at P1dB | 0.33 | |
+| c2 swing and least c2 voltage, at P1dB | 0.35 V, 0.77 V | |
 
 Stage 2 compresses first. Stage 1's current swings by a third of its bias at the
 compression point, and its gain rises by 0.5 dB. The model's compression is
-pessimistic by 9.4 dB, since its tanh clips the array's current at the bias, while
+pessimistic by 9.3 dB, since its tanh clips the array's current at the bias, while
 the HBT's current grows past its bias and the drive raises both stages' bias. The
 model's compression transient also ran away at slow_hot and did not settle at
 slow_cold, so it is given at tt alone
@@ -273,7 +274,7 @@ listed in signoff/pending, and prints the list at the end. `SIGNOFF FAIL` or
 ## Open items
 
 signoff/pending lists what is not judged in CI: row p1db, whose 42-minute run is
-left to `make p1db` (met at -19.68 dBm), and the model's compression transient, which
+left to `make p1db` (met at -19.81 dBm), and the model's compression transient, which
 is given at tt alone because it ran away at slow_hot and did not settle at slow_cold.
 Every other row of the
 specification is built and met, and `signoff run signoff/klamp.toml` ends in
