@@ -75,8 +75,9 @@ crossings: netlist layout
 straps: netlist
 	tclsh benches/straps.tcl
 
-# The transistor run takes about 42 minutes; the model's runs in seconds.
-p1db: netlist layout model
+# The transistor run takes about 42 minutes; the model's runs in seconds, on
+# the card and OSDI file that the model bench leaves in its run folder.
+p1db: netlist layout
 	tclsh benches/p1db.tcl
 
 # DATASHEET

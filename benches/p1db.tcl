@@ -42,7 +42,8 @@ proc p1db::report {run} {
 }
 
 # The Verilog-A model's compression at the same corner: the model bench makes
-# the card, and the model is driven with the same steps of a 23 GHz tone.
+# the card and compiles the model, and model.tcl drives it with its own steps
+# of a 23 GHz tone, which start lower since the model compresses sooner.
 proc p1db::model_report {} {
     variable folder
     variable corner

@@ -395,11 +395,12 @@ signoff/klamp.toml``, tabled in the README under Model).
 The first compression form put the tanh on each stage's whole y21 current at
 its bias. Stage 2's y21 from c1 to a shorted rfout holds the L-match's
 current gain, 0.38 S against an array current of about 0.09 S per volt at
-c1, so the model was already 0.4 dB down at -40 dBm (tt). We now split each
-array's own emitter current from the two port voltages, with a probe in the
-stage run (Le's return for stage 1, and the array's emitters brought out of a
-copy of lna_second for stage 2). The tanh limits that current at its bias,
-and the excess is taken off port 2 through h = y21 / a1.
+c1, so the model was already 1.3 dB down at -40 dBm (tt, scratch run of the
+model bench). We now split each array's own emitter current from the two port
+voltages, with a probe in the stage run (Le's return for stage 1, and the
+array's emitters brought out of a copy of lna_second for stage 2). The tanh
+limits that current at its bias, and the excess is taken off port 2 through
+h = y21 / a1.
 
 * **The emitter current's share of the output voltage made the transient
   run away.** With a2 v2 in the limited current, a clipped stage lost that
