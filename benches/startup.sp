@@ -17,14 +17,19 @@ rload rfout 0 50
 xdut rfin rfout vdd 0 iref lb_in b1 e1 c1 c2 rail rail1 klamp_core
 xinductors lb_in b1 e1 c1 c2 rail rail1 0 klamp_inductors
 
-* COPY OF RD2
-* RD2 shunts L2 inside the core, where an extracted netlist has no device to
-* probe. A copy of the same size outside the core sees the same two node
-* voltages, and its current is read in vcopy. Keep it equal to RD2 in lna_second.
+* COPIES OF RD1 AND RD2
+* RD1 and RD2 shunt L1 and L2 inside the core, where an extracted netlist has
+* no device to probe. A copy of the same size outside the core sees the same
+* two node voltages, and its current is read in vcopy1 or vcopy2. Keep them
+* equal to RD1 in lna_input and RD2 in lna_second.
+ecopy_rail1 copy_rail1 0 rail1 0 1
+ecopy_c1 copy_c1 0 c1 0 1
+vcopy1 copy_rail1 copy_in1 0
+xcopy1 copy_in1 copy_c1 0 rppd w=4u l=1.86u m=1 b=0
 ecopy_rail copy_rail 0 rail 0 1
 ecopy_c2 copy_c2 0 c2 0 1
-vcopy copy_rail copy_in 0
-xcopy copy_in copy_c2 0 rppd w=2u l=8.24u m=1 b=0
+vcopy2 copy_rail copy_in2 0
+xcopy2 copy_in2 copy_c2 0 rppd w=2u l=8.24u m=1 b=0
 
 .control
 set num_threads=1
@@ -45,15 +50,16 @@ let rail = v(rail)
 let rail_v = rail[last]
 
 * STAGE CURRENTS
-* Stage 1 is its emitter current less its base current, both through an
-* inductor. Stage 2 is the current of L2 and that of RD2, under 1 %.
+* Each stage's collector current is that of its load inductor and its de-Q
+* resistor. QR1's emitter current also returns through Le, so the emitter
+* path would overstate stage 1.
 let c1 = v(c1)
 let c2 = v(c2)
-let emitter1 = i(l.xinductors.xle.l1)
-let base1 = i(l.xinductors.xlb.l1)
+let inductor1 = i(l.xinductors.xl1.l1)
+let shunt1 = i(vcopy1)
 let inductor2 = i(l.xinductors.xl2.l1)
-let shunt2 = i(vcopy)
-let ic1_ma = 1e3*(emitter1[last] - base1[last])
+let shunt2 = i(vcopy2)
+let ic1_ma = 1e3*(shunt1[last] - inductor1[last])
 let ic2_ma = 1e3*(shunt2[last] - inductor2[last])
 
 * COLLECTOR-EMITTER VOLTAGES

@@ -47,8 +47,8 @@ test array-count-reads {the counter finds a known array and refuses a missing ne
 } -result {2 1}
 
 
-# The startup bench reads RD2's current from a copy of it outside the core,
-# since an extracted core has no device to probe.
+# The startup bench reads the currents of RD1 and RD2 from copies of them
+# outside the core, since an extracted core has no device to probe.
 proc element_size {path name} {
     if {![file readable $path]} {
         error "no file $path"
@@ -67,8 +67,12 @@ proc element_size {path name} {
     error "no $name in $path"
 }
 
+test array-rd1-copy {the startup bench's copy of RD1 has RD1's size} -body {
+    expr {[element_size [file join $root benches startup.sp] xcopy1] eq [element_size [file join $root build lna_input.spice] XRD1]}
+} -result 1
+
 test array-rd2-copy {the startup bench's copy of RD2 has RD2's size} -body {
-    expr {[element_size [file join $root benches startup.sp] xcopy] eq [element_size [file join $root build lna_second.spice] XRD2]}
+    expr {[element_size [file join $root benches startup.sp] xcopy2] eq [element_size [file join $root build lna_second.spice] XRD2]}
 } -result 1
 
 test array-rd2-copy-missing {a missing element fails} -body {

@@ -9,9 +9,10 @@ C {iopin.sym} -560 -380 0 0 {name=p2 lab=lb_in}
 C {iopin.sym} -560 -340 0 0 {name=p3 lab=b2}
 C {iopin.sym} -560 -300 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -560 -260 0 0 {name=p5 lab=vss}
+C {iopin.sym} -560 -220 0 0 {name=p70 lab=e1}
 T {Bench iref = 0.657 mA (about 0.24 mA to QR1, 0.41 mA to QR2), fixed over temperature.
 vdd feeds only the cascode gate divider and the replica MCR.} -600 -560 0 0 0.25 0.25 {}
-T {Istage1 = 22 x 0.24 mA less the drop in Le, Istage2 = 12 x 0.42 mA.} -600 -510 0 0 0.25 0.25 {}
+T {Istage1 = 22 x 0.24 mA, Istage2 = 12 x 0.42 mA.} -600 -510 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -200 -620 0 0 {name=RS1
 w=2u
 l=2.9u
@@ -111,11 +112,12 @@ Nx=1
 }
 C {lab_pin.sym} -140 240 0 0 {name=p12 sig_type=std_logic lab=br1}
 C {lab_pin.sym} -100 210 0 1 {name=p13 sig_type=std_logic lab=cr1}
-C {lab_pin.sym} -100 270 0 1 {name=p14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -100 270 0 1 {name=p14 sig_type=std_logic lab=e1}
 C {lab_pin.sym} -100 240 0 1 {name=p15 sig_type=std_logic lab=vss}
 T {QR1: reference at the array density, ratio N1 : 1 = 22 : 1,
 collector at the array's VCE through MC1. RT1 and MT1 form
-the collector-base tie.} -260 300 0 0 0.2 0.2 {}
+the collector-base tie. Its emitter returns through e1 and Le
+with the array's, so Le's DC resistance drops out of the ratio.} -260 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 220 240 0 0 {name=RB1
 w=1u
 l=8.24u
