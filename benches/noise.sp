@@ -16,6 +16,15 @@ xdut rfin rfout vdd 0 iref klamp
 
 .control
 set num_threads=1
+
+* STRAPS AT THE CORE PINS
+* klamp_rc sets klamp_straps in its .spiceinit, so that its runs carry the
+* estimated strap resistance between each core pin and its inductor.
+if $?klamp_straps
+  alterparam straps=1
+  reset
+end
+
 noise v(rfout) vin lin 41 22e9 24e9
 setplot noise1
 * ngspice 45 takes a resistor's noise temperature as temp + 300.15 K whatever the

@@ -15,7 +15,9 @@ rload rfout 0 50
 * The core is placed here rather than through klamp, so that its inner nets
 * keep their schematic names on an extracted core too.
 xdut rfin rfout vdd 0 iref lb_in b1 e1 c1 c2 rail rail1 klamp_core
-xinductors lb_in b1 e1 c1 c2 rail rail1 0 klamp_inductors
+xinductors lb_in b1 e1 c1_load c2_load rail rail1 0 klamp_inductors
+vload1 c1_load c1 0
+vload2 c2_load c2 0
 
 * COPIES OF RD1 AND RD2
 * RD1 and RD2 shunt L1 and L2 inside the core, where an extracted netlist has
@@ -33,6 +35,15 @@ xcopy2 copy_in2 copy_c2 0 rppd w=2u l=8.24u m=1 b=0
 
 .control
 set num_threads=1
+
+* STRAPS AT THE CORE PINS
+* klamp_rc sets klamp_straps in its .spiceinit, so that its runs carry the
+* estimated strap resistance between each core pin and its inductor.
+if $?klamp_straps
+  alterparam straps=1
+  reset
+end
+
 * 400 us is some 25 time constants of the gate filter
 tran 0.1u 400u 0 0.5u
 
@@ -55,12 +66,12 @@ let rail_v = rail[last]
 * path would overstate stage 1.
 let c1 = v(c1)
 let c2 = v(c2)
-let inductor1 = i(l.xinductors.xl1.l1)
+let inductor1 = i(vload1)
 let shunt1 = i(vcopy1)
-let inductor2 = i(l.xinductors.xl2.l1)
+let inductor2 = i(vload2)
 let shunt2 = i(vcopy2)
-let ic1_ma = 1e3*(shunt1[last] - inductor1[last])
-let ic2_ma = 1e3*(shunt2[last] - inductor2[last])
+let ic1_ma = 1e3*(shunt1[last] + inductor1[last])
+let ic2_ma = 1e3*(shunt2[last] + inductor2[last])
 
 * COLLECTOR-EMITTER VOLTAGES
 let vce_array1 = c1 - v(e1)

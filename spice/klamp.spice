@@ -18,6 +18,13 @@
 .param iref_scale=1
 .param iref_bias={657u*iref_scale}
 
+* STRAPS AT THE CORE PINS
+* Hand estimates of the array straps that end at a core pin, which no
+* extraction carries. They sit between the pin and its inductor when straps
+* is 1, which the benches set for klamp_rc alone; elsewhere a micro-ohm stays.
+.param straps=0
+.param strap_b1=1.25 strap_e1=0.45 strap_c1=1.43 strap_c2=1.1
+
 * The inductors are a subcircuit of their own, so that a bench can place them
 * beside klamp_core and reach the core's inner ports.
 .subckt klamp_inductors lb_in b1 e1 c1 c2 rail rail1 vss
