@@ -16,7 +16,7 @@ xdut rfin rfout vdd 0 iref klamp
 .control
 set num_threads=1
 foreach q 10 15 20 30 40 50
-  alterparam ind_q15 q=$q
+  alterparam ind_spiral q=$q
   reset
   sp lin 237 1e9 60e9
   let delta = s_1_1*s_2_2 - s_1_2*s_2_1

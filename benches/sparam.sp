@@ -34,15 +34,16 @@ print s21_22_db s21_23_db s21_24_db s21_min_db
 print s11_22_db s11_23_db s11_24_db s11_max_db s22_max_db
 
 * STABILITY, Q = 15 AND 50 AT 23 GHZ
-* Q = 50 is the same series-R model with a third of the loss, standing in for
-* a drawn spiral, which beats the Q = 15 model well below the band. Vectors
-* stay in their plot, so the worst of the runs is carried in variables.
+* At Q = 50 the spirals keep their DC resistance and end branches but lose
+* most of their skin-effect loss, so that K and mu do not rest on the planned
+* Q. Vectors stay in their plot, so the worst of the runs is carried in
+* variables.
 set k_worst = 1e30
 set mu_worst = 1e30
 set wr_singlescale
 set wr_vecnames
 foreach q 15 50
-  alterparam ind_q15 q=$q
+  alterparam ind_spiral q=$q
   reset
   sp lin 237 1e9 60e9
   let delta = s_1_1*s_2_2 - s_1_2*s_2_1

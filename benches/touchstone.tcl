@@ -147,7 +147,7 @@ proc touchstone::write {run target corner command} {
     if {$netlist eq "extracted core"} {
         set netlist "extracted from the layout with capacitance only"
     }
-    puts $channel "! klamp_core $netlist, with the four lumped inductors of spice/klamp.spice (ind_q15, Q = 15 at 23 GHz)"
+    puts $channel "! klamp_core $netlist, with the four lumped inductors of spice/klamp.spice (ind_spiral, planned TopMetal2 spirals with Q = 15 at 23 GHz)"
     puts $channel "! port 1 rfin, port 2 rfout, 50 ohm reference, supply and bias of benches/sparam.sp"
     puts $channel "! written by make touchstone: $command"
     puts -nonewline $channel $text

@@ -546,16 +546,16 @@ proc model::stage_deck {stage header leaves caps} {
     lappend lines "xrail vdd rail rail1 0 lna_rail"
     lappend lines ""
     lappend lines "* INDUCTORS"
-    lappend lines "xlb lb_in b1 ind_q15 l={l_b}"
+    lappend lines "xlb lb_in b1 [spiral lb]"
     if {$stage == 1} {
         lappend lines "vemitter e1 emitter 0"
-        lappend lines "xle emitter 0 ind_q15 l={l_e}"
-        lappend lines "xl1 c1 rail1 ind_q15 l={l_1}"
-        lappend lines "xl2 c2 rail ind_q15 l={l_2}"
+        lappend lines "xle emitter 0 [spiral le]"
+        lappend lines "xl1 c1 rail1 [spiral l1]"
+        lappend lines "xl2 c2 rail [spiral l2]"
     } else {
-        lappend lines "xle e1 0 ind_q15 l={l_e}"
-        lappend lines "xl1 c1_other rail1 ind_q15 l={l_1}"
-        lappend lines "xl2 c2 rail ind_q15 l={l_2}"
+        lappend lines "xle e1 0 [spiral le]"
+        lappend lines "xl1 c1_other rail1 [spiral l1]"
+        lappend lines "xl2 c2 rail [spiral l2]"
     }
     lappend lines ""
     lappend lines "* PORTS"
@@ -575,6 +575,18 @@ proc model::stage_deck {stage header leaves caps} {
     lappend lines ""
     lappend lines [twoport_control vemitter [expr {$stage == 1 ? {rfin c1} : {c1 rfout}}]]
     return "[join $lines \n]\n"
+}
+
+# ind_spiral with one inductor's geometry parameters from spice/klamp.spice
+proc model::spiral {name} {
+    set fields [list ind_spiral]
+    foreach parameter {dout w s n} {
+        lappend fields "$parameter={${name}_$parameter}"
+    }
+    if {$name eq "le"} {
+        lappend fields "rdc={le_rdc}"
+    }
+    return [join $fields]
 }
 
 # A copy of lna_second whose array emitters leave by a pin of their own, so

@@ -1,5 +1,5 @@
 * KLAMP: the core with its four lumped inductors
-.include ind_q15.spice
+.include ind_spiral.spice
 
 * INDUCTORS
 * Tuned with both stages, the bias and the rail in place; the textbook input
@@ -7,10 +7,30 @@
 * Retuned for the drawn core, whose wiring capacitance pulls the c1 tank and
 * the input resonance down. The bare schematic therefore peaks higher and
 * matches worse (S11 near -8 dB at slow_hot) than the extracted core.
-.param l_b=251p   $ input match on the extracted core, S11 -18.8 dB at 22 GHz and -24.1 dB at 24 GHz (tt); more Lb worsens 22 GHz (-18.1 dB at 262 pH)
-.param l_e=95p    $ Re(Zin) near 50 ohm on the extracted core; ind_q15's DC resistance here also sets stage 1's current, so less would raise the power
-.param l_1=185p   $ c1 tank centres S21 on the extracted core (22 and 24 GHz within 0.9 dB of the 21 GHz peak at tt); smaller lowers the least K, 1.28 here (slow_cold, Q 50)
-.param l_2=200p   $ shunt L of the output match with COUT, c2 tank above the band; lower costs S21, higher tilts it down
+* Each is a planned square spiral on TopMetal2 (ind_spiral) whose current-sheet
+* L is the tuned value. The figures of the reasons are from the tuning runs,
+* which had a series R with Q = 15 at 23 GHz in place of the spirals. Spacing
+* is TopMetal2's least, 2 um; the wide-line spacing rule exempts inductors.
+* Beside each geometry: L, DC resistance, oxide capacitance at each end.
+
+* Lb 251 pH: input match on the extracted core, S11 -18.8 dB at 22 GHz and
+* -24.1 dB at 24 GHz (tt); more Lb worsens 22 GHz (-18.1 dB at 262 pH)
+.param lb_dout=96u lb_w=15u lb_s=2u lb_n=1.5   $ 250.7 pH, 0.32 ohm, 10.5 fF
+
+* Le 95 pH: Re(Zin) near 50 ohm on the extracted core. Its DC resistance sits
+* in stage 1's emitter and sets stage 1's current with it; le_rdc, when not
+* negative, replaces the geometry's figure for bias runs.
+.param le_dout=67u le_w=13u le_s=2u le_n=1   $ 94.9 pH, 0.18 ohm, 4.5 fF
+.param le_rdc=-1
+
+* L1 185 pH: c1 tank centres S21 on the extracted core (22 and 24 GHz within
+* 0.9 dB of the 21 GHz peak at tt); smaller lowers the least K, 1.28 then and
+* 1.25 with the spirals (slow_cold, Q 50)
+.param l1_dout=77u l1_w=13u l1_s=2u l1_n=1.5   $ 185.0 pH, 0.29 ohm, 7.1 fF
+
+* L2 200 pH: shunt L of the output match with COUT, c2 tank above the band;
+* lower costs S21, higher tilts it down
+.param l2_dout=80u l2_w=13u l2_s=2u l2_n=1.5   $ 199.8 pH, 0.30 ohm, 7.5 fF
 
 * BENCH REFERENCE
 * 0.24 mA for QR1 and 0.417 mA for QR2, the two arrays' current densities.
@@ -21,10 +41,10 @@
 * The inductors are a subcircuit of their own, so that a bench can place them
 * beside klamp_core and reach the core's inner ports.
 .subckt klamp_inductors lb_in b1 e1 c1 c2 rail rail1 vss
-xlb lb_in b1 ind_q15 l={l_b}
-xle e1 vss ind_q15 l={l_e}
-xl1 c1 rail1 ind_q15 l={l_1}
-xl2 c2 rail ind_q15 l={l_2}
+xlb lb_in b1 ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}
+xle e1 vss ind_spiral dout={le_dout} w={le_w} s={le_s} n={le_n} rdc={le_rdc}
+xl1 c1 rail1 ind_spiral dout={l1_dout} w={l1_w} s={l1_s} n={l1_n}
+xl2 c2 rail ind_spiral dout={l2_dout} w={l2_w} s={l2_s} n={l2_n}
 .ends klamp_inductors
 
 .subckt klamp rfin rfout vdd vss iref

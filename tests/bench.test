@@ -215,9 +215,10 @@ test missed-empty {an empty output is refused} -body {
 
 # THE Q = 50 RERUN REACHES THE INDUCTORS
 # alterparam on a missing subcircuit or parameter changes nothing and says
-# nothing, so the names that the sparam bench alters must exist.
-test sparam-alters-ind-q15 {ind_q15 takes q, its loss divides by q, and klamp's inductors are ind_q15} -body {
-    set channel [open [file join $root spice ind_q15.spice]]
+# nothing, so the names that the sparam bench alters must exist. It changes
+# the subcircuit's default, so no instance may set q of its own.
+test sparam-alters-ind-spiral {ind_spiral takes q, its loss follows q, and klamp's inductors are ind_spiral without q of their own} -body {
+    set channel [open [file join $root spice ind_spiral.spice]]
     set model [read $channel]
     close $channel
     set channel [open [file join $root spice klamp.spice]]
@@ -226,8 +227,10 @@ test sparam-alters-ind-q15 {ind_q15 takes q, its loss divides by q, and klamp's 
     set channel [open [file join $root benches sparam.sp]]
     set deck [read $channel]
     close $channel
-    list [regexp -line {^\.subckt ind_q15 a b .*\mq=} $model] [regexp -line {^R1 mid b \{[^\n]*/q\}} $model] \
-        [regexp -all -line {^x\S+ \S+ \S+ ind_q15 l=} $amplifier] [regexp -line {^foreach q 15 50$} $deck] [regexp -line {^\s*alterparam ind_q15 q=\$q$} $deck]
-} -result {1 1 4 1 1}
+    list [regexp -line {^\.subckt ind_spiral a b .*\mq=} $model] [regexp -line {^\.param rneed=\{[^\n]*\mq\M} $model] \
+        [regexp -line {^rskin1 \S+ \S+ \{scale\*} $model] \
+        [regexp -all -line {^x\S+ \S+ \S+ ind_spiral dout=} $amplifier] [regexp -all -line {^x\S+ \S+ \S+ ind_spiral .*\mq=} $amplifier] \
+        [regexp -line {^foreach q 15 50$} $deck] [regexp -line {^\s*alterparam ind_spiral q=\$q$} $deck]
+} -result {1 1 1 4 0 1 1}
 
 cleanupTests

@@ -2,12 +2,12 @@
 * of q), then 500 ohm to vss at rfout, so that the q = 15 run is the worse one
 .param iref_bias=10u
 
-.subckt ind_q15 a b l=100p q=15
+.subckt ind_spiral a b l=100p q=15
 r1 a b {0.1*q}
-.ends ind_q15
+.ends ind_spiral
 
 .subckt klamp rfin rfout vdd vss iref
-x1 rfin rfout ind_q15 l=0.5n
+x1 rfin rfout ind_spiral l=0.5n
 r1 rfout vss 500
 rbias iref vss 1k
 .ends klamp
