@@ -8,7 +8,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps p1db layout layout-plot model touchstone datasheet-plots datasheet-tables
+.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps p1db layout layout-plot model touchstone datasheet-plots datasheet-tables inductors
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -65,6 +65,9 @@ noiseparams: netlist layout
 
 test: netlist
 	tclsh tests/all.tcl
+
+inductors:
+	tclsh benches/inductors.tcl
 
 powersweep: netlist layout
 	tclsh benches/powersweep.tcl
