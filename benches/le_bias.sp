@@ -26,15 +26,18 @@ xcopy1 copy_in1 copy_c1 0 rppd w=4u l=1.86u m=1 b=0
 set num_threads=1
 
 * LE AT 0 AND 1 OHM
-foreach ohms 0 1
-  alterparam le_rdc=$ohms
-  reset
-  op
-  let ic1 = 1e3*(i(vload1) + i(vcopy1))
-  echo "ic1_le_${ohms}_ma = $&ic1"
-  set ic1_$ohms = "$&ic1"
-end
-let le_shift_pct = 100*abs($ic1_1 - $ic1_0)/$ic1_0
-print le_shift_pct
+alterparam le_rdc=0
+reset
+op
+let ic1_le0_ma = 1e3*(i(vload1) + i(vcopy1))
+set ic1_le0 = "$&ic1_le0_ma"
+print ic1_le0_ma
+
+alterparam le_rdc=1
+reset
+op
+let ic1_le1_ma = 1e3*(i(vload1) + i(vcopy1))
+let le_shift_pct = 100*abs(ic1_le1_ma - $ic1_le0)/$ic1_le0
+print ic1_le1_ma le_shift_pct
 .endc
 .end

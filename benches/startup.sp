@@ -76,7 +76,7 @@ let ic2_ma = 1e3*(shunt2[last] + inductor2[last])
 * COLLECTOR-EMITTER VOLTAGES
 let vce_array1 = c1 - v(e1)
 let vce_array2 = c2
-let vce_reference1 = v(xdut.xbias.cr1)
+let vce_reference1 = v(xdut.xbias.cr1) - v(e1)
 let vce_reference2 = v(xdut.xbias.cr2)
 let vce = vector(4)
 let vce[0] = vce_array1[last]

@@ -20,7 +20,7 @@ xdut rfin rfout vdd 0 iref klamp
 * RB2 and the MT2 tie and set the split of iref between the two mirrors.
 vbare rfin_bare 0 dc 0 ac 1 portnum 3 z0 50
 xinput rfin_bare lb_bare b1_bare e1_bare c1_bare c1_bare 0 lna_input
-xbias iref_bare lb_bare b2_bare vdd 0 lna_bias
+xbias iref_bare lb_bare b2_bare vdd 0 e1_bare lna_bias
 xsecond_bare 0 b2_bare c1_bare rfout_bare c1_bare 0 lna_second
 rout_bare rfout_bare 0 50
 xlb lb_bare b1_bare ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}

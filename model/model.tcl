@@ -542,7 +542,13 @@ proc model::stage_deck {stage header leaves caps} {
         lappend lines "xsecond c1 b2 c2 rfout rail 0 emitter lna_second_emitter"
         lappend lines "vemitter emitter 0 0"
     }
-    lappend lines "xbias iref lb_in b2 vdd 0 lna_bias"
+    # QR1's emitter joins e1 on Le's side of the stage-1 probe, which then
+    # reads the array alone
+    if {$stage == 1} {
+        lappend lines "xbias iref lb_in b2 vdd 0 emitter lna_bias"
+    } else {
+        lappend lines "xbias iref lb_in b2 vdd 0 e1 lna_bias"
+    }
     lappend lines "xrail vdd rail rail1 0 lna_rail"
     lappend lines ""
     lappend lines "* INDUCTORS"

@@ -17,9 +17,9 @@
 * -24.1 dB at 24 GHz (tt); more Lb worsens 22 GHz (-18.1 dB at 262 pH)
 .param lb_dout=96u lb_w=15u lb_s=2u lb_n=1.5   $ 250.7 pH, 0.32 ohm, 10.5 fF
 
-* Le 95 pH: Re(Zin) near 50 ohm on the extracted core. Its DC resistance sits
-* in stage 1's emitter and sets stage 1's current with it; le_rdc, when not
-* negative, replaces the geometry's figure for bias runs.
+* Le 95 pH: Re(Zin) near 50 ohm on the extracted core. Its DC resistance
+* drops out of stage 1's bias, since QR1's emitter returns through it too;
+* le_rdc, when not negative, replaces the geometry's figure (le_bias bench).
 .param le_dout=67u le_w=13u le_s=2u le_n=1   $ 94.9 pH, 0.18 ohm, 4.5 fF
 .param le_rdc=-1
 
@@ -48,10 +48,14 @@
 * The inductors are a subcircuit of their own, so that a bench can place them
 * beside klamp_core and reach the core's inner ports.
 .subckt klamp_inductors lb_in b1 e1 c1 c2 rail rail1 vss
-xlb lb_in b1 ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}
-xle e1 vss ind_spiral dout={le_dout} w={le_w} s={le_s} n={le_n} rdc={le_rdc}
-xl1 c1 rail1 ind_spiral dout={l1_dout} w={l1_w} s={l1_s} n={l1_n}
-xl2 c2 rail ind_spiral dout={l2_dout} w={l2_w} s={l2_s} n={l2_n}
+xlb lb_in b1_strap ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}
+xle e1_strap vss ind_spiral dout={le_dout} w={le_w} s={le_s} n={le_n} rdc={le_rdc}
+xl1 c1_strap rail1 ind_spiral dout={l1_dout} w={l1_w} s={l1_s} n={l1_n}
+xl2 c2_strap rail ind_spiral dout={l2_dout} w={l2_w} s={l2_s} n={l2_n}
+rstrap_b1 b1_strap b1 {1e-6 + straps*strap_b1}
+rstrap_e1 e1 e1_strap {1e-6 + straps*strap_e1}
+rstrap_c1 c1 c1_strap {1e-6 + straps*strap_c1}
+rstrap_c2 c2 c2_strap {1e-6 + straps*strap_c2}
 .ends klamp_inductors
 
 .subckt klamp rfin rfout vdd vss iref

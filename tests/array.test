@@ -71,6 +71,10 @@ test array-rd1-copy {the startup bench's copy of RD1 has RD1's size} -body {
     expr {[element_size [file join $root benches startup.sp] xcopy1] eq [element_size [file join $root build lna_input.spice] XRD1]}
 } -result 1
 
+test array-rd1-copy-le-bias {the le_bias bench's copy of RD1 has RD1's size} -body {
+    expr {[element_size [file join $root benches le_bias.sp] xcopy1] eq [element_size [file join $root build lna_input.spice] XRD1]}
+} -result 1
+
 test array-rd2-copy {the startup bench's copy of RD2 has RD2's size} -body {
     expr {[element_size [file join $root benches startup.sp] xcopy2] eq [element_size [file join $root build lna_second.spice] XRD2]}
 } -result 1
