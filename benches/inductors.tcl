@@ -23,7 +23,7 @@ proc inductors::placed {text} {
             set inside 1
         } elseif {[regexp {^\.ends} $line]} {
             set inside 0
-        } elseif {$inside && [regexp {^x(\w+) \S+ \S+ (\S.*)$} $line -> name instance]} {
+        } elseif {$inside && [regexp {^x(\w+) \S+ \S+ \S+ (\S.*)$} $line -> name instance]} {
             dict set placed [string tolower $name] [string trim $instance]
         }
     }
@@ -37,7 +37,7 @@ proc inductors::placed {text} {
 
 # DECK
 
-# One port an inductor, end b grounded, fed 1 A at DC and 1 A in the ac run,
+# One port an inductor, end b and the substrate grounded, fed 1 A at DC and 1 A in the ac run,
 # so v(a) is the DC resistance and then the impedance. The ac run steps 1 GHz
 # from 1 to 40 GHz, so a whole number of GHz has a fixed index.
 proc inductors::deck {include instances} {
@@ -46,7 +46,7 @@ proc inductors::deck {include instances} {
     lappend lines ".include $include"
     lappend lines ""
     dict for {name instance} $instances {
-        lappend lines "x$name p$name 0 $instance"
+        lappend lines "x$name p$name 0 0 $instance"
         lappend lines "i$name 0 p$name dc 1 ac 1"
     }
     lappend lines ""

@@ -23,8 +23,8 @@ xinput rfin_bare lb_bare b1_bare e1_bare c1_bare c1_bare 0 lna_input
 xbias iref_bare lb_bare b2_bare vdd 0 e1_bare lna_bias
 xsecond_bare 0 b2_bare c1_bare rfout_bare c1_bare 0 lna_second
 rout_bare rfout_bare 0 50
-xlb lb_bare b1_bare ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}
-xle e1_bare 0 ind_spiral dout={le_dout} w={le_w} s={le_s} n={le_n} rdc={le_rdc}
+xlb lb_bare b1_bare 0 ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}
+xle e1_bare 0 0 ind_spiral dout={le_dout} w={le_w} s={le_s} n={le_n} rdc={le_rdc}
 vcollector c1_bare 0 1.13
 
 .control

@@ -552,16 +552,16 @@ proc model::stage_deck {stage header leaves caps} {
     lappend lines "xrail vdd rail rail1 0 lna_rail"
     lappend lines ""
     lappend lines "* INDUCTORS"
-    lappend lines "xlb lb_in b1 [spiral lb]"
+    lappend lines "xlb lb_in b1 0 [spiral lb]"
     if {$stage == 1} {
         lappend lines "vemitter e1 emitter 0"
-        lappend lines "xle emitter 0 [spiral le]"
-        lappend lines "xl1 c1 rail1 [spiral l1]"
-        lappend lines "xl2 c2 rail [spiral l2]"
+        lappend lines "xle emitter 0 0 [spiral le]"
+        lappend lines "xl1 c1 rail1 0 [spiral l1]"
+        lappend lines "xl2 c2 rail 0 [spiral l2]"
     } else {
-        lappend lines "xle e1 0 [spiral le]"
-        lappend lines "xl1 c1_other rail1 [spiral l1]"
-        lappend lines "xl2 c2 rail [spiral l2]"
+        lappend lines "xle e1 0 0 [spiral le]"
+        lappend lines "xl1 c1_other rail1 0 [spiral l1]"
+        lappend lines "xl2 c2 rail 0 [spiral l2]"
     }
     lappend lines ""
     lappend lines "* PORTS"

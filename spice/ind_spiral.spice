@@ -1,6 +1,6 @@
 * Square spiral on TopMetal2, lumped, with Q = q at 23 GHz
 
-.subckt ind_spiral a b dout=100u w=10u s=2u n=1.5 rdc=-1 q=15
+.subckt ind_spiral a b sub dout=100u w=10u s=2u n=1.5 rdc=-1 q=15
 
 * GEOMETRY
 .param din={dout - 2*n*w - 2*(n - 1)*s}
@@ -63,7 +63,6 @@
 .param scale={max((rneed - r0)/runit, -r0/(7.9*rgeo))}
 
 * ELEMENTS
-* The substrate returns to node 0, which every bench ties to vss.
 lmain a n1 {lsheet - scale*xunit/omega}
 rwire n1 n2 {r0}
 rskin1 n2 n3 {scale*ra1}
@@ -71,7 +70,7 @@ lskin1 n2 n3 {scale*ra1/6.28318531e10}
 rskin2 n3 b {scale*ra2}
 lskin2 n3 b {scale*ra2/2.51327412e11}
 coxa a suba {cend}
-rsuba suba 0 {rsub}
+rsuba suba sub {rsub}
 coxb b subb {cend}
-rsubb subb 0 {rsub}
+rsubb subb sub {rsub}
 .ends ind_spiral

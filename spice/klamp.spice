@@ -48,10 +48,10 @@
 * The inductors are a subcircuit of their own, so that a bench can place them
 * beside klamp_core and reach the core's inner ports.
 .subckt klamp_inductors lb_in b1 e1 c1 c2 rail rail1 vss
-xlb lb_in b1_strap ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}
-xle e1_strap vss ind_spiral dout={le_dout} w={le_w} s={le_s} n={le_n} rdc={le_rdc}
-xl1 c1_strap rail1 ind_spiral dout={l1_dout} w={l1_w} s={l1_s} n={l1_n}
-xl2 c2_strap rail ind_spiral dout={l2_dout} w={l2_w} s={l2_s} n={l2_n}
+xlb lb_in b1_strap vss ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}
+xle e1_strap vss vss ind_spiral dout={le_dout} w={le_w} s={le_s} n={le_n} rdc={le_rdc}
+xl1 c1_strap rail1 vss ind_spiral dout={l1_dout} w={l1_w} s={l1_s} n={l1_n}
+xl2 c2_strap rail vss ind_spiral dout={l2_dout} w={l2_w} s={l2_s} n={l2_n}
 rstrap_b1 b1_strap b1 {1e-6 + straps*strap_b1}
 rstrap_e1 e1 e1_strap {1e-6 + straps*strap_e1}
 rstrap_c1 c1 c1_strap {1e-6 + straps*strap_c1}

@@ -227,9 +227,9 @@ test sparam-alters-ind-spiral {ind_spiral takes q, its loss follows q, and klamp
     set channel [open [file join $root benches sparam.sp]]
     set deck [read $channel]
     close $channel
-    list [regexp -line {^\.subckt ind_spiral a b .*\mq=} $model] [regexp -line {^\.param rneed=\{[^\n]*\mq\M} $model] \
+    list [regexp -line {^\.subckt ind_spiral a b sub .*\mq=} $model] [regexp -line {^\.param rneed=\{[^\n]*\mq\M} $model] \
         [regexp -line {^rskin1 \S+ \S+ \{scale\*} $model] \
-        [regexp -all -line {^x\S+ \S+ \S+ ind_spiral dout=} $amplifier] [regexp -all -line {^x\S+ \S+ \S+ ind_spiral .*\mq=} $amplifier] \
+        [regexp -all -line {^x\S+ \S+ \S+ \S+ ind_spiral dout=} $amplifier] [regexp -all -line {^x\S+ \S+ \S+ \S+ ind_spiral .*\mq=} $amplifier] \
         [regexp -line {^foreach q 15 50$} $deck] [regexp -line {^\s*alterparam ind_spiral q=\$q$} $deck]
 } -result {1 1 1 4 0 1 1}
 
