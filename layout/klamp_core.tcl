@@ -193,23 +193,24 @@ set x_cin 14
 set y_cin [expr {$YR + 30}]
 set C12 [cell lna_second XC12]
 set CL1 [cell lna_rail XCL1]
-set y_cl1 [expr {max($YR + 20, $YR - 14 + [mim_l $C12] + 6)}]
+set y_c12 [expr {$YR - 16.3}]
+set y_cl1 [expr {max($YR + 20, $y_c12 + [mim_l $C12] + 6)}]
 set Yr0 [expr {max($y_cin + [mim_l $CIN] + 4, $y_cl1 + [mim_l $CL1] + 19)}]   ;# rail strap
 set Yr1 [expr {$Yr0 + 16}]
 
-set x_riser 8                                ;# b1 riser
-set x1 [expr {$x_riser + 10}]
+set x_riser 6                                ;# b1 riser
+set x1 [expr {$x_riser + 12}]
 set x1_last [expr {$x1 + ($n1 - 1) * $P}]
 set x_qr1 [expr {$x1_last + 2 * $P}]
 set x_c12 [expr {$x_qr1 + 11}]
 set RS2 [cell lna_second XRS2]
 set x_rs2 [expr {$x_c12 + [mim_w $C12] + 4}]
 set CF2 [cell lna_second XCF2]
-set x_cf2 [expr {$x_rs2 + [wide $RS2] + 4}]
+set x_rb2 [expr {$x_rs2 + [wide $RS2] + 0.6}]
+set x_cf2 [expr {$x_rs2 + [wide $RS2] + 2.8}]
 set x2 [expr {$x_cf2 + [mim_w $CF2] + 8.2}]
 set x2_last [expr {$x2 + ($n2 - 1) * $P}]
-set x_rb2 [expr {$x2_last + 6.5}]
-set x_qr2 [expr {$x2_last + 3 * $P}]
+set x_qr2 [expr {$x2_last + 2 * $P}]
 set COUT [cell lna_second XCOUT]
 set x_cout [expr {$x_qr2 + 8}]
 
@@ -275,7 +276,7 @@ rect m7 [expr {$x2_last - 0.5}] [expr {$Yv1 - 1}] [expr {$x2_last + 3.5}] $YR
 # vss strap to the bias tracks.
 set crossings {}                             ;# x of every line across the vss strap
 set above {}                                 ;# net and x of the drops from the arrays
-proc reference {x y collector base} {
+proc reference {x y collector base emitter} {
     global Yv0 Yv1 crossings above track
     set collector_track $track($collector)
     set base_track $track($base)
@@ -292,14 +293,24 @@ proc reference {x y collector base} {
     r m2 -0.9 [expr {$base_track - $y}] 0.9 -1.5
     s 2 3 -0.9 [expr {$base_track - $y}] 0.9 [expr {$base_track - $y + 1}]
 
-    r m2 0.9 -0.5 4.5 0.5
-    r m2 3.7 [expr {$Yv0 + 5 - $y}] 4.5 0.5
-    s 2 5 3.7 [expr {$Yv0 + 5.1 - $y}] 4.5 [expr {$Yv1 - 2 - $y}]
-    lappend crossings [expr {$x - 4.1}] $x [expr {$x + 4.1}]
+    lappend crossings [expr {$x - 4.1}] $x
     lappend above $collector [expr {$x - 4.5}] $base [expr {$x - 0.9}]
+
+    # QR1 returns through e1 with its array, so its mirror ratio sees the
+    # drop of this stack; the pad is wide to keep it near 0.3 ohm.
+    if {$emitter eq "vss"} {
+        r m2 0.9 -0.5 4.5 0.5
+        r m2 3.7 [expr {$Yv0 + 5 - $y}] 4.5 0.5
+        s 2 5 3.7 [expr {$Yv0 + 5.1 - $y}] 4.5 [expr {$Yv1 - 2 - $y}]
+        lappend crossings [expr {$x + 4.1}]
+    } else {
+        r m2 0.9 -0.7 2.6 0.7
+        s 2 7 2.0 -4.8 8.0 0.8
+    }
 }
-reference $x_qr1 $YR cr1 br1
-reference $x_qr2 $YR cr2 br2
+reference $x_qr1 $YR cr1 br1 e1
+reference $x_qr2 $YR cr2 br2 vss
+rect m7 [expr {$x1_last + 2.5}] [expr {$YR - 1.5}] [expr {$x_qr1 + 8}] [expr {$YR + 1.5}]
 
 # INPUT
 place $CIN $x_cin $y_cin
@@ -314,10 +325,11 @@ set RB1 [cell lna_bias XRB1]
 set x_rb1 3.6
 set y_rb1 [expr {$YR + 16}]
 
-rect m5 3.5 [expr {$YR + 20}] [expr {$x_cin + 1}] [expr {$y_cin + 0.5}]
-stack 5 7 5.5 [expr {$YR + 20.5}] 9.5 [expr {$YR + 25.5}]
-rect m7 0 [expr {$YR + 20.5}] 9.5 [expr {$YR + 25.5}]
-pin lb_in 6 0 [expr {$YR + 20.5}] 4 [expr {$YR + 25.5}]
+set x_lb [expr {$x_cin + [mim_w $CIN] - 2}]
+rect m5 3.5 [expr {$YR + 20}] [expr {$x_lb + 2}] [expr {$y_cin + 0.5}]
+stack 5 7 5 [expr {$YR + 20.5}] $x_lb [expr {$YR + 27.5}]
+rect m7 0 [expr {$YR + 20.5}] $x_lb [expr {$YR + 27.5}]
+pin lb_in 6 0 [expr {$YR + 20.5}] 4 [expr {$YR + 27.5}]
 place $RB1 $x_rb1 $y_rb1
 set top_pin [pin_top $RB1]
 at $x_rb1 $y_rb1
@@ -331,38 +343,63 @@ lappend crossings [expr {$x_rb1 + 0.5}]
 lappend above t1 $x_rb1
 
 # b1: TopMetal1 riser from the base strap, out on TopMetal2
-rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x_riser + 4.5}] [expr {$YR + 13}]
+rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x1 - 4.5}] [expr {$YR + 13}]
 rect m6 $x_riser [expr {$YR - 5.9}] [expr {$x1 - 1.5}] [expr {$YR - 2.9}]
-rect m7 0 [expr {$YR + 8.5}] [expr {$x_riser + 4.5}] [expr {$YR + 12.5}]
-rect via6 [expr {$x_riser + 0.25}] [expr {$YR + 8.5}] [expr {$x_riser + 4.25}] [expr {$YR + 12.5}]
-pin b1 7 0 [expr {$YR + 8.5}] 4 [expr {$YR + 12.5}]
+rect m7 0 [expr {$YR + 6}] [expr {$x1 - 4.5}] [expr {$YR + 13}]
+rect via6 [expr {$x_riser + 0.6}] [expr {$YR + 6.5}] [expr {$x1 - 5}] [expr {$YR + 12.5}]
+pin b1 7 0 [expr {$YR + 6}] 4 [expr {$YR + 13}]
 
 # e1: the stage-1 emitter strap runs on to the edge
+rect m7 0 [expr {$YR - 3.5}] [expr {$x1 - 2.5}] [expr {$YR + 3.5}]
 rect m7 0 [expr {$YR - 1.5}] $x1 [expr {$YR + 1.5}]
-pin e1 8 0 [expr {$YR - 1.5}] 4 [expr {$YR + 1.5}]
+pin e1 8 0 [expr {$YR - 3.5}] 4 [expr {$YR + 3.5}]
 
 # INTERSTAGE
 # C12 top plate joins the c1 strap, which runs over QR1
-place $C12 $x_c12 [expr {$YR - 14}]
+place $C12 $x_c12 $y_c12
 rect m6 [expr {$x1_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_c12 + 3}] [expr {$YR + 5.9}]
 
-set y_rs2 [expr {$YR - 10}]
+# RS2 across its full width: b2s down to a Metal5 bridge from the C12 bottom
+# plate, b2 up to the TopMetal1 base bus of stage 2
+set y_rs2 [expr {$YR - 12}]
 place $RS2 $x_rs2 $y_rs2
-set rs2_top [pin_top $RS2]
+set w [wide $RS2]
 at $x_rs2 $y_rs2
-r m1 0.02 -2.5 3.0 -0.07
-s 1 5 0.2 -2.4 2.8 -1.0
-r m5 [expr {$x_c12 + [mim_w $C12] - $x_rs2}] -2.5 2.9 -0.9
-r m1 [expr {[wide $RS2] - 3.2}] $rs2_top [expr {[wide $RS2] - 0.2}] [expr {$rs2_top + 2.4}]
-s 1 5 [expr {[wide $RS2] - 3.0}] [expr {$rs2_top + 0.6}] [expr {[wide $RS2] - 0.4}] [expr {$rs2_top + 2.2}]
-r m5 [expr {[wide $RS2] - 3.1}] [expr {$rs2_top + 0.5}] [expr {$x_cf2 - $x_rs2}] [expr {$rs2_top + 2.3}]
+r m1 0.02 -5.3 [expr {$w - 0.2}] -0.07
+s 1 5 0.2 -5.2 [expr {$w - 0.4}] -0.9
+r m5 [expr {$x_c12 + [mim_w $C12] - $x_rs2}] -5.3 [expr {$w - 0.3}] -0.8
+set rs2_top [pin_top $RS2]
+r m1 0.02 $rs2_top [expr {$w - 0.2}] [expr {$rs2_top + 5.6}]
+s 1 6 0.2 [expr {$rs2_top + 0.5}] [expr {$w - 0.4}] [expr {$YR - 6.1 - $y_rs2}]
+rect m6 [expr {$x_rs2 - 0.15}] [expr {$YR - 5.9}] $x2 [expr {$YR - 2.9}]
 
-# CF2 bottom plate is b2: Metal5 on to a TopVia1 under the stage-2 base strap
-set y_cf2 [expr {$YR - 13}]
+# The resistance extraction hangs every stage-2 base on the start node of
+# this net, and a label makes that node here, where RS2 enters.
+box values [expr {$x_rs2 + 2}] [expr {$YR - 5.9}] [expr {$x_rs2 + 8}] [expr {$YR - 2.9}]
+label b2 c m6
+
+# RB2 beside RS2, its own resistor between the bias and the base node
+set RB2 [cell lna_bias XRB2]
+set y_rb2 [expr {$YR - 15.5}]
+place $RB2 $x_rb2 $y_rb2
+set top_pin [pin_top $RB2]
+at $x_rb2 $y_rb2
+r m1 0.02 $top_pin 0.98 [expr {$top_pin + 1.4}]
+s 1 6 0.1 [expr {$top_pin + 0.1}] 0.9 [expr {$top_pin + 1.3}]
+r m1 0.02 -1.9 0.98 -0.13
+s 1 2 0.1 -1.8 0.9 -0.5
+r m2 0.0 [expr {$track(t2) - $y_rb2}] 1.0 -0.5
+s 2 3 0.0 [expr {$track(t2) - $y_rb2}] 1.0 [expr {$track(t2) - $y_rb2 + 1}]
+lappend crossings [expr {$x_rb2 + 0.5}]
+lappend above t2 $x_rb2
+rect m6 [expr {$x_rs2 - 0.15}] [expr {$YR - 7.0}] [expr {$x_rb2 + 1.25}] [expr {$YR - 2.9}]
+
+# CF2 above the bus, its bottom plate down onto it through a TopVia1 row
+set y_cf2 [expr {$YR - 1.2}]
 place $CF2 $x_cf2 $y_cf2
-rect m5 [expr {$x_cf2 + [mim_w $CF2]}] [expr {$YR - 5.5}] [expr {$x2 - 1.7}] [expr {$YR - 3.3}]
-rect m6 [expr {$x2 - 6.5}] [expr {$YR - 5.9}] $x2 [expr {$YR - 2.9}]
-rect via5 [expr {$x2 - 6.0}] [expr {$YR - 5.4}] [expr {$x2 - 1.8}] [expr {$YR - 3.4}]
+set w [mim_w $CF2]
+rect m5 [expr {$x_cf2 - 0.6}] [expr {$YR - 5.9}] [expr {$x_cf2 + $w + 0.6}] $y_cf2
+stack 5 6 [expr {$x_cf2 + 0.5}] [expr {$YR - 5.55}] [expr {$x_cf2 + $w - 0.5}] [expr {$YR - 3.25}]
 
 # RF2 from the CF2 top plate (fb2) up and over to the c2 strap
 set RF2 [cell lna_second XRF2]
@@ -371,30 +408,13 @@ set y_rf2 [expr {$y_cf2 + [mim_l $CF2] + 4.2}]
 place $RF2 $x_rf2 $y_rf2
 set rf2_top [pin_top $RF2]
 at $x_rf2 $y_rf2
-r m1 0.02 -2.6 1.98 -0.13
-s 1 6 0.1 -2.4 1.9 -0.3
-r m6 -0.25 [expr {$y_cf2 + [mim_l $CF2] - 3 - $y_rf2}] 2.25 -2.0
-r m1 0.02 $rf2_top 1.98 [expr {$rf2_top + 2.2}]
-s 1 6 0.1 [expr {$rf2_top + 0.2}] 1.9 [expr {$rf2_top + 2.1}]
-r m6 -0.25 [expr {$rf2_top - 0.15}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 2.45}]
-r m6 [expr {$x2 - 1.5 - $x_rf2}] [expr {$YR + 5 - $y_rf2}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 2.45}]
-
-# RB2 at the end of the stage-2 base strap
-set RB2 [cell lna_bias XRB2]
-set y_rb2 [expr {$YR - 14}]
-place $RB2 $x_rb2 $y_rb2
-set top_pin [pin_top $RB2]
-at $x_rb2 $y_rb2
-r m1 0.02 $top_pin 0.98 [expr {$top_pin + 1.6}]
-s 1 6 0.1 [expr {$top_pin + 0.2}] 0.9 [expr {$top_pin + 1.5}]
-r m6 -0.5 [expr {$top_pin - 0.4}] 1.5 [expr {$top_pin + 1.85}]
-r m1 0.02 -1.9 0.98 -0.13
-s 1 2 0.1 -1.8 0.9 -0.5
-r m2 0.0 [expr {$track(t2) - $y_rb2}] 1.0 -0.5
-s 2 3 0.0 [expr {$track(t2) - $y_rb2}] 1.0 [expr {$track(t2) - $y_rb2 + 1}]
-lappend crossings [expr {$x_rb2 + 0.5}]
-lappend above t2 $x_rb2
-rect m6 [expr {$x2_last + 1.5}] [expr {$YR - 5.9}] [expr {$x_rb2 + 1.5}] [expr {$YR - 2.9}]
+r m1 -1.6 -3.1 3.6 -0.13
+s 1 6 -1.5 -3.0 3.5 -0.5
+r m6 -1.85 [expr {$y_cf2 + [mim_l $CF2] - 3 - $y_rf2}] 3.85 -2.0
+r m1 -1.6 $rf2_top 3.6 [expr {$rf2_top + 3.2}]
+s 1 6 -1.5 [expr {$rf2_top + 0.4}] 3.5 [expr {$rf2_top + 3.1}]
+r m6 -1.85 [expr {$rf2_top + 0.05}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 3.45}]
+r m6 [expr {$x2 - 3.5 - $x_rf2}] [expr {$YR + 5 - $y_rf2}] [expr {$x2 + 1.5 - $x_rf2}] [expr {$rf2_top + 3.45}]
 
 # RD2 from the c2 strap up to the rail strap
 set RD2 [cell lna_second XRD2]
