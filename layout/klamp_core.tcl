@@ -436,8 +436,12 @@ place $COUT $x_cout [expr {$YR - 2}]
 set w [mim_w $COUT]
 rect m6 [expr {$x2_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_cout + 3}] [expr {$YR + 5.9}]
 set x_out [expr {$x_cout + $w}]
-rect m5 $x_out $YR [expr {$x_out + 6.6}] [expr {$YR + 4.1}]
-stack 5 7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] [expr {$x_out + 6.5}] [expr {$YR + 4}]
+rect m5 $x_out [expr {$YR - 2.1}] [expr {$x_out + 7.1}] [expr {$YR + 3.6}]
+stack 5 7 [expr {$x_out + 2.2}] [expr {$YR - 2}] [expr {$x_out + 7}] [expr {$YR + 3.5}]
+
+# c2 up from the COUT top plate to a TopMetal2 line out to the pin
+rect m6 [expr {$x_cout + 0.3}] [expr {$YR + 2.9}] [expr {$x_out - 0.3}] [expr {$YR + 13.5}]
+rect via6 [expr {$x_cout + 0.8}] [expr {$YR + 9}] [expr {$x_out - 0.8}] [expr {$YR + 13}]
 
 # ROUT under the rfout tab, its foot on the vss strap
 set ROUT [cell lna_second XROUT]
@@ -454,12 +458,14 @@ s 1 5 0.2 -1.4 1.8 -0.3
 r m5 0.1 [expr {$Yv1 - 1 - $y_rout}] 1.9 -0.3
 
 # L1 GROUP
-# c1 rises beside C12 straight to its pin; RD1, RISO and CL1 make rail1 next
-# to it. The rail strap starts right of them, so neither crosses it.
+# c1 rises beside C12 straight to its pin on both top metals; RD1, RISO and
+# CL1 make rail1 next to it. The rail strap starts right of them, so neither
+# crosses it.
 set xa [expr {$x_c12 - 6}]
 set y_max [expr {$Yr1 + 6}]
-rect m6 [expr {$xa - 3}] [expr {$YR + 5}] [expr {$xa + 3}] $y_max
-rect via6 [expr {$xa - 2.5}] [expr {$y_max - 4.5}] [expr {$xa + 2.5}] [expr {$y_max - 0.5}]
+rect m6 [expr {$xa - 5}] [expr {$YR + 2.9}] [expr {$xa + 3}] $y_max
+rect m7 [expr {$xa - 5}] [expr {$YR + 8}] [expr {$xa + 3}] $y_max
+rect via6 [expr {$xa - 4.5}] [expr {$YR + 8.5}] [expr {$xa + 2.5}] [expr {$y_max - 0.5}]
 
 set RD1 [cell lna_input XRD1]
 set x_rd1 [expr {$xa + 5}]
@@ -469,20 +475,25 @@ rect m1 [expr {$xa + 0.3}] [expr {$y_rd1 - 2.1}] [expr {$x_rd1 + [wide $RD1] - 0
 stack 1 6 [expr {$xa + 0.4}] [expr {$y_rd1 - 2.0}] [expr {$xa + 2.6}] [expr {$y_rd1 - 0.3}]
 set rd1_top [expr {$y_rd1 + [pin_top $RD1]}]
 
+# RISO right of the rail1 riser, each end stacked across its full width: the
+# top into the rail strap, the foot onto rail1
 set RISO [cell lna_rail XRISO]
 set x_iso [expr {$xa + 12}]
+set x_res [expr {$x_iso + 5.8}]
 set y_iso [expr {$Yr0 - 8}]
-place $RISO $x_iso $y_iso
+place $RISO $x_res $y_iso
+set w [wide $RISO]
 set iso_top [expr {$y_iso + [pin_top $RISO]}]
-rect m1 [expr {$x_iso + 5.9}] $iso_top [expr {$x_iso + [wide $RISO] - 0.2}] [expr {$Yr0 + 1.5}]
-stack 1 6 [expr {$x_iso + 6.2}] [expr {$Yr0 + 0.3}] [expr {$x_iso + 9.8}] [expr {$Yr0 + 1.4}]
+rect m1 [expr {$x_res + 0.02}] $iso_top [expr {$x_res + $w - 0.02}] [expr {$Yr0 + 3}]
+stack 1 6 [expr {$x_res + 0.2}] [expr {$iso_top + 0.5}] [expr {$x_res + $w - 0.2}] [expr {$Yr0 + 2.6}]
 
 # rail1: RD1's top, RISO's foot and the CL1 plate, then up to its pin
 rect m1 [expr {$x_rd1 + 0.02}] $rd1_top [expr {$x_iso + 6}] [expr {$rd1_top + 0.5}]
-rect m1 [expr {$x_iso + 0.02}] $rd1_top [expr {$x_iso + [wide $RISO] - 0.2}] [expr {$y_iso - 0.07}]
-stack 1 6 [expr {$x_iso + 0.85}] [expr {$rd1_top + 0.3}] [expr {$x_iso + 5.6}] [expr {$y_iso - 1.0}]
-rect m6 [expr {$x_iso + 0.5}] $rd1_top [expr {$x_iso + 3.5}] $y_max
-rect via6 [expr {$x_iso + 0.5}] [expr {$y_max - 4.5}] [expr {$x_iso + 3.5}] [expr {$y_max - 0.5}]
+rect m1 [expr {$x_iso + 0.02}] $rd1_top [expr {$x_res + $w - 0.02}] [expr {$y_iso - 0.07}]
+stack 1 6 [expr {$x_iso + 0.85}] [expr {$rd1_top + 0.3}] [expr {$x_res + $w - 0.2}] [expr {$y_iso - 1.0}]
+rect m6 [expr {$x_iso + 0.5}] $rd1_top [expr {$x_iso + 3.9}] $y_max
+rect m7 [expr {$x_iso + 0.5}] $y_iso [expr {$x_iso + 3.5}] $y_max
+rect via6 [expr {$x_iso + 1}] [expr {$y_iso + 0.5}] [expr {$x_iso + 3}] [expr {$y_max - 0.5}]
 
 place $CL1 $x_c12 $y_cl1
 rect m6 [expr {$x_iso + 0.5}] [expr {$y_cl1 + [mim_l $CL1] - 3}] [expr {$x_iso + 5.95}] [expr {$rd1_top}]
@@ -874,15 +885,16 @@ foreach net $nets {
 }
 
 # EDGES AND STRAPS
-set x_max [expr {max($x_out + 15, $x_rowA_end + 8, $x_ct2 + [mim_w $CT2] + 8)}]
+set x_max [expr {max($x_out + 20, $x_rowA_end + 8, $x_ct2 + [mim_w $CT2] + 8)}]
+set x_up [expr {$x_max - 10}]                ;# rail riser
 
 # vss strap and substrate ties; its TopMetal1 stops short of the rail riser
 rect m5 0 $Yv0 $x_max $Yv1
-rect m6 0 $Yv0 [expr {$x_max - 7.7}] $Yv1
+rect m6 0 $Yv0 [expr {$x_up - 1.7}] $Yv1
 rect m7 0 $Yv0 $x_max $Yv1
-rect via5 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 8.5}] [expr {$Yv1 - 0.5}]
-rect via6 0.5 [expr {$Yv0 + 5}] [expr {$x_max - 8.5}] [expr {$Yv1 - 0.5}]
-for {set x 8} {$x < $x_max - 12} {set x [expr {$x + 20}]} {
+rect via5 0.5 [expr {$Yv0 + 5}] [expr {$x_up - 2.5}] [expr {$Yv1 - 0.5}]
+rect via6 0.5 [expr {$Yv0 + 5}] [expr {$x_up - 2.5}] [expr {$Yv1 - 0.5}]
+for {set x 8} {$x < $x_up - 6} {set x [expr {$x + 20}]} {
     set clear 1
     foreach c $crossings {
         if {abs($c - $x - 2.5) < 6} {set clear 0}
@@ -891,25 +903,29 @@ for {set x 8} {$x < $x_max - 12} {set x [expr {$x + 20}]} {
 }
 pin vss 4 0 $Yv0 4 $Yv1
 
-# rail strap on the top edge, and its riser down the right edge to row A
-set x_rail [expr {$x_iso + 5.5}]
+# rail strap on the top edge, and its riser down the right edge to row A.
+# The riser carries both stages' current, so TopMetal2 doubles it wherever
+# the vss, rfout and c2 lines leave it room.
+set x_rail [expr {$x_iso + 5.6}]
 rect m6 $x_rail $Yr0 $x_max $Yr1
 rect m7 $x_rail $Yr0 $x_max $Yr1
 rect via6 [expr {$x_rail + 0.5}] [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
-rect m6 [expr {$x_max - 6}] [expr {$yA + 10}] $x_max $Yr1
+rect m6 $x_up [expr {$yA + 10}] $x_max $Yr1
 rect m6 [expr {[lindex $x_cd end] + [mim_w [lindex $CD end]] - 2}] [expr {$yA + 10}] $x_max [expr {$yA + 20}]
+foreach {low high} [list [expr {$yA + 10}] [expr {$Yv0 - 2}] [expr {$Yv1 + 2}] [expr {$YR - 4}] [expr {$YR + 15.5}] $Yr0] {
+    rect m7 $x_up $low $x_max $high
+    rect via6 [expr {$x_up + 0.5}] [expr {$low + 0.5}] [expr {$x_max - 0.5}] [expr {$high - 0.5}]
+}
 
 # rfout, c2 and rail at the right edge, rail on its riser
-rect m7 [expr {$x_out + 2.5}] [expr {$YR + 0.1}] $x_max [expr {$YR + 4}]
-pin rfout 2 [expr {$x_max - 4}] [expr {$YR + 0.1}] $x_max [expr {$YR + 4}]
-rect via6 [expr {$x_out - 4}] [expr {$YR + 8}] [expr {$x_out - 1}] [expr {$YR + 12}]
-rect m7 [expr {$x_out - 4}] [expr {$YR + 8}] $x_max [expr {$YR + 12}]
-pin c2 10 [expr {$x_max - 4}] [expr {$YR + 8}] $x_max [expr {$YR + 12}]
-stack 6 7 [expr {$x_max - 5.5}] [expr {$YR + 16}] [expr {$x_max - 0.5}] [expr {$YR + 20}]
+rect m7 [expr {$x_out + 2.2}] [expr {$YR - 2}] $x_max [expr {$YR + 3.5}]
+pin rfout 2 [expr {$x_max - 4}] [expr {$YR - 2}] $x_max [expr {$YR + 3.5}]
+rect m7 [expr {$x_cout + 0.3}] [expr {$YR + 8.5}] $x_max [expr {$YR + 13.5}]
+pin c2 10 [expr {$x_max - 4}] [expr {$YR + 8.5}] $x_max [expr {$YR + 13.5}]
 pin rail 11 [expr {$x_max - 4}] [expr {$YR + 16}] $x_max [expr {$YR + 20}]
 
 # c1 and rail1 on the top edge
-pin c1 9 [expr {$xa - 3}] [expr {$y_max - 5}] [expr {$xa + 3}] $y_max
+pin c1 9 [expr {$xa - 5}] [expr {$y_max - 5}] [expr {$xa + 3}] $y_max
 pin rail1 12 [expr {$x_iso + 0.5}] [expr {$y_max - 5}] [expr {$x_iso + 3.5}] $y_max
 
 # A device added to a leaf needs a place in this script; stop rather than
