@@ -371,6 +371,7 @@ r m5 [expr {$x_c12 + [mim_w $C12] - $x_rs2}] -5.3 [expr {$w - 0.3}] -0.8
 set rs2_top [pin_top $RS2]
 r m1 0.02 $rs2_top [expr {$w - 0.2}] [expr {$rs2_top + 5.6}]
 s 1 6 0.2 [expr {$rs2_top + 0.5}] [expr {$w - 0.4}] [expr {$YR - 6.1 - $y_rs2}]
+rect m6 [expr {$x_rs2 - 0.15}] [expr {$YR - 11}] [expr {$x2 - 1.5}] [expr {$YR - 2.9}]
 rect m6 [expr {$x_rs2 - 0.15}] [expr {$YR - 5.9}] $x2 [expr {$YR - 2.9}]
 
 # The resistance extraction hangs every stage-2 base on the start node of
@@ -437,7 +438,6 @@ set w [mim_w $COUT]
 rect m6 [expr {$x2_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_cout + 3}] [expr {$YR + 5.9}]
 set x_out [expr {$x_cout + $w}]
 rect m5 $x_out [expr {$YR - 2.1}] [expr {$x_out + 7.1}] [expr {$YR + 3.6}]
-stack 5 7 [expr {$x_out + 2.2}] [expr {$YR - 2}] [expr {$x_out + 7}] [expr {$YR + 3.5}]
 
 # c2 up from the COUT top plate to a TopMetal2 line out to the pin
 rect m6 [expr {$x_cout + 0.3}] [expr {$YR + 2.9}] [expr {$x_out - 0.3}] [expr {$YR + 13.5}]
@@ -918,6 +918,7 @@ foreach {low high} [list [expr {$yA + 10}] [expr {$Yv0 - 2}] [expr {$Yv1 + 2}] [
 }
 
 # rfout, c2 and rail at the right edge, rail on its riser
+stack 5 7 [expr {$x_out + 2.2}] [expr {$YR - 2}] [expr {$x_up - 2}] [expr {$YR + 3.5}]
 rect m7 [expr {$x_out + 2.2}] [expr {$YR - 2}] $x_max [expr {$YR + 3.5}]
 pin rfout 2 [expr {$x_max - 4}] [expr {$YR - 2}] $x_max [expr {$YR + 3.5}]
 rect m7 [expr {$x_cout + 0.3}] [expr {$YR + 8.5}] $x_max [expr {$YR + 13.5}]
