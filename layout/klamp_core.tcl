@@ -26,6 +26,24 @@ proc stack {low high x1 y1 x2 y2} {
     }
 }
 
+# The resistance extraction lumps a via region into one node, so a long
+# strap gets its vias in pieces of at most 8 um and keeps its length.
+proc vias {layer x1 y1 x2 y2} {
+    set along [expr {$x2 - $x1 >= $y2 - $y1}]
+    set start [expr {$along ? $x1 : $y1}]
+    set stop [expr {$along ? $x2 : $y2}]
+    set count [expr {max(1, int(ceil(($stop - $start + 2) / 10.0)))}]
+    set piece [expr {($stop - $start + 2) / $count - 2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set a [expr {$start + $k * ($piece + 2)}]
+        if {$along} {
+            rect $layer $a $y1 [expr {$a + $piece}] $y2
+        } else {
+            rect $layer $x1 $a $x2 [expr {$a + $piece}]
+        }
+    }
+}
+
 # relative to the origin set by `at`
 proc at {x y} {
     set ::ox $x
@@ -437,7 +455,7 @@ place $COUT $x_cout [expr {$YR - 2}]
 set w [mim_w $COUT]
 rect m6 [expr {$x2_last + 1.5}] [expr {$YR + 2.9}] [expr {$x_cout + 3}] [expr {$YR + 5.9}]
 set x_out [expr {$x_cout + $w}]
-rect m5 $x_out [expr {$YR - 2.1}] [expr {$x_out + 7.1}] [expr {$YR + 3.6}]
+rect m5 $x_out [expr {$YR - 4.1}] [expr {$x_out + 8.3}] [expr {$YR + 3.6}]
 
 # c2 up from the COUT top plate to a TopMetal2 line out to the pin
 rect m6 [expr {$x_cout + 0.3}] [expr {$YR + 2.9}] [expr {$x_out - 0.3}] [expr {$YR + 13.5}]
@@ -465,7 +483,7 @@ set xa [expr {$x_c12 - 6}]
 set y_max [expr {$Yr1 + 6}]
 rect m6 [expr {$xa - 5}] [expr {$YR + 2.9}] [expr {$xa + 3}] $y_max
 rect m7 [expr {$xa - 5}] [expr {$YR + 8}] [expr {$xa + 3}] $y_max
-rect via6 [expr {$xa - 4.5}] [expr {$YR + 8.5}] [expr {$xa + 2.5}] [expr {$y_max - 0.5}]
+vias via6 [expr {$xa - 4.5}] [expr {$YR + 8.5}] [expr {$xa + 2.5}] [expr {$y_max - 0.5}]
 
 set RD1 [cell lna_input XRD1]
 set x_rd1 [expr {$xa + 5}]
@@ -493,7 +511,7 @@ rect m1 [expr {$x_iso + 0.02}] $rd1_top [expr {$x_res + $w - 0.02}] [expr {$y_is
 stack 1 6 [expr {$x_iso + 0.85}] [expr {$rd1_top + 0.3}] [expr {$x_res + $w - 0.2}] [expr {$y_iso - 1.0}]
 rect m6 [expr {$x_iso + 0.5}] $rd1_top [expr {$x_iso + 3.9}] $y_max
 rect m7 [expr {$x_iso + 0.5}] $y_iso [expr {$x_iso + 3.5}] $y_max
-rect via6 [expr {$x_iso + 1}] [expr {$y_iso + 0.5}] [expr {$x_iso + 3}] [expr {$y_max - 0.5}]
+vias via6 [expr {$x_iso + 1}] [expr {$y_iso + 0.5}] [expr {$x_iso + 3}] [expr {$y_max - 0.5}]
 
 place $CL1 $x_c12 $y_cl1
 rect m6 [expr {$x_iso + 0.5}] [expr {$y_cl1 + [mim_l $CL1] - 3}] [expr {$x_iso + 5.95}] [expr {$rd1_top}]
@@ -909,18 +927,18 @@ pin vss 4 0 $Yv0 4 $Yv1
 set x_rail [expr {$x_iso + 5.6}]
 rect m6 $x_rail $Yr0 $x_max $Yr1
 rect m7 $x_rail $Yr0 $x_max $Yr1
-rect via6 [expr {$x_rail + 0.5}] [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
+vias via6 [expr {$x_rail + 0.5}] [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
 rect m6 $x_up [expr {$yA + 10}] $x_max $Yr1
 rect m6 [expr {[lindex $x_cd end] + [mim_w [lindex $CD end]] - 2}] [expr {$yA + 10}] $x_max [expr {$yA + 20}]
-foreach {low high} [list [expr {$yA + 10}] [expr {$Yv0 - 2}] [expr {$Yv1 + 2}] [expr {$YR - 4}] [expr {$YR + 15.5}] $Yr0] {
+foreach {low high} [list [expr {$yA + 10}] [expr {$Yv0 - 2}] [expr {$Yv1 + 2}] [expr {$YR - 6}] [expr {$YR + 15.5}] $Yr0] {
     rect m7 $x_up $low $x_max $high
-    rect via6 [expr {$x_up + 0.5}] [expr {$low + 0.5}] [expr {$x_max - 0.5}] [expr {$high - 0.5}]
+    vias via6 [expr {$x_up + 0.5}] [expr {$low + 0.5}] [expr {$x_max - 0.5}] [expr {$high - 0.5}]
 }
 
 # rfout, c2 and rail at the right edge, rail on its riser
-stack 5 7 [expr {$x_out + 2.2}] [expr {$YR - 2}] [expr {$x_up - 2}] [expr {$YR + 3.5}]
-rect m7 [expr {$x_out + 2.2}] [expr {$YR - 2}] $x_max [expr {$YR + 3.5}]
-pin rfout 2 [expr {$x_max - 4}] [expr {$YR - 2}] $x_max [expr {$YR + 3.5}]
+stack 5 7 [expr {$x_out + 2.2}] [expr {$YR - 4}] [expr {$x_out + 8.2}] [expr {$YR + 3.5}]
+rect m7 [expr {$x_out + 2.2}] [expr {$YR - 4}] $x_max [expr {$YR + 3.5}]
+pin rfout 2 [expr {$x_max - 4}] [expr {$YR - 4}] $x_max [expr {$YR + 3.5}]
 rect m7 [expr {$x_cout + 0.3}] [expr {$YR + 8.5}] $x_max [expr {$YR + 13.5}]
 pin c2 10 [expr {$x_max - 4}] [expr {$YR + 8.5}] $x_max [expr {$YR + 13.5}]
 pin rail 11 [expr {$x_max - 4}] [expr {$YR + 16}] $x_max [expr {$YR + 20}]
