@@ -13,13 +13,13 @@ namespace eval straps {
     #
     #   block       net  devices          terminal   ohms   working
     variable table {
-        lna_input   b1   XQ1              base       1.25   {TopMetal1, 18 x 69 sq}
-        lna_input   e1   XQ1              emitter    0.45   {TopMetal2, 11 x 41 sq}
-        lna_input   c1   XQ1              collector  0.83   {TopMetal1, 18 x 46 sq}
-        klamp_core  c1   {xinput xsecond} any        0.60   {TopMetal1, 18 x 33 sq, c1 strap to the L1 pin}
-        lna_second  b2   XQ2              base       1.4    {TopMetal1, 18 x 78 sq}
+        lna_input   b1   XQ1              base       0.99   {TopMetal1, 18 x 55 sq: strap 17, stubs 29, riser and pin vias 9}
+        lna_input   e1   XQ1              emitter    0.42   {TopMetal2, 11 x 38 sq: strap 17, stubs 19, pin tab 2}
+        lna_input   c1   XQ1              collector  0.83   {TopMetal1, 18 x 46 sq: strap 17, stubs 29}
+        klamp_core  c1   {xinput xsecond} any        0.16   {TopMetal1, 18 x 9 sq, c1 strap to the L1 pin on both top metals}
+        lna_second  b2   XQ2              base       1.22   {TopMetal1, 18 x 68 sq: strap 9, stubs 54, bus from RS2 5}
         lna_second  vss  XQ2              emitter    0.23   {TopMetal2, 11 x 21 sq}
-        lna_second  c2   XQ2              collector  1.1    {TopMetal1, 18 x 61 sq}
+        lna_second  c2   XQ2              collector  1.26   {TopMetal1, 18 x 70 sq: strap 9, stubs 54, link to COUT 7}
     }
 
     variable sources {

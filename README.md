@@ -108,10 +108,11 @@ which a lossless input network cannot change (design notes, Noise and power matc
 
 C-only extraction carries no wire resistance, so the extracted S21 overstates the
 drawn core. `make straps` puts hand estimates of the array straps' resistance into
-copies of the leaves (schematic), where they cost 1.0 dB of S21 and 0.3 dB of noise
-figure at tt and slow_hot. Taken together, the drawn core's least S21 at slow_hot
-would be about 15.1 dB, and under mismatch about 15.0 dB. The design notes give the
-margins and what was tried.
+copies of the leaves (schematic), where they cost 0.9 dB of S21 and 0.2 to 0.3 dB
+of noise figure at tt and slow_hot for the present layout. The resistance
+extraction leaves these straps out too (Layout, Wire resistance), so on the
+present layout the least S21 at slow_hot would be about 15.4 dB less 0.8 dB, some
+14.5 dB. The design notes give the margins and what was tried.
 
 ## Model
 
@@ -191,71 +192,80 @@ every device variant to build/layout/devices.gds, with a table of their sizes an
 pins. layout/klamp_core.tcl places them with Magic and writes build/klamp_core.gds,
 so a leaf resized on the schematic needs no layout edit unless a device is added.
 
-- The RF path runs left to right: rfin, CIN, the 22 input devices, C12 and CF2, the
-  12 output devices, COUT and rfout, with ROUT under the rfout tab. Each array is
-  one row at a pitch of 7.1 um with a base strap below it and a collector strap
-  above it on TopMetal1 and an emitter strap over it on TopMetal2, and every device
-  has the same stubs. QR1 and QR2 sit at the ends of their rows.
+- The RF path runs left to right: rfin, CIN, the 22 input devices, C12, RS2 and
+  CF2, the 12 output devices, COUT and rfout, with ROUT under the rfout tab. Each
+  array is one row at a pitch of 7.1 um with a base strap below it and a
+  collector strap above it on TopMetal1 and an emitter strap over it on
+  TopMetal2, and every device has the same stubs. QR1 and QR2 sit at the ends of
+  their rows, and QR1's emitter reaches the e1 strap through a wide stack of its
+  own (about 0.4 ohm by hand, at 0.24 mA).
+- Every RF link runs on TopMetal1 or TopMetal2, with a via array wherever it
+  changes layer. RS2 is contacted across its full 10 um width on both ends. C12's
+  bottom plate reaches it on a Metal5 bridge, and its far end joins a TopMetal1
+  bus that carries b2 from RS2 past RB2 and under CF2 to the stage-2 base strap.
+  RB2 joins that bus beside RS2, and CF2's bottom plate drops onto it through a
+  row of TopVia1.
+- The c1 riser from the collector strap to its pin, the rail1 riser and the rail
+  riser down the right edge carry TopMetal2 over TopMetal1. RISO is contacted
+  across its width at both ends, its top straight into the rail strap.
 - The rail strap is the top edge and the vss strap runs under both rows. Below the
   vss strap come ten bias tracks on Metal3, then a row with the cascodes, the PMOS
   ties and their caps, then a row with CT1 and the rail decoupling caps. The bottom
   row holds the follower, the gate filter, the divider and its diode stack, the
-  cascode gate reference, the mirror ties and CT2. A TopMetal1 riser on the right
-  edge brings the rail up.
+  cascode gate reference, the mirror ties and CT2.
 - Every PMOS cell carries its own NWell with an ntap tied to its source, and every
   NMOS has a substrate tie within 20 um.
 - The extraction simulates every finger as a device, so the large NMOS have wide
   fingers: M1 60 of 80 um, MC1 8 of 14 um and MC2 16 of 12 um.
 - The inductor pins are on the edge where each spiral will sit: lb_in, b1, e1 and
-  vss on the left, c1 and rail1 on the top beside C12, c2 and rail on the right.
+  vss on the left, c1 and rail1 on the top beside C12, c2, rfout and rail on the
+  right.
 
 | Check (`signoff run signoff/klamp_core.toml`) | Result |
 |---|---|
 | DRC (kit deck) | no errors |
 | LVS | match |
-| S21, 22 to 24 GHz, extracted core | 18.51 dB at tt, 16.16 dB at slow_hot, 20.91 dB at fast_cold |
-| Wiring capacitance | 2,715 fF |
-| Area | 186,300 um2 (465 x 401 um) |
+| S21, 22 to 24 GHz, extracted core | 18.04 dB at tt, 15.70 dB at slow_hot, 20.38 dB at fast_cold |
+| Wiring capacitance | 2,793 fF |
+| Area | 185,200 um2 (465 x 399 um) |
 | Planted fault missing_emitter_via | caught by LVS |
 
-## Use
+### Wire resistance
 
-| Command | What it does |
-|---|---|
-| `make` | netlists the leaves, draws the core and prints S21, S11 and NF at 22, 23 and 24 GHz, the least K and mu, and the power, from `signoff sim` runs at tt |
-| `make check` | the test command, run by CI: netlists, `make test`, `make layout`, `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make test` | the tcltest suite, ending in a line `N passed, N failed`, non-zero on a failure |
-| `make layout` | builds the device cells and build/klamp_core.gds (needs Magic and KLayout's Python as `$PYTHON_EXE`) |
-| `make layout-plot` | rewrites doc/klamp_core_layout.png from the GDS |
-| `make fit` | reruns the noise-match fit and rewrites fit/array.csv |
-| `make review` | comparison runs of the design review (noise with RB1 noiseless and stage 1's Zin with and without its load on the schematic, S-parameters at slow_hot) |
-| `make qsweep` | least K and mu from 1 to 60 GHz at every corner for inductor Q of 10, 15, 20, 30, 40 and 50 at 23 GHz |
-| `make noiseparams` | the whole amplifier's NFmin, Rn, Zopt and Gamma_opt at 23 GHz beside Zin and S11, at tt and slow_hot, fitted by the solver of the noise fit |
-| `make crossings` | sparam, noise and startup at the crossings of the specification's ranges, from benches/crossings.toml; prints every figure and signoff's verdicts |
-| `make powersweep` | S21 at slow_hot, noise figure and power at tt with iref from 0.6 to 1.0 times its value (`iref_scale` in spice/klamp.spice), also written to build/powersweep/powersweep.dat |
-| `make straps` | S21, S11 and NF at tt and slow_hot with and without the estimated strap resistors, from benches/straps.toml (schematic) |
-| `make plots` | rewrites doc/klamp_tt.png (needs gnuplot) |
-| `make model` | compiles model/klamp.va with OpenVAF into build/klamp.osdi |
-| `make p1db` | the compression run at tt (about 42 minutes) and the model's beside it; curves in build/p1db/transistors.dat and build/p1db/model.dat |
-| `make touchstone` | build/klamp_CORNER.s2p at the five corners: the whole amplifier with the extracted core, 1 to 60 GHz, 50 ohm |
-| `make datasheet-plots` | rewrites the datasheet's PNGs in doc/ from build/signoff/klamp, build/powersweep and build/p1db (needs gnuplot) |
-| `make datasheet-tables` | prints the datasheet's table of rows and its cascade table from the sign-off run in build/signoff/klamp |
+Magic's resistance extraction finds no npn13G2 terminal and hangs every HBT on
+the start node of its net. On a net with a pin that node is the pin, and on b2,
+which has none, a label beside RS2 makes it. So every array lands where its RF
+enters, and the bias resistors hang off the RF path. Each via region is one node
+in that extraction, so the long straps and risers get their vias in pieces.
 
-The sweeps run outside CI. Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off. `make check` also accepts `SIGNOFF OPEN`, in which every failure is
-listed in signoff/pending, and prints the list at the end. `SIGNOFF FAIL` or
-`SIGNOFF ERROR` fails it.
+| Device terminals (RC extraction) | Node | From that node |
+|---|---|---|
+| Q1 base, collector, emitter | b1, c1, e1 pins | C12 0.18 ohm from c1, RD1 4.1 ohm |
+| Q2 base | b2 label at RS2 | RS2 0.76 ohm, CF2 0.13 ohm, RB2 13.3 ohm |
+| Q2 collector, emitter | c2, vss pins | COUT 0.30 ohm, RF2 4.4 ohm, RD2 6.0 ohm |
+| QR1 collector, base, emitter | cr1, br1, e1 pin | |
+| QR2 collector, base, emitter | cr2, br2, vss pin | |
 
-## Tools
+The other RF links, as extracted, are rfin to CIN 0.06 ohm, CIN to the lb_in pin
+0.08 ohm, C12 to RS2 0.91 ohm and COUT to the rfout pin 0.35 ohm. About two thirds
+of each RS2 figure is the resistor's own contact row in its PCell, as is most of
+the 1.0 ohm at each end of RISO. The links that the extraction skips are in the
+strap table of `make straps`: b1 pin to the base strap, e1 pin to the emitter
+strap, and stage 2's bus from RS2 to its base strap.
 
-- ngspice 45 (the benches use its `.sp` analysis and the kit's OSDI models)
-- xschem, with the kit's xschemrc, to netlist the leaves
-- the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2)
-- Magic 8.3 with the kit's magicrc, and KLayout's Python module, for the layout
-- Tcl 8.6 with tcltest and tcllib (math::linearalgebra for the fit)
-- `signoff`, the sign-off command of this machine; its last line decides
-- OpenVAF, to compile the Verilog-A model
-- gnuplot, for `make plots` and `make datasheet-plots` only
+| Figure, RC extraction (`signoff sim signoff/klamp_rc.toml`) | tt | slow_hot |
+|---|---|---|
+| S21 at 22, 23 and 24 GHz | 18.96, 18.54, 18.01 dB | 16.34, 15.91, 15.38 dB |
+| S11, greatest | -20.7 dB | -17.7 dB |
+| Least K and mu, 1 to 60 GHz | 1.84, 1.082 | 2.08, 1.083 |
+| Least VCE of the arrays (startup) | | 0.901 V (0.898 V at slow_cold) |
+
+The first release gave 15.08 dB at tt on the same extraction, with the stage-2
+bases on RB2's tap. The C-only figures of the new layout are 18.00 dB at tt and
+15.70 dB at slow_hot, 0.5 dB under the first release's, since the wider links
+add capacitance to c1 and b2 and the tanks were centred on the old extraction.
+At slow_cold the rail stands at 0.943 V and stage 1 still misses 0.90 V of VCE by
+2 mV, of which RISO's extracted contacts take about 3.6 mV.
 
 ## Layout of the repository
 
