@@ -20,17 +20,17 @@
 * Le 95 pH: Re(Zin) near 50 ohm on the extracted core. Its DC resistance
 * drops out of stage 1's bias, since QR1's emitter returns through it too;
 * le_rdc, when not negative, replaces the geometry's figure (le_bias bench).
-.param le_dout=67u le_w=13u le_s=2u le_n=1   $ 94.9 pH, 0.18 ohm, 4.5 fF
+.param le_dout=58u le_w=13u le_s=2u le_n=1   $ 73.0 pH, 0.15 ohm, 3.8 fF
 .param le_rdc=-1
 
 * L1 185 pH: c1 tank centres S21 on the extracted core (22 and 24 GHz within
 * 0.9 dB of the 21 GHz peak at tt); smaller lowers the least K, 1.28 then and
 * 1.25 with the spirals (slow_cold, Q 50)
-.param l1_dout=77u l1_w=13u l1_s=2u l1_n=1.5   $ 185.0 pH, 0.29 ohm, 7.1 fF
+.param l1_dout=72u l1_w=13u l1_s=2u l1_n=1.5   $ 161.0 pH, 0.26 ohm, 6.5 fF
 
 * L2 200 pH: shunt L of the output match with COUT, c2 tank above the band;
 * lower costs S21, higher tilts it down
-.param l2_dout=80u l2_w=13u l2_s=2u l2_n=1.5   $ 199.8 pH, 0.30 ohm, 7.5 fF
+.param l2_dout=88u l2_w=13u l2_s=2u l2_n=1.5   $ 240.7 pH, 0.34 ohm, 8.5 fF
 
 * BENCH REFERENCE
 * 0.24 mA for QR1 and 0.417 mA for QR2, the two arrays' current densities.

@@ -41,16 +41,18 @@ than 16 or 20 devices at the same
 current. Repeated, never m.} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 -160 1 0 {name=RF2
 w=2u
-l=4.25u
+l=5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {RF2 580 ohm: shunt feedback, flattens S21
+T {RF2 680 ohm: shunt feedback, flattens S21
 over 20 to 24 GHz and stabilises stage 2
-(K 0.89 with the first 1.05 kohm, schematic).} -20 -230 0 0 0.2 0.2 {}
+(K 0.89 with the first 1.05 kohm, schematic).
+Up from 580 ohm for 0.3 dB at slow_hot on the
+RC core; least K 1.08 (slow_cold, Q 50).} -20 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -160 1 0 {name=CF2
 model=cap_cmim
 w=25.8u
