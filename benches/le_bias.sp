@@ -25,18 +25,30 @@ xcopy1 copy_in1 copy_c1 0 rppd w=4u l=1.86u m=1 b=0
 .control
 set num_threads=1
 
+* STRAPS AT THE CORE PINS
+* klamp_rc sets klamp_straps in its .spiceinit, so that its runs carry the
+* estimated strap resistance between each core pin and its inductor.
+if $?klamp_straps
+  alterparam straps=1
+end
+
 * LE AT 0 AND 1 OHM
+* A plain operating point of the extracted core fails to converge for some
+* values of Le, so each bias comes from a sweep of the supply up from 0 V.
+let supply = @vsup[dc]
 alterparam le_rdc=0
 reset
-op
-let ic1_le0_ma = 1e3*(i(vload1) + i(vcopy1))
+dc vsup 0 $&supply 0.025
+let ic1 = 1e3*(i(vload1) + i(vcopy1))
+let ic1_le0_ma = ic1[length(ic1) - 1]
 set ic1_le0 = "$&ic1_le0_ma"
 print ic1_le0_ma
 
 alterparam le_rdc=1
 reset
-op
-let ic1_le1_ma = 1e3*(i(vload1) + i(vcopy1))
+dc vsup 0 $&supply 0.025
+let ic1 = 1e3*(i(vload1) + i(vcopy1))
+let ic1_le1_ma = ic1[length(ic1) - 1]
 let le_shift_pct = 100*abs(ic1_le1_ma - $ic1_le0)/$ic1_le0
 print ic1_le1_ma le_shift_pct
 .endc

@@ -282,3 +282,115 @@ crossings, with scratch decks outside the project.
        corners and up to 42 mV over them at slow_hot, and the divider draws
        5.5 to 16.5 uA.
      - design notes
+
+Review of the second release
+----------------------------
+
+The plan for the second release (wire resistance in the sign-off, physical
+inductors, the gain reserve and an on-chip temperature-compensated
+reference) was reviewed by hand from the kit's model cards and resistor
+data. W1 and W2 are the cases that started that work, found by runs of the
+first release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The first release's layout extracted with wire resistance gives S21
+       of 15.1 dB at tt and 12.5 dB at slow_hot (12.4 dB under mismatch)
+       and NF 4.35 dB at slow_hot. Magic attached the 12 stage-2 bases at
+       RB2's tap, so RB2's via stack (about 14 ohm) sat in the RF path, and
+       the link from C12 to RS2 was 3.75 ohm.
+     - high
+     - signoff/klamp_rc.toml judges the RF rows on the RC extraction. The RF
+       path was redrawn on the top metals with via arrays, RB2 joins b2 at
+       the RF node through its own resistor, and a label at RS2's output
+       makes that node the one the devices land on. The gain lost to the
+       remaining wiring and the straps was bought back with the inductors,
+       RF2 and the tanks' centring.
+     - rows s21, nf, s11, vce_min, s21_mismatch and nf_mismatch of
+       klamp_rc.toml at every corner
+   * - W2
+     - Stage 1's current rests on Le's DC resistance, which sits in the
+       array's emitter but not in QR1's: the first release's 0.92 ohm cut
+       stage 1 by 6 % at tt and 11 % at fast_cold against a spiral near
+       0.2 ohm.
+     - medium
+     - QR1's emitter returns through e1 with the array's, so Le's drop
+       appears in both and leaves the ratio. Stage 1 moves 0.02 % at tt and
+       0.17 % at fast_cold for Le from 0 to 1 ohm on the schematic.
+     - project row le_bias (at most 3 %) in klamp.toml and klamp_rc.toml at
+       every corner
+   * - D1
+     - A delta-VBE reference's current is VT ln N / R, and every resistor of
+       the kit is high at wcs, the resistor corner of slow_hot. Against tt,
+       slow_hot runs 1.07 (rppd), 0.89 (rsil) or 1.09 (rhigh) times the
+       current instead of an ideal PTAT source's 1.19, and fast_hot 1.31 to
+       1.82 times. Scaled to 17.5 mW at tt, slow_hot falls to about 14.7 dB.
+     - high
+     - Not built yet. The reference will be sized at slow_hot with wcs
+       resistors, resistor types compared with the reference itself in
+       place, 17.5 mW held as an aim that the gain reserve decides, and
+       power given at every corner.
+     - rows s21 and s21_mismatch of klamp.toml and klamp_rc.toml at
+       slow_hot, once the reference exists
+   * - D2
+     - The external mode was to be judged on S21 and NF alone, yet its fixed
+       current runs 1.40 and 1.15 times the internal one at slow_cold and
+       fast_cold, about 1.5 and 0.6 dB more gain where K was once 0.61.
+     - high
+     - Not built yet. Project rows in the external mode will hold s21, nf,
+       s11, supply_rejection, rollett_k, mu, kick, vce_min and vce_max at
+       every corner.
+     - those project rows, once the reference exists
+   * - D3
+     - The rail sits near 0.95 to 0.98 V at slow_cold and the first release's
+       rail and rail1 wiring drops about 50 mV on the RC extraction, so the
+       arrays' VCE target of 0.90 V had no room. Raising the divider moves
+       the fast corners two to three times as far toward 1.5 V.
+     - medium
+     - rail and rail1 are drawn on TopMetal2 for under 10 mV of drop, RISO is
+       contacted across its width, and L1's and Le's DC resistance fell with
+       the spirals. The least VCE on the RC extraction is 0.904 V at
+       slow_cold.
+     - row vce_min of klamp_rc.toml at every corner
+   * - D4
+     - signoff removes pending rows under which nothing fails, so a 'tool:'
+       row could not carry the straps' margin, and the NF target left the
+       straps' noise out.
+     - medium
+     - The straps that end at core pins (b1, e1, c1, c2) are series
+       resistors in klamp_inductors, switched on by klamp_rc alone, so the
+       locked rows judge S21 and NF with them. Stage 2's base and emitter
+       straps stay hand estimates in a 'tool:' row with their cost.
+     - rows s21, nf and their mismatch rows of klamp_rc.toml; the 'tool:'
+       row of signoff/pending
+   * - D5
+     - A start-up branch that injects current while the loop is off would run
+       for as long as ref_ext holds the loop off, at full gate drive. No run
+       switched ref_ext while powered and reference_startup read one ramp of
+       two.
+     - medium
+     - Not built yet. The branch will be disabled by ref_ext, lna_ref's
+       supply printed in the external mode, a run will switch ref_ext both
+       ways while powered, and reference_startup will be the lesser over both
+       ramps.
+     - row reference_startup (pending) and the planted fault without the
+       start-up branch, once the reference exists
+   * - D6
+     - The 0.657 mA copy made PTAT with rppd is 0.86 mA at fast_hot, so the
+       bias reaches 1.07 mA with the reference's 0.2 mA, and the stage
+       currents can no longer hold within 5 % over corners. The gate filter
+       was given as 16 pF in one place and 11 pF in another.
+     - low
+     - The bias budget will be stated per corner (1 mA at tt, 1.3 mA at
+       fast_hot) with a table of stage currents against the law. The gate
+       capacitance reads 11 pF of cap_cmim plus the follower's gate
+       throughout.
+     - the design notes' bias table, once the reference exists
