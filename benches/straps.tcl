@@ -8,18 +8,27 @@ namespace eval straps {
     # wire resistance. Each is the typical sheet resistance of the strap's
     # metal (the kit's Magic deck: TopMetal1 18 mohm/sq, TopMetal2 11 mohm/sq)
     # times equivalent squares: a strap loaded evenly along the array and fed
-    # from one end counts as a third of its length, and the stubs and vias are
-    # counted as squares of that metal.
+    # from one end counts as a third of its length (from both ends, a twelfth),
+    # and the stubs and vias are counted as squares of that metal.
+    #
+    # The deck gives 9 ohm a cut on Via1 to Via4, 2.2 ohm on TopVia1 and 1.1
+    # ohm on TopVia2. Every collector and base stack is a Metal1 stub of 1.4 sq
+    # (0.16 ohm) and a 1.48 by 1.02 um via region, which holds 4 by 3 cuts of
+    # Via1 to Via4 (0.19 um at 0.22 um, 5 nm in from its edge) and 2 of TopVia1
+    # (0.42 um at 0.42 um, 0.1 um in), so 4.26 ohm a device. An emitter stack
+    # starts at the device's Metal2 pin: 12 cuts a level, 2 TopVia1 and 1
+    # TopVia2 in stage 1 (4.45 ohm), 27, 4 and 2 in stage 2 (2.10 ohm). The
+    # stacks of an array are in parallel.
     #
     #   block       net  devices          terminal   ohms   working
     variable table {
-        lna_input   b1   XQ1              base       0.99   {TopMetal1, 18 x 55 sq: strap 17, stubs 29, riser and pin vias 9}
-        lna_input   e1   XQ1              emitter    0.42   {TopMetal2, 11 x 38 sq: strap 17, stubs 19, pin tab 2}
-        lna_input   c1   XQ1              collector  0.83   {TopMetal1, 18 x 46 sq: strap 17, stubs 29}
+        lna_input   b1   XQ1              base       0.68   {TopMetal1, 18 x 38 sq: strap 16.9, stacks 10.8 (4.26 ohm over 22), riser and pin tab 3.1, TopVia2 to the pin 6.8}
+        lna_input   e1   XQ1              emitter    0.42   {TopMetal2, 11 x 38 sq: strap 17.1, stacks 18.4 (4.45 ohm over 22), pin tab 2.2}
+        lna_input   c1   XQ1              collector  0.50   {TopMetal1, 18 x 28 sq: strap 16.9, stacks 10.8 (4.26 ohm over 22)}
         klamp_core  c1   {xinput xsecond} any        0.16   {TopMetal1, 18 x 9 sq, c1 strap to the L1 pin on both top metals}
-        lna_second  b2   XQ2              base       1.22   {TopMetal1, 18 x 68 sq: strap 9, stubs 54, bus from RS2 5}
-        lna_second  vss  XQ2              emitter    0.23   {TopMetal2, 11 x 21 sq}
-        lna_second  c2   XQ2              collector  1.26   {TopMetal1, 18 x 70 sq: strap 9, stubs 54, link to COUT 7}
+        lna_second  b2   XQ2              base       0.61   {TopMetal1, 18 x 34 sq: strap 9.0, stacks 19.7 (4.26 ohm over 12), bus from RS2 5.0}
+        lna_second  vss  XQ2              emitter    0.23   {TopMetal2, 11 x 21 sq: strap fed from both ends 2.3, stacks 15.9 (2.10 ohm over 12), two drops to the vss strap 2.4}
+        lna_second  c2   XQ2              collector  0.65   {TopMetal1, 18 x 36 sq: strap 9.0, stacks 19.7 (4.26 ohm over 12), link to COUT 7.0}
     }
 
     variable sources {

@@ -89,4 +89,38 @@ test straps-working {every resistance is its sheet resistance times its squares,
     return $off
 } -result {}
 
+test straps-pins {the strap parameters of klamp.spice are the table's entries at the core pins} -body {
+    set channel [open [file join $::root spice klamp.spice]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows {
+        strap_b1 {lna_input b1 base}
+        strap_e1 {lna_input e1 emitter}
+        strap_c1 {lna_input c1 collector}
+        strap_c2 {lna_second c2 collector}
+    }
+    set off {}
+    dict for {name row} $rows {
+        lassign $row block net terminal
+        set values {}
+        foreach line [lsearch -all -inline -regexp $lines {^\.param\s}] {
+            foreach {-> value} [regexp -all -inline "\\m$name=(\\S+)" $line] {
+                lappend values $value
+            }
+        }
+        set ohms {}
+        foreach {row_block row_net devices row_terminal row_ohms working} $straps::table {
+            if {$row_block eq $block && $row_net eq $net && $row_terminal eq $terminal} {
+                lappend ohms $row_ohms
+            }
+        }
+        if {[llength $values] != 1 || [llength $ohms] != 1} {
+            lappend off "$name: [llength $values] in klamp.spice, [llength $ohms] rows in the table"
+        } elseif {![string is double -strict $values] || $values != $ohms} {
+            lappend off "$name: $values in klamp.spice, $ohms in the table"
+        }
+    }
+    return $off
+} -result {}
+
 cleanupTests
