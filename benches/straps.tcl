@@ -12,21 +12,22 @@ namespace eval straps {
     # and the stubs and vias are counted as squares of that metal.
     #
     # The deck gives 9 ohm a cut on Via1 to Via4, 2.2 ohm on TopVia1 and 1.1
-    # ohm on TopVia2. Every collector and base stack is a Metal1 stub of 1.4 sq
-    # (0.16 ohm) and a 1.48 by 1.02 um via region, which holds 4 by 3 cuts of
-    # Via1 to Via4 (0.19 um at 0.22 um, 5 nm in from its edge) and 2 of TopVia1
-    # (0.42 um at 0.42 um, 0.1 um in), so 4.26 ohm a device. An emitter stack
-    # starts at the device's Metal2 pin: 12 cuts a level, 2 TopVia1 and 1
-    # TopVia2 in stage 1 (4.45 ohm), 27, 4 and 2 in stage 2 (2.10 ohm). The
-    # stacks of an array are in parallel.
+    # ohm on TopVia2. A collector stack is a Metal1 stub of 1.4 sq (0.16 ohm)
+    # and a 1.48 by 1.02 um via region, which holds 4 by 3 cuts of Via1 to Via4
+    # (0.19 um at 0.22 um, 5 nm in from its edge) and 2 of TopVia1 (0.42 um at
+    # 0.42 um, 0.1 um in), so 4.26 ohm a device. A base stack is a stub of 2.6
+    # sq (0.29 ohm) and a 0.62 um square region with 2 by 2 cuts a level and
+    # one TopVia1, 11.49 ohm. An emitter stack starts at the device's Metal2
+    # pin: 12 cuts a level, 2 TopVia1 and 1 TopVia2 in stage 1 (4.45 ohm), 27,
+    # 4 and 2 in stage 2 (2.10 ohm). The stacks of an array are in parallel.
     #
     #   block       net  devices          terminal   ohms   working
     variable table {
-        lna_input   b1   XQ1              base       0.68   {TopMetal1, 18 x 38 sq: strap 16.9, stacks 10.8 (4.26 ohm over 22), riser and pin tab 3.1, TopVia2 to the pin 6.8}
+        lna_input   b1   XQ1              base       1.01   {TopMetal1, 18 x 56 sq: strap 16.9, stacks 29.0 (11.49 ohm over 22), riser and pin tab 3.1, TopVia2 to the pin 6.8}
         lna_input   e1   XQ1              emitter    0.42   {TopMetal2, 11 x 38 sq: strap 17.1, stacks 18.4 (4.45 ohm over 22), pin tab 2.2}
         lna_input   c1   XQ1              collector  0.50   {TopMetal1, 18 x 28 sq: strap 16.9, stacks 10.8 (4.26 ohm over 22)}
         klamp_core  c1   {xinput xsecond} any        0.16   {TopMetal1, 18 x 9 sq, c1 strap to the L1 pin on both top metals}
-        lna_second  b2   XQ2              base       0.61   {TopMetal1, 18 x 34 sq: strap 9.0, stacks 19.7 (4.26 ohm over 12), bus from RS2 5.0}
+        lna_second  b2   XQ2              base       1.21   {TopMetal1, 18 x 67 sq: strap 9.0, stacks 53.2 (11.49 ohm over 12), bus from RS2 5.0}
         lna_second  vss  XQ2              emitter    0.23   {TopMetal2, 11 x 21 sq: strap fed from both ends 2.3, stacks 15.9 (2.10 ohm over 12), two drops to the vss strap 2.4}
         lna_second  c2   XQ2              collector  0.65   {TopMetal1, 18 x 36 sq: strap 9.0, stacks 19.7 (4.26 ohm over 12), link to COUT 7.0}
     }

@@ -236,11 +236,12 @@ set x_cout [expr {$x_qr2 + 8}]
 # One column: emitter from the device's Metal2 up to a TopMetal1 island under
 # the TopMetal2 emitter strap, collector up to the TopMetal1 strap above the
 # row, base down to the TopMetal1 strap below it. Every device gets the same.
-# The collector and base stacks lie along the row at the near edge of their
-# straps, 1.48 um long and 1.02 um deep, so each via level gets 12 cuts and
-# TopVia1 two. Any wider stack costs more S21 in side-wall capacitance on b1,
-# c1 and c2 than it saves in resistance, and the stubs are only as wide as the
-# stacks for the same reason. Stage 2
+# The collector stack lies along the row at the near edge of its strap, 1.48
+# um long and 1.02 um deep, so each via level gets 12 cuts and TopVia1 two,
+# and its stub is as wide. A wider one costs as much S21 in capacitance to the
+# substrate as it saves. The base keeps its single narrow pad, set well away
+# from the emitter: on b1 a wider stack cost more S21, S11 and noise figure in
+# capacitance than it saved in resistance, and on b2 it came out even. Stage 2
 # widens its emitter on Metal2 for more cuts, because it loses 0.3 dB for each
 # ohm of common emitter resistance; stage 1 keeps the smaller e1 capacitance.
 proc column {x y {half 0.85}} {
@@ -258,8 +259,8 @@ proc column {x y {half 0.85}} {
     r m1 -0.74 1.01 0.74 3.25
     s 1 6 -0.74 3.25 0.74 4.27
 
-    r m1 -0.74 -3.25 0.74 -1.02
-    s 1 6 -0.74 -4.27 0.74 -3.25
+    r m1 -0.41 -4.01 0.41 -1.02
+    s 1 6 -0.31 -3.91 0.31 -3.29
 }
 proc emitter_via {x y {half 0.95}} {
     at $x $y

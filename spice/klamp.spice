@@ -43,7 +43,7 @@
 * extraction carries. They sit between the pin and its inductor when straps
 * is 1, which the benches set for klamp_rc alone; elsewhere a micro-ohm stays.
 .param straps=0
-.param strap_b1=0.68 strap_e1=0.42 strap_c1=0.50 strap_c2=0.65
+.param strap_b1=1.01 strap_e1=0.42 strap_c1=0.50 strap_c2=0.65
 
 * The inductors are a subcircuit of their own, so that a bench can place them
 * beside klamp_core and reach the core's inner ports.

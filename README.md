@@ -196,9 +196,13 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
   CF2, the 12 output devices, COUT and rfout, with ROUT under the rfout tab. Each
   array is one row at a pitch of 7.1 um with a base strap below it and a
   collector strap above it on TopMetal1 and an emitter strap over it on
-  TopMetal2, and every device has the same stubs. QR1 and QR2 sit at the ends of
-  their rows, and QR1's emitter reaches the e1 strap through a wide stack of its
-  own (about 0.4 ohm by hand, at 0.24 mA).
+  TopMetal2, and every device has the same stubs. Each collector reaches its
+  strap through a stack 1.48 um long along the row and 1.02 um deep, with 12
+  cuts on every via level and two TopVia1 (about 4.3 ohm a device). Each base
+  keeps a single 0.62 um stack (about 11.5 ohm), since a wider one cost more
+  S21 and noise figure in capacitance on b1 than it saved in resistance. QR1
+  and QR2 sit at the ends of their rows, and QR1's emitter reaches the e1
+  strap through a wide stack of its own (about 0.4 ohm by hand, at 0.24 mA).
 - Every RF link runs on TopMetal1 or TopMetal2, with a via array wherever it
   changes layer. RS2 is contacted across its full 10 um width on both ends. C12's
   bottom plate reaches it on a Metal5 bridge, and its far end joins a TopMetal1
@@ -225,8 +229,8 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
 |---|---|
 | DRC (kit deck) | no errors |
 | LVS | match |
-| S21, 22 to 24 GHz, extracted core | 18.04 dB at tt, 15.70 dB at slow_hot, 20.38 dB at fast_cold |
-| Wiring capacitance | 2,793 fF |
+| S21, 22 to 24 GHz, extracted core | 17.84 dB at tt, 15.53 dB at slow_hot, 20.17 dB at fast_cold |
+| Wiring capacitance | 2,803 fF |
 | Area | 185,200 um2 (465 x 399 um) |
 | Planted fault missing_emitter_via | caught by LVS |
 
