@@ -15,18 +15,18 @@
 
 * Lb 251 pH: input match on the extracted core, S11 -18.8 dB at 22 GHz and
 * -24.1 dB at 24 GHz (tt); more Lb worsens 22 GHz (-18.1 dB at 262 pH)
-.param lb_dout=96u lb_w=15u lb_s=2u lb_n=1.5   $ 250.7 pH, 0.32 ohm, 10.5 fF
+.param lb_dout=90u lb_w=15u lb_s=2u lb_n=1.5   $ 220.6 pH, 0.29 ohm, 9.7 fF
 
 * Le 95 pH: Re(Zin) near 50 ohm on the extracted core. Its DC resistance
 * drops out of stage 1's bias, since QR1's emitter returns through it too;
 * le_rdc, when not negative, replaces the geometry's figure (le_bias bench).
-.param le_dout=58u le_w=13u le_s=2u le_n=1   $ 73.0 pH, 0.15 ohm, 3.8 fF
+.param le_dout=56u le_w=13u le_s=2u le_n=1   $ 68.3 pH, 0.15 ohm, 3.6 fF
 .param le_rdc=-1
 
 * L1 185 pH: c1 tank centres S21 on the extracted core (22 and 24 GHz within
 * 0.9 dB of the 21 GHz peak at tt); smaller lowers the least K, 1.28 then and
 * 1.25 with the spirals (slow_cold, Q 50)
-.param l1_dout=72u l1_w=13u l1_s=2u l1_n=1.5   $ 161.0 pH, 0.26 ohm, 6.5 fF
+.param l1_dout=70u l1_w=13u l1_s=2u l1_n=1.5   $ 151.6 pH, 0.25 ohm, 6.2 fF
 
 * L2 200 pH: shunt L of the output match with COUT, c2 tank above the band;
 * lower costs S21, higher tilts it down
