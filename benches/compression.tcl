@@ -337,7 +337,7 @@ proc compression::measure_steps {record schedule} {
 
         set ie1_dc [lindex $phasors(ie1) 0]
         if {$ie1_dc <= 0} {
-            error "stage 1's DC emitter current is [format %.4g $ie1_dc] A at $scheduled dBm; the probe in Le's return must read it as positive"
+            error "stage 1's DC emitter current is [format %.4g $ie1_dc] A at $scheduled dBm; the probe at the e1 pin must read it as positive"
         }
         set vce1 {}
         foreach c1 [lrange $column(c1) $first [expr {$first + $count - 1}]] e1 [lrange $column(e1) $first [expr {$first + $count - 1}]] {

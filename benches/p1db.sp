@@ -18,12 +18,12 @@ rsrc src rfin 50
 rload rfout 0 50
 
 * CORE AND ITS INDUCTORS
-* The core is placed here rather than through klamp, so that Le's return can
-* carry a probe for stage 1's emitter current (klamp_inductors' vss reaches Le
-* alone).
+* The core is placed here rather than through klamp, so that the e1 pin can
+* carry a probe for stage 1's emitter current. QR1's emitter also returns
+* through e1, so the probe reads its 0.24 mA of bias with the array's.
 xdut rfin rfout vdd 0 iref lb_in b1 e1 c1 c2 rail rail1 klamp_core
-xinductors lb_in b1 e1 c1 c2 rail rail1 le_return klamp_inductors
-vle le_return 0 0
+xinductors lb_in b1 e1_le c1 c2 rail rail1 0 klamp_inductors
+vle e1 e1_le 0
 
 .control
 set num_threads=1

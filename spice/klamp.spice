@@ -41,7 +41,8 @@
 * STRAPS AT THE CORE PINS
 * Hand estimates of the array straps that end at a core pin, which no
 * extraction carries. They sit between the pin and its inductor when straps
-* is 1, which the benches set for klamp_rc alone; elsewhere a micro-ohm stays.
+* is 1, which the benches set for klamp_rc alone. Elsewhere 1 mohm stays,
+* since a micro-ohm here slowed the startup transient a hundredfold.
 .param straps=0
 .param strap_b1=1.01 strap_e1=0.42 strap_c1=0.50 strap_c2=0.65
 
@@ -52,10 +53,10 @@ xlb lb_in b1_strap vss ind_spiral dout={lb_dout} w={lb_w} s={lb_s} n={lb_n}
 xle e1_strap vss vss ind_spiral dout={le_dout} w={le_w} s={le_s} n={le_n} rdc={le_rdc}
 xl1 c1_strap rail1 vss ind_spiral dout={l1_dout} w={l1_w} s={l1_s} n={l1_n}
 xl2 c2_strap rail vss ind_spiral dout={l2_dout} w={l2_w} s={l2_s} n={l2_n}
-rstrap_b1 b1_strap b1 {1e-6 + straps*strap_b1}
-rstrap_e1 e1 e1_strap {1e-6 + straps*strap_e1}
-rstrap_c1 c1 c1_strap {1e-6 + straps*strap_c1}
-rstrap_c2 c2 c2_strap {1e-6 + straps*strap_c2}
+rstrap_b1 b1_strap b1 {1e-3 + straps*strap_b1}
+rstrap_e1 e1 e1_strap {1e-3 + straps*strap_e1}
+rstrap_c1 c1 c1_strap {1e-3 + straps*strap_c1}
+rstrap_c2 c2 c2_strap {1e-3 + straps*strap_c2}
 .ends klamp_inductors
 
 .subckt klamp rfin rfout vdd vss iref

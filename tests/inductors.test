@@ -77,7 +77,7 @@ test inductors-spiral-q {ind_spiral's Q at 23 GHz is q within 0.5 %} -body {
         dict set expected le_rdc$rdc 15
     }
     set results [inductors::run $klamp $instances [file join $scratch spirals]]
-    set tuned {lb 251e-12 le 95e-12 l1 185e-12 l2 200e-12}
+    set tuned {lb 221e-12 le 68e-12 l1 152e-12 l2 241e-12}
     set misses {}
     dict for {name result} $results {
         lassign $result rdc rows
