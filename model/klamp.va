@@ -9,6 +9,8 @@ module klamp(rfin, c1, rfout, vss);
     electrical excess1, excess2;                // their excess over the limit, times rscale
     electrical voltage1, current1;              // stage 1 noise, en1 and iu1
     electrical voltage2, current2;              // stage 2 noise, en2 and iu2
+    electrical flux11_1, flux22_1;              // gyrator nodes of the shunt inductances
+    electrical flux11_2, flux22_2;
 
     parameter real freq = 23e9 from (0:inf);    // frequency of the fit, Hz
     parameter real rscale = 1e3 from (0:inf);   // ohm
@@ -23,6 +25,8 @@ module klamp(rfin, c1, rfout, vss);
     parameter real c21_1 = 0;
     parameter real g22_1 = 0;
     parameter real c22_1 = 0;
+    parameter real l11_1 = 0 from [0:inf);      // H, shunt at port 1, 0 for none
+    parameter real l22_1 = 0 from [0:inf);      // H, shunt at port 2
     parameter real ga1_1 = 0;                    // device current against v1
     parameter real ca1_1 = 0;
     parameter real gh_1 = 0;                     // device current to port 2 current
@@ -42,6 +46,8 @@ module klamp(rfin, c1, rfout, vss);
     parameter real c21_2 = 0;
     parameter real g22_2 = 0;
     parameter real c22_2 = 0;
+    parameter real l11_2 = 0 from [0:inf);
+    parameter real l22_2 = 0 from [0:inf);
     parameter real ga1_2 = 0;                    // device current against v1
     parameter real ca1_2 = 0;
     parameter real gh_2 = 0;                     // device current to port 2 current
@@ -57,6 +63,7 @@ module klamp(rfin, c1, rfout, vss);
     real gcor_2, bcor_2, gu_2;
     real ga1l_1, ca1l_1, ghl_1, chl_1;
     real ga1l_2, ca1l_2, ghl_2, chl_2;
+    real b11_1, b11_2;
 
     analog begin
         omega = 2 * `M_PI * freq;
@@ -77,12 +84,43 @@ module klamp(rfin, c1, rfout, vss);
         ga1l_2 = ga1_2 - omega * omega * ca1_2 * lag;  ca1l_2 = ca1_2 + ga1_2 * lag;
         ghl_2 = gh_2 - omega * omega * ch_2 * lag;     chl_2 = ch_2 + gh_2 * lag;
 
+        // INPUT SUSCEPTANCE AT FREQ, FOR THE NOISE
+        b11_1 = omega * c11_1;
+        if (l11_1 > 0) b11_1 = b11_1 - 1 / (omega * l11_1);
+        b11_2 = omega * c11_2;
+        if (l11_2 > 0) b11_2 = b11_2 - 1 / (omega * l11_2);
+
+        // SHUNT INDUCTANCES
+        // An inductive y11 or y22 is a shunt L, not a negative C, which would
+        // put a pole in the right half-plane. Each L is a gyrator of
+        // 1 / rscale into a capacitor on its flux node; an unused node is held
+        // at 0 V by 1 S.
+        if (l11_1 > 0) begin
+            I(rfin, vss) <+ V(flux11_1, vss) / rscale;
+            I(flux11_1, vss) <+ -V(rfin, vss) / rscale + l11_1 / (rscale * rscale) * ddt(V(flux11_1, vss));
+        end else
+            I(flux11_1, vss) <+ V(flux11_1, vss);
+        if (l22_1 > 0) begin
+            I(c1, vss) <+ V(flux22_1, vss) / rscale;
+            I(flux22_1, vss) <+ -V(c1, vss) / rscale + l22_1 / (rscale * rscale) * ddt(V(flux22_1, vss));
+        end else
+            I(flux22_1, vss) <+ V(flux22_1, vss);
+        if (l11_2 > 0) begin
+            I(c1, vss) <+ V(flux11_2, vss) / rscale;
+            I(flux11_2, vss) <+ -V(c1, vss) / rscale + l11_2 / (rscale * rscale) * ddt(V(flux11_2, vss));
+        end else
+            I(flux11_2, vss) <+ V(flux11_2, vss);
+        if (l22_2 > 0) begin
+            I(rfout, vss) <+ V(flux22_2, vss) / rscale;
+            I(flux22_2, vss) <+ -V(rfout, vss) / rscale + l22_2 / (rscale * rscale) * ddt(V(flux22_2, vss));
+        end else
+            I(flux22_2, vss) <+ V(flux22_2, vss);
+
         // STAGE 1
-        // Each y = g + j omega c is exact at freq alone. A negative c is kept
-        // as it is (stage 1's y22 is inductive at every corner in the model
-        // bench's runs on the extracted core). The bench refuses a card whose
-        // cascade has a pole in the right half-plane between 50 ohm ports,
-        // so that its transients settle.
+        // Each y = g + j omega c (or g + 1 / (j omega l) on the diagonal) is
+        // exact at freq alone. The bench refuses a card whose cascade has a
+        // pole in the right half-plane between 50 ohm ports, so that its
+        // transients settle.
         I(rfin, vss) <+ g11_1 * V(rfin, vss) + c11_1 * ddt(V(rfin, vss));
         I(rfin, vss) <+ g12_1 * V(c1, vss) + c12_1 * ddt(V(c1, vss));
         I(c1, vss) <+ g22_1 * V(c1, vss) + c22_1 * ddt(V(c1, vss));
@@ -129,7 +167,7 @@ module klamp(rfin, c1, rfout, vss);
         I(voltage1, vss) <+ white_noise(4 * `P_K * 290 * rn_1, "en1");
         I(current1, vss) <+ V(current1, vss);
         I(current1, vss) <+ white_noise(4 * `P_K * 290 * gu_1, "iu1");
-        I(rfin, vss) <+ (gcor_1 - g11_1) * V(voltage1, vss) + (bcor_1 / omega - c11_1) * ddt(V(voltage1, vss));
+        I(rfin, vss) <+ (gcor_1 - g11_1) * V(voltage1, vss) + (bcor_1 - b11_1) / omega * ddt(V(voltage1, vss));
         I(rfin, vss) <+ V(current1, vss);
         I(c1, vss) <+ -(g21_1 * V(voltage1, vss) + c21_1 * ddt(V(voltage1, vss)));
 
@@ -137,7 +175,7 @@ module klamp(rfin, c1, rfout, vss);
         I(voltage2, vss) <+ white_noise(4 * `P_K * 290 * rn_2, "en2");
         I(current2, vss) <+ V(current2, vss);
         I(current2, vss) <+ white_noise(4 * `P_K * 290 * gu_2, "iu2");
-        I(c1, vss) <+ (gcor_2 - g11_2) * V(voltage2, vss) + (bcor_2 / omega - c11_2) * ddt(V(voltage2, vss));
+        I(c1, vss) <+ (gcor_2 - g11_2) * V(voltage2, vss) + (bcor_2 - b11_2) / omega * ddt(V(voltage2, vss));
         I(c1, vss) <+ V(current2, vss);
         I(rfout, vss) <+ -(g21_2 * V(voltage2, vss) + c21_2 * ddt(V(voltage2, vss)));
     end

@@ -283,11 +283,14 @@ proc model::cap_sums {caps} {
 proc model::simulate {deck folder name} {
     set path [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
     write_file $path $deck
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        fail "ngspice failed on $path ($message), see $log"
+    # ngspice's notes on stderr once broke a printed figure in two when both
+    # streams shared the log, so they go to a file of their own.
+    if {[catch {exec ngspice -b $path > $log 2> $messages} message]} {
+        fail "ngspice failed on $path ($message), see $log and $messages"
     }
-    set text [read_file $log]
+    set text "[read_file $log]\n[read_file $messages]"
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\M|can't evaluate|no such vector|simulation\(s\) aborted|timestep too small|could not be simulated} $line]} {
             fail "ngspice reported '[string trim $line]' on $path"
@@ -408,6 +411,18 @@ proc model::stage_parameters {figures celsius} {
     foreach index {11 12 21 22} {
         dict set parameters g$index [dict get $figures y${index}_re]
         dict set parameters c$index [expr {[dict get $figures y${index}_im] / $omega}]
+    }
+
+    # An inductive y11 or y22 becomes a shunt L, since a negative C on a port
+    # puts a pole of the cascade in the right half-plane.
+    foreach index {11 22} {
+        set susceptance [dict get $figures y${index}_im]
+        if {$susceptance < 0} {
+            dict set parameters c$index 0.0
+            dict set parameters l$index [expr {-1.0 / ($omega * $susceptance)}]
+        } else {
+            dict set parameters l$index 0.0
+        }
     }
 
     set fmin [expr {1.0 + (10.0 ** ([dict get $figures nfmin_db] / 10.0) - 1.0) * $kelvin / $t0}]
@@ -652,9 +667,13 @@ proc model::card {first second {title ""}} {
     }
     lappend lines ".model $card_name klamp freq=$frequency"
     foreach stage {1 2} parameters [list $first $second] {
-        foreach group {{g11 c11 g12 c12} {g21 c21 g22 c22} {ga1 ca1 gh ch} {ibias fmin rn gopt bopt}} {
+        foreach group {{g11 c11 l11 g12 c12} {g21 c21 g22 c22 l22} {ga1 ca1 gh ch} {ibias fmin rn gopt bopt}} {
             set fields {}
             foreach name $group {
+                # a stage without shunt inductances may leave them out
+                if {$name in {l11 l22} && ![dict exists $parameters $name]} {
+                    dict set parameters $name 0.0
+                }
                 if {![dict exists $parameters $name]} {
                     fail "stage $stage has no parameter $name"
                 }
@@ -849,13 +868,17 @@ proc model::right_roots {coefficients} {
 }
 
 # Poles in the right half-plane of the card's linear model between 50 ohm
-# ports: the roots of det(G + s C) over the nodes rfin, c1 and rfout.
+# ports: the roots of det(G + s C + L^-1 / s) over the nodes rfin, c1 and
+# rfout, as those of det(L^-1 + s G + s^2 C) less the roots at 0 that the
+# product with s^3 adds for each node without an inductance.
 proc model::unstable_poles {first second} {
     variable frequency
     variable z0
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
-    set conductance [lrepeat 3 [lrepeat 3 0.0]]
-    set capacitance [lrepeat 3 [lrepeat 3 0.0]]
+    set zero [lrepeat 3 [lrepeat 3 0.0]]
+    set conductance $zero
+    set capacitance $zero
+    set reciprocal $zero
     foreach parameters [list $first $second] nodes {{0 1} {1 2}} {
         foreach i {0 1} {
             foreach j {0 1} {
@@ -863,8 +886,12 @@ proc model::unstable_poles {first second} {
                 set column [lindex $nodes $j]
                 set index [expr {$i + 1}][expr {$j + 1}]
                 lset conductance $row $column [expr {[lindex $conductance $row $column] + [dict get $parameters g$index]}]
-                # C is scaled by omega, so that both matrices are in siemens
+                # C is scaled by omega and 1/L divided by it, so that all three
+                # matrices are in siemens
                 lset capacitance $row $column [expr {[lindex $capacitance $row $column] + $omega * [dict get $parameters c$index]}]
+                if {$i == $j && [dict exists $parameters l$index] && [dict get $parameters l$index] > 0} {
+                    lset reciprocal $row $column [expr {[lindex $reciprocal $row $column] + 1.0 / ($omega * [dict get $parameters l$index])}]
+                }
             }
         }
     }
@@ -872,19 +899,30 @@ proc model::unstable_poles {first second} {
         lset conductance $node $node [expr {[lindex $conductance $node $node] + 1.0 / $z0}]
     }
 
-    # det(G + s C) = a0 + a1 s + a2 s^2 + a3 s^3, by columns taken from C
-    set a [list [det3 $conductance] 0.0 0.0 [det3 $capacitance]]
-    foreach columns {{0} {1} {2} {0 1} {0 2} {1 2}} {
-        set mixed $conductance
-        foreach column $columns {
-            foreach row {0 1 2} {
-                lset mixed $row $column [lindex $capacitance $row $column]
+    # Each column of the determinant from one of L^-1 (s^0), G (s^1) and C (s^2)
+    set matrices [list $reciprocal $conductance $capacitance]
+    set a [lrepeat 7 0.0]
+    foreach first_power {0 1 2} {
+        foreach second_power {0 1 2} {
+            foreach third_power {0 1 2} {
+                set mixed $zero
+                foreach column {0 1 2} power [list $first_power $second_power $third_power] {
+                    foreach row {0 1 2} {
+                        lset mixed $row $column [lindex $matrices $power $row $column]
+                    }
+                }
+                set power [expr {$first_power + $second_power + $third_power}]
+                lset a $power [expr {[lindex $a $power] + [det3 $mixed]}]
             }
         }
-        set power [llength $columns]
-        lset a $power [expr {[lindex $a $power] + [det3 $mixed]}]
     }
-    return [right_roots [lreverse $a]]
+    set inductive 0
+    foreach node {0 1 2} {
+        if {[lindex $reciprocal $node $node] != 0} {
+            incr inductive
+        }
+    }
+    return [right_roots [lreverse [lrange $a [expr {3 - $inductive}] end]]]
 }
 
 # COMPILE

@@ -107,6 +107,15 @@ test model-twoport-temperature {read as a run at 27 C, Fmin - 1 and Rn shrink by
         [near [expr {[dict get $known_noise rn] * 300.15 / 358.15}] [dict get $wrong rn] 1e-5]
 } -result {1 1}
 
+# y22 of the inductive case is 1/200 + 1/300 S and j (omega 20 fF - 1 / (omega 1 nH)),
+# an inductive susceptance that the card holds as a shunt L.
+test model-twoport-inductive {an inductive y22 comes back as a shunt L with no C, within 1e-6} -body {
+    set parameters [twoport model_twoport_inductive.sp 85]
+    set susceptance [expr {$omega * 20e-15 - 1.0 / ($omega * 1e-9)}]
+    list [near [expr {-1.0 / ($omega * $susceptance)}] [dict get $parameters l22]] [dict get $parameters c22] \
+        [dict get $parameters l11] [near 120e-15 [dict get $parameters c11]] [near [expr {1/200.0 + 1/300.0}] [dict get $parameters g22]]
+} -result {1 0.0 0.0 1 1}
+
 test model-twoport-reversed {with the VCCS turned round the gain is in y12 and y21 is the coupling alone} -body {
     set parameters [twoport model_twoport_reversed.sp 85]
     list [near 0.025 [dict get $parameters g12]] [near -0.005 [dict get $parameters g21]] \
@@ -243,6 +252,16 @@ test model-poles-negative {a negative capacitance at rfin gives a pole in the ri
     model::unstable_poles [dict replace $passive c11 -200e-15] $passive
 } -result 1
 
+set inductive [dict replace $passive c22 0.0 l22 1e-9]
+
+test model-poles-inductive {a shunt L at c1 in place of a negative C leaves no unstable pole} -body {
+    list [model::unstable_poles $inductive $passive] [model::unstable_poles [dict replace $passive c22 -200e-15] $passive]
+} -result {0 1}
+
+test model-poles-inductive-active {a shunt L at c1 with a net negative conductance there gives a pair of unstable poles} -body {
+    model::unstable_poles [dict replace $inductive g22 -0.05] $passive
+} -result 2
+
 # FIGURES
 
 test model-error-both-orders {the S21 error is the same with the model above or below the transistors} -body {
@@ -287,6 +306,25 @@ test model-va-cascade {the model's admittances are the two stages joined at c1, 
     }
     all_near $expected [model_run $::first $::second 27]
 } -result {}
+
+# A shunt L at stage 1's output: the cascade's admittances as susceptances
+proc susceptance {stage index} {
+    set value [expr {$::omega * [dict get $stage c$index]}]
+    if {[dict exists $stage l$index] && [dict get $stage l$index] > 0} {
+        set value [expr {$value - 1.0 / ($::omega * [dict get $stage l$index])}]
+    }
+    return $value
+}
+
+test model-va-cascade-inductive {with stage 1's y22 a shunt L the model's admittances are the two stages joined at c1} -body {
+    set inductive_first [dict replace $::first c22 0.0 l22 0.5e-9]
+    set inner [cadd [list [dict get $inductive_first g22] [susceptance $inductive_first 22]] [admittance $::second 11]]
+    set y11 [csub [admittance $inductive_first 11] [cdiv [cmul [admittance $inductive_first 12] [admittance $inductive_first 21]] $inner]]
+    set y21 [csub {0 0} [cdiv [cmul [admittance $::second 21] [admittance $inductive_first 21]] $inner]]
+    set result [model_run $inductive_first $::second 27]
+    list [near [lindex $y11 0] [dict get $result g11]] [near [lindex $y11 1] [susceptance $result 11]] \
+        [near [lindex $y21 0] [dict get $result g21]] [near [lindex $y21 1] [susceptance $result 21]]
+} -result {1 1 1 1}
 
 test model-va-noise {behind a noiseless stage 2 the model's noise parameters are stage 1's, at 85 C} -body {
     set result [model_run $::first $::second 85]
