@@ -5,7 +5,9 @@ KLAMP stage 1 bias against the DC resistance of Le
 vsup sup 0 {vdd}
 lfeed sup feed 1n
 rfeed feed vdd 0.5
-iref vdd iref {iref_bias}
+* iref follows the supply sweep below, as it does in the startup ramp, and is
+* iref_bias at its end
+giref vdd iref sup 0 {iref_bias/vdd}
 
 * PORTS
 rsrc rfin 0 50
@@ -34,11 +36,12 @@ end
 
 * LE AT 0 AND 1 OHM
 * A plain operating point of the extracted core fails to converge for some
-* values of Le, so each bias comes from a sweep of the supply up from 0 V.
+* values of Le, so each bias comes from a sweep of the supply up from 1.2 V
+* (below that, the sweep fell back on a transient operating point).
 let supply = @vsup[dc]
 alterparam le_rdc=0
 reset
-dc vsup 0 $&supply 0.025
+dc vsup 1.2 $&supply 0.025
 let ic1 = 1e3*(i(vload1) + i(vcopy1))
 let ic1_le0_ma = ic1[length(ic1) - 1]
 set ic1_le0 = "$&ic1_le0_ma"
@@ -46,7 +49,7 @@ print ic1_le0_ma
 
 alterparam le_rdc=1
 reset
-dc vsup 0 $&supply 0.025
+dc vsup 1.2 $&supply 0.025
 let ic1 = 1e3*(i(vload1) + i(vcopy1))
 let ic1_le1_ma = ic1[length(ic1) - 1]
 let le_shift_pct = 100*abs(ic1_le1_ma - $ic1_le0)/$ic1_le0
