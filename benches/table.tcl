@@ -94,28 +94,48 @@ proc table::run {config bench corner out args} {
 }
 
 # A sweep that goes past a row on purpose: signoff sim exits non-zero when a
-# row is missed, which is accepted only when missed rows are all it reports.
+# row is missed, which is accepted only when missed rows are all it reports,
+# or rows not measured whose part signoff/pending lists as not built yet.
 # The figures are still read from each run's log, so a run that failed to
 # simulate stops the table there.
 proc table::run_past_rows {config bench corner out args} {
     if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$args 2>@1} output]} {
-        if {![missed_only $output]} {
+        if {![missed_only $output [open_rows signoff/pending]]} {
             error "signoff sim $bench at $corner failed:\n$output"
         }
     }
     return $output
 }
 
-proc table::missed_only {output} {
+proc table::missed_only {output {open {}}} {
     set missed 0
     foreach line [split $output \n] {
         if {[regexp {^row \S+, missed( on the schematic)?: } $line]} {
             incr missed
-        } elseif {[regexp -nocase {error|fail|void|could not|timed? ?out} $line] && $line ne "child process exited abnormally"} {
+        } elseif {[regexp {^row (\S+), not measured: } $line -> name] && $name in $open} {
+            incr missed
+        } elseif {[regexp -nocase {error|fail|void|could not|timed? ?out|not measured} $line] && $line ne "child process exited abnormally"} {
             return 0
         }
     }
     return [expr {$missed > 0}]
+}
+
+# Rows of the specification that a pending list keeps open (keys NAME:spec:ROW)
+proc table::open_rows {path} {
+    if {![file readable $path]} {
+        error "no pending list $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^[^\s#:]+:spec:(\S+)\s} $line -> row]} {
+            lappend rows $row
+        }
+    }
+    return $rows
 }
 
 # TABLE

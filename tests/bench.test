@@ -209,6 +209,25 @@ test missed-none {a non-zero exit with no missed row is refused} -body {
     table::missed_only "sparam slow_hot: run voided\nchild process exited abnormally"
 } -result 0
 
+test missed-open-row {a row not measured is accepted only when the pending list keeps it open} -body {
+    set output "startup tt iref_scale=0.6: power_mw=16.2\nrow reference_startup, not measured: 5 of 5 runs gave no value\nrow power, met: 16.2 mW (at most 35) at tt\nchild process exited abnormally"
+    list [table::missed_only $output {reference_startup}] [table::missed_only $output {}] [table::missed_only $output {startup}]
+} -result {1 0 0}
+
+test open-rows {the open rows are read from the keys NAME:spec:ROW of a pending list} -body {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pending.[pid]]
+    set channel [open $path w]
+    puts $channel "# ROWS\nklamp:spec:reference_startup  not built yet\nklamp_rc_stage2_straps  tool: a hand estimate\nklamp:faults:planted  not built\n"
+    close $channel
+    set rows [table::open_rows $path]
+    file delete $path
+    set rows
+} -result reference_startup
+
+test open-rows-missing {a missing pending list fails} -body {
+    table::open_rows /nonexistent/pending
+} -returnCodes error -match glob -result {no pending list *}
+
 test missed-empty {an empty output is refused} -body {
     table::missed_only ""
 } -result 0
