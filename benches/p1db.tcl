@@ -68,9 +68,6 @@ proc p1db::main {} {
     variable corner
 
     file mkdir $folder
-    puts [model_report]
-    puts ""
-
     set out [file join $folder run]
     file delete -force $out
     puts [string trim [table::run_past_rows $config p1db $corner $out]]
@@ -80,6 +77,11 @@ proc p1db::main {} {
     file copy -force [file join $run p1db_curve.dat] [file join $folder transistors.dat]
     puts ""
     puts "curve copied to [file join $folder transistors.dat]"
+    puts ""
+
+    # The transistors' 42-minute run comes first, so that a failed model run
+    # still leaves its figures; the target fails all the same.
+    puts [model_report]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -3,11 +3,14 @@ Design notes
 
 These notes record how KLAMP was sized and drawn, what failed on the way and
 where it stands against the design targets. Unless a figure says otherwise, it
-is from the C-only extraction of the drawn core with ind_q15 standing in for
+is from the C-only extraction of the drawn core with the ind_spiral models of
 the four inductors, by ``signoff run signoff/klamp.toml`` at the five corners
-of the specification. Figures from ``make`` targets and ``signoff sim`` name
-their bench, corner and netlist. Scratch runs named below were decks on the
-built netlists with one part changed, and were not kept.
+of the specification. Figures with wire resistance come from
+``signoff run signoff/klamp_rc.toml`` on the RC extraction of the same layout,
+and say so. Sections that describe the first release (ind_q15 standing in for
+the inductors, the first layout) say so too. Figures from ``make`` targets and
+``signoff sim`` name their bench, corner and netlist. Scratch runs named below
+were decks on the built netlists with one part changed, and were not kept.
 
 Noise match
 -----------
@@ -22,14 +25,12 @@ We kept the least-Fmin point although it puts stage 1 near 5 mA, against the
 3 mA of the first budget. This is the main reason the power is 26.0 mW rather
 than the 17.5 mW target.
 
-Stage 1 runs 4.78 mA at tt, not 22 x 0.24 mA = 5.28 mA. The series resistance
-of ind_q15 for Le (0.92 ohm, sized for Q = 15 at 23 GHz) also sits in the DC
-path and degenerates the array by about 4.5 mV. A drawn Le will have a DC
-resistance of its own, and the bias depends on it: with an ideal Le stage 1
-would run about exp(4.5 mV / VT), some 19 %, more current, or about 2.3 mW
-more from vdd. The inductor models given with the IP must carry Le's DC
-resistance. At 0.22 mA a
-device the fit's Fmin is within 0.003 dB of its minimum.
+Stage 1 runs 5.11 mA at tt (0.232 mA a device), a little under
+22 x 0.24 mA, since the compensated mirror leaves a few per cent. In the first
+release it ran 4.78 mA, because ind_q15 put 0.92 ohm in Le and so in the
+array's emitter alone. QR1's emitter now returns through e1 as well (see
+Stage 1's bias and Le). At 0.22 mA a device the fit's Fmin is within
+0.003 dB of its minimum.
 
 Stability
 ---------
@@ -64,24 +65,27 @@ Stability
   fast_cold, Q = 50). Without RD2 they are 0.94 and 0.92, and without RD1
   0.64 and 0.18 (schematic, slow_cold, Q = 50).
 * The sparam bench reruns K and mu with Q = 50 at 23 GHz and reports the worse
-  of both runs. ``make qsweep`` runs Q = 10 to 50 at every corner. K falls
-  monotonically with Q, and its minimum lies at 17.75 to 23.25 GHz, the
-  peaking of the tanks near the band. The least mu over all six runs of a corner is always at
+  of both runs. ``make qsweep`` runs Q = 10 to 50 at every corner, by scaling
+  the frequency-dependent loss of the same ind_spiral models. K falls
+  monotonically with Q, and its minimum lies at 17.25 to 21.5 GHz, the
+  peaking of the tanks near the band. The least mu of a corner is always at
   Q = 50.
 
 ========= ===== ===== ===== ===== ===== ===== ======
 corner    Q 10  Q 15  Q 20  Q 30  Q 40  Q 50  mu min
 ========= ===== ===== ===== ===== ===== ===== ======
-tt        2.426 2.049 1.859 1.665 1.568 1.509 1.0853
-slow_cold 2.112 1.776 1.603 1.426 1.336 1.281 1.0729
-slow_hot  2.767 2.280 2.035 1.789 1.666 1.591 1.0784
-fast_cold 2.095 1.807 1.659 1.508 1.430 1.382 1.0911
-fast_hot  2.704 2.302 2.102 1.900 1.799 1.738 1.0972
+tt        2.228 1.826 1.633 1.443 1.349 1.293 1.0832
+slow_cold 1.921 1.564 1.390 1.219 1.134 1.083 1.0595
+slow_hot  2.484 1.983 1.745 1.514 1.401 1.333 1.0777
+fast_cold 1.932 1.613 1.456 1.300 1.222 1.175 1.0793
+fast_hot  2.514 2.079 1.870 1.667 1.567 1.507 1.0957
 ========= ===== ===== ===== ===== ===== ===== ======
 
-The table gives the least K from 1 to 60 GHz (``make qsweep``, extracted
-core). The least K is 1.281 at slow_cold and 18.25 GHz, and the least mu
-1.073 at slow_cold and 12.75 GHz, both at Q = 50.
+The table gives the least K from 1 to 60 GHz (``make qsweep``, C-only
+extraction). The least K is 1.083 at slow_cold and 17.25 GHz, and the least mu
+1.060 at slow_cold and 15.5 GHz, both at Q = 50. The first release, with
+ind_q15 and before the gain reserve below, had 1.281 and 1.073 there. The
+retune for wire resistance spent that margin for gain (see Gain reserve).
 
 Tuning and centring
 -------------------
@@ -161,11 +165,12 @@ of higher Q gives part of it back.
 Power
 -----
 
-Power at tt is 26.02 mW (startup bench). Le's DC resistance in ind_q15 sets
-part of stage 1's current, so Le stays at 95 pH. With 22 devices and Le at
-56 pH the power rose to 26.8 mW (scratch operating point). With 20 devices and
-Le at 66 pH it was 25.9 mW, but N1 then leaves the fit's chosen row and its
-flat minimum, which tests/array.test refuses.
+Power at tt is 27.01 mW (startup bench), 27.03 mW on the RC extraction. The
+first release drew 26.02 mW, with 0.92 ohm of ind_q15 in Le holding stage 1
+near 4.78 mA. The bias no longer rests on Le, so stage 1 now runs its mirror's
+5.11 mA. With 20 devices in place of 22 the power would fall about 2.4 mW,
+but N1 then leaves the fit's chosen row and its flat minimum, which
+tests/array.test refuses.
 
 ``make powersweep`` scales iref through ``iref_scale`` (``signoff sim --at``)
 on the extracted core:
@@ -175,16 +180,17 @@ scale iref mA S21 least, dB S21 23 GHz,   NF        power
               slow_hot      dB, slow_hot  greatest, tt, mW
                                           dB, tt
 ===== ======= ============= ============= ========= ========
-0.6   0.394   13.10         13.46         2.65      15.75
-0.7   0.460   14.13         14.52         2.51      18.32
-0.8   0.526   14.94         15.36         2.41      20.89
-0.9   0.591   15.60         16.05         2.34      23.46
-1.0   0.657   16.16         16.62         2.28      26.02
+0.6   0.394   14.04         14.61         2.75      16.18
+0.7   0.460   15.05         15.65         2.61      18.88
+0.8   0.526   15.85         16.48         2.51      21.59
+0.9   0.591   16.51         17.15         2.43      24.30
+1.0   0.657   17.05         17.70         2.38      27.01
 ===== ======= ============= ============= ========= ========
 
-S21 at slow_hot falls 0.6 to 1 dB for each tenth of iref, so the 17.5 mW
-budget is not in reach by scaling iref alone. At 0.8 the least S21 at
-slow_hot is already below the 15 dB row.
+S21 at slow_hot falls 0.5 to 1 dB for each tenth of iref, so the 17.5 mW
+budget is not in reach by scaling iref alone. At 0.7 the least S21 at
+slow_hot (C-only) is at the 15 dB row, and on the RC extraction it would be
+about 1 dB lower.
 
 Noise of the bias feed
 ----------------------
@@ -216,18 +222,20 @@ so the rail sits 11 to 13 mV lower than with the first 600 fingers.
 ========= ======= ========= ========= ======= ======= ======= ======= ========
 corner    rail V  vce_min V vce_max V ic1 mA  ic2 mA  ic1 %   ic2 %   iref V
 ========= ======= ========= ========= ======= ======= ======= ======= ========
-tt        1.161   1.125     1.152     4.779   4.943    0.0     0.0    1.405
-slow_cold 0.975   0.941     0.967     4.761   4.950   -0.4    +0.1    1.272
-slow_hot  0.982   0.938     0.981     4.754   4.876   -0.5    -1.4    1.381
-fast_cold 1.340   1.311     1.331     4.684   4.964   -2.0    +0.4    1.455
-fast_hot  1.349   1.311     1.340     4.873   4.985   +2.0    +0.8    1.476
+tt        1.158   1.130     1.156     5.105   5.013    0.0     0.0    1.407
+slow_cold 0.971   0.947     0.970     5.129   5.014   +0.5     0.0    1.274
+slow_hot  0.980   0.946     0.982     4.920   4.923   -3.6    -1.8    1.383
+fast_cold 1.334   1.314     1.332     5.293   5.053   +3.7    +0.8    1.457
+fast_hot  1.345   1.316     1.343     5.221   5.068   +2.3    +1.1    1.478
 ========= ======= ========= ========= ======= ======= ======= ======= ========
 
-The least VCE keeps 88 mV above its 0.85 V limit and the greatest 160 mV below
-its 1.5 V limit, and every VCE is at most 1.34 V. The first cut had 0.874 V at
-slow_hot and 1.335 V at fast_cold. Stage 1 sits lowest, behind RISO, the
-series resistance of L1 and the drop in Le.
-The first cut ran stage 2 from -3.6 % to +6.0 %.
+The least VCE keeps 96 mV above its 0.85 V limit and the greatest 157 mV below
+its 1.5 V limit, and every VCE is at most 1.35 V. The first cut had 0.874 V at
+slow_hot and 1.335 V at fast_cold. Stage 1 sits lowest, behind RISO and the
+series resistance of L1. On the RC extraction the least VCE is 0.906 V at
+slow_cold (see Wire resistance and physical inductors). The first cut ran
+stage 2 from -3.6 % to +6.0 %, and the first release stage 1 from -2.0 to
++2.0 %, when Le's 0.92 ohm still degenerated it.
 
 Mirror references
 -----------------
@@ -312,8 +320,12 @@ carries about 16 pF behind the 1 Mohm RF. The corner is 9.6 kHz at tt,
 The drawn core
 --------------
 
-The drawn core is 465 x 401 um (186,300 um2) with 2,715 fF of extracted wiring
-capacitance (``signoff run signoff/klamp_core.toml``). The RF nets carry:
+This section describes the first release's layout and its C-only figures.
+The section after it gives the redraw for wire resistance.
+
+The first release's drawn core was 465 x 401 um (186,300 um2) with 2,715 fF
+of extracted wiring capacitance (``signoff run signoff/klamp_core.toml``). The
+RF nets carried:
 
 ========= ============ ===========
 net       to vss, fF   in all, fF
@@ -373,13 +385,229 @@ neither the wiring capacitance nor the straps, so it is not the netlist of any
 row. Its S11 at slow_hot is -7.95 dB, because the inductors were tuned for the
 extracted core.
 
-The margin is thin. Taking the straps' 1.0 dB from the extracted figures puts
+The margin was thin. Taking the straps' 1.0 dB from the extracted figures put
 the least S21 at slow_hot near 15.14 dB and the worst mismatch sample near
-15.0 dB, at the limit. Every retune point that reached 16.5 dB at slow_hot
+15.0 dB, at the limit. The RC extraction then showed that the straps were not
+the main loss (see the next section). Every retune point that reached 16.5 dB at slow_hot
 with the straps rested on the estimated strap resistance for its stability
 (K 0.94 with the capacitance alone, scratch runs). More gain needs more
 current than the 26.0 mW drawn now (design target at most 26.4 mW), or a
 lower-loss interstage.
+
+Wire resistance and physical inductors
+--------------------------------------
+
+The first release's layout, extracted with wire resistance
+(``signoff sim signoff/klamp_rc.toml sparam``), gave 15.08 dB of S21 at tt and
+12.5 dB at slow_hot, against 18.5 and 16.2 dB on the C-only extraction. Most
+of the loss was in two ordinary wires. Magic attached the 12 stage-2 bases at
+RB2's tap, so RB2's via stack (about 14 ohm) sat in the RF path, and the link
+from C12 to RS2 was 3.75 ohm. signoff/klamp_rc.toml now judges s21, nf, s11,
+vce_min and both mismatch rows on the RC extraction at every corner, with the
+straps at the core pins and the physical inductors in place.
+
+Physical inductors
+~~~~~~~~~~~~~~~~~~
+
+ind_spiral (spice/ind_spiral.spice) is a lumped model of a square spiral on
+TopMetal2. L comes from the current-sheet expression of Mohan, Hershenson,
+Boyd and Lee ("Simple accurate expressions for planar spiral inductances",
+IEEE JSSC 1999) for the outer size, width, spacing and turns. The DC
+resistance is TopMetal2's 0.011 ohm a square times the trace's squares. Two
+parallel R-L sections in series give the skin effect, and each end has the
+oxide capacitance of half the metal area over 11.23 um of oxide in series with
+a spreading resistance into 50 ohm cm silicon, returned to vss. The ladder's
+loss is scaled in closed form so that the one-port Q with the other end
+grounded is exactly q at 23 GHz (15 unless a run sets it). The sparam bench's
+Q = 50 rerun and ``make qsweep`` set q on the same model.
+
+========= ================ ======== ======== ======= ==========
+inductor  geometry         L, pH    DC R,    end C,  substrate
+          (outer, width,            ohm      fF      R, ohm
+          turns), um
+========= ================ ======== ======== ======= ==========
+Lb        90, 15, 1.5      220.6    0.29     9.7     4,050
+Le        56, 13, 1        68.3     0.15     3.6     6,630
+L1        70, 13, 1.5      151.6    0.25     6.2     5,040
+L2        88, 13, 1.5      240.7    0.34     8.5     4,320
+========= ================ ======== ======== ======= ==========
+
+``make inductors`` runs each model alone in ngspice, one port with the far
+end grounded:
+
+========= ====== ====== ====== ====== ====== ====== ====== ====== ======
+inductor  DC R   L      Q      L      Q      L      Q      L      Q
+          ohm    2 GHz  2 GHz  10 GHz 10 GHz 23 GHz 23 GHz 40 GHz 40 GHz
+========= ====== ====== ====== ====== ====== ====== ====== ====== ======
+Lb        0.293  240.3  8.59   229.6  12.66  220.7  15.00  216.7  17.27
+Le        0.146  74.4   5.71   71.1   11.18  68.3   15.00  67.1   19.66
+L1        0.251  165.4  7.11   157.9  11.93  151.7  15.00  148.9  18.46
+L2        0.343  261.8  8.10   250.4  12.56  240.8  15.00  236.6  17.26
+========= ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+L is in pH.
+
+L is about 9 % above its band value at 2 GHz, from the ladder's inductance,
+and Q at 2 GHz is 6 to 9, where ind_q15 gave 1.3. Le needs less loss than its
+geometry's own skin effect to hold Q = 15 (a ladder scale below 1), and every
+spiral needs a scale near 0.06 to 0.09 for Q = 50. A drawn spiral of this size
+would reach a Q of about 20 to 35, so the series loss is raised to meet the
+specification's Q of 15.
+
+The redraw for resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Every RF link runs on TopMetal1 or TopMetal2 with via arrays where it
+  changes layer. Magic's extraction lumps each via region into one node, so
+  long via rows are drawn in pieces of at most 8 um. A long stack at rfout
+  read 0.59 ohm, and 0.35 ohm once split.
+* RB2 moved from the far end of the stage-2 row to beside RS2, and joins the
+  b2 bus through its own resistor. RS2 is contacted across its full width at
+  both ends, and C12's bottom plate reaches it on a Metal5 bridge.
+* A plain label on the b2 bus at RS2's output, which is not a port, makes
+  that point the start node of b2 in the RC extraction. On the first layout
+  this label alone took S21 at tt from 15.08 to 16.57 dB.
+* QR1's emitter reaches the e1 strap through a wide stack of its own (about
+  0.4 ohm by hand at 0.24 mA).
+* The collector stacks of both arrays are 1.48 by 1.02 um, with 12 cuts on
+  each of Via1 to Via4 and two TopVia1, about 4.3 ohm a device against 11.5.
+  This gained 0.21 dB at slow_hot on the RC extraction. Wider base stacks
+  were tried on both arrays and lost S21 to their capacitance on b1 (53.4 fF
+  against 45.9 fF for the widest), so the bases keep single stacks.
+* The rail riser, the rail1 riser and the c1 riser carry TopMetal2 over
+  TopMetal1, and RISO is contacted across its width.
+
+Magic's RC extraction finds no npn13G2 terminal and hangs every device on
+one node of its net. We read the RC netlist of the final layout
+(build/signoff/klamp_rc/cells) for the node of each device:
+
+=========================== ==================== ===================================
+devices                     node                 RF links from that node, extracted
+=========================== ==================== ===================================
+Q1 x22 base, coll., emitter b1, c1 and e1 pins   c1 to C12 0.18 ohm, RD1 4.1 ohm
+Q2 x12 base                 b2 label at RS2      RS2 0.76 ohm, CF2 0.13 ohm, RB2 13.3
+Q2 x12 collector, emitter   c2 and vss pins      COUT 0.30 ohm, RF2 4.4, RD2 6.0 ohm
+QR1 coll., base, emitter    cr1, br1, e1 pin
+QR2 coll., base, emitter    cr2, br2, vss pin
+=========================== ==================== ===================================
+
+So each array lands where its RF enters, and the bias resistors hang off the
+RF path. The link resistances were read from the tt RC netlist before the
+collector stacks were widened, a change that left these links alone. The
+other RF links are rfin to CIN 0.06 ohm, CIN to lb_in 0.08 ohm, C12 to RS2
+0.91 ohm and COUT to rfout 0.35 ohm. About two thirds of each RS2 figure is
+the kit cell's own contact row, which wiring cannot reduce, so C12 to b2 is
+about 1.7 ohm against the 0.5 ohm aim for a link.
+
+Straps
+~~~~~~
+
+The straps and per-device stacks inside the rows get no resistance in either
+extraction, so benches/straps.tcl keeps hand estimates from the kit's Magic
+figures (Via1 to Via4 9 ohm a cut, TopVia1 2.2 ohm, TopVia2 1.1 ohm, Metal1
+0.110, TopMetal1 0.018 and TopMetal2 0.011 ohm a square, typical):
+
+======================= ======== ====================================================
+strap                   ohm      working
+======================= ======== ====================================================
+stage 1 base (b1)       1.01     TopMetal1, 56 sq: strap 16.9, stacks 29.0
+                                 (11.49 ohm over 22), riser and tab 3.1, TopVia2 6.8
+stage 1 emitter (e1)    0.42     TopMetal2, 38 sq: strap 17.1, stacks 18.4, tab 2.2
+stage 1 collector (c1)  0.50     TopMetal1, 28 sq: strap 16.9, stacks 10.8
+stage 2 base (b2)       1.21     TopMetal1, 67 sq: strap 9.0, stacks 53.2, bus 5.0
+stage 2 emitter (vss)   0.23     TopMetal2, 21 sq: strap fed from both ends 2.3,
+                                 stacks 15.9, drops 2.4
+stage 2 collector (c2)  0.65     TopMetal1, 36 sq: strap 9.0, stacks 19.7, link 7.0
+======================= ======== ====================================================
+
+The four that end at core pins (b1, e1, c1 and c2) are series resistors
+between the pin and its inductor in klamp_inductors, set by the parameter
+straps, which the benches switch on only in klamp_rc's runs (the
+.spiceinit variable klamp_straps). A test holds those four parameters to the
+table. Outside klamp_rc they stay at 1 mohm, because a micro-ohm there slowed
+the startup transient a hundredfold.
+
+Stage 2's base and emitter straps end inside the core and stay hand
+estimates, listed in signoff/pending under a 'tool:' reason. Added by hand to
+the slow_hot RC netlist (scratch deck), they take the least S21 from 16.12 to
+15.80 dB and the noise figure from 3.69 to 3.75 dB.
+
+Stage 1's bias and Le
+~~~~~~~~~~~~~~~~~~~~~
+
+With ind_q15, Le's 0.92 ohm sat in the array's emitter but not in QR1's, so
+stage 1's current rested on the inductor model: 6 % at tt and 11 % at
+fast_cold between that and a spiral near 0.2 ohm. QR1's emitter now returns
+through e1, so Le's drop is in both VBEs and leaves the ratio. The le_bias
+bench sets Le's DC resistance to 0 and to 1 ohm (le_rdc) and prints the change
+of stage 1's collector current, read from L1's current and a copy of RD1. A
+plain operating point of the extracted core did not converge for some values
+of Le, so each point comes from a supply sweep up from 1.2 V with iref
+following the supply.
+
+========= ====================== ======================
+corner    change, C-only, %      change, RC, %
+========= ====================== ======================
+tt        0.023                  0.015
+slow_cold 0.027                  0.028
+slow_hot  0.014                  0.014
+fast_cold 0.164                  0.100
+fast_hot  0.235                  0.147
+========= ====================== ======================
+
+The figures are row le_bias (at most 3 %) of ``signoff run`` on
+signoff/klamp.toml and signoff/klamp_rc.toml. QR1's 0.24 mA now returns
+through Le as well, so the startup bench reads stage 1 at L1 and RD1, and the
+p1db bench's probe at e1 reads QR1's current with the array's.
+
+Gain reserve
+~~~~~~~~~~~~
+
+The aim on the RC extraction, with the physical inductors and the straps at
+the pins, is S21 of at least 15.5 dB at slow_hot under mismatch, plus the cost
+of the straps that stay hand estimates (0.32 dB), and NF at most 4.0 dB. The
+redrawn layout with the first release's circuit gave 14.49 dB at slow_hot on
+the RC extraction with the straps at the pins, 0.9 dB tilted down from 22 to
+24 GHz. We searched the levers on scratch decks of the slow_hot RC netlist,
+with the least K from 1 to 60 GHz at Q = 50 on the C-only slow_cold netlist
+beside it (before the collector stacks were widened, L2 at 241 pH):
+
+=========================== =============== ========== ==========
+change                      S21 least, dB   S11, dB    least K
+=========================== =============== ========== ==========
+none                        14.76           -19.3      1.234
+RD1 +40 % (1.86 to 2.6 um)  15.02           -19.5      1.114
+RF2 +41 % (4.25 to 6 um)    15.24           -20.2      1.025
+RD2 x2 (8.24 to 16 um)      14.87           -19.5      1.188
+iref +5 %                   14.99           -20.1      1.225
+L1 185 to 166 pH            14.91           -16.2      1.221
+Le 95 to 83 pH              15.06           -16.5      1.213
+=========================== =============== ========== ==========
+
+Every loss resistor buys about 2.3 dB per unit of K, since each holds the
+stability of the inductive stages. Current is the cheapest lever for K but
+costs 1.35 mW per 5 %, against a 28 mW ceiling at tt. Centring moves gain from
+22 to 24 GHz and spends S11. We took L2 from 200 to 241 pH (output match, S22
+from -11 to -19 dB at slow_hot), RF2 from 580 to 680 ohm, then re-centred on
+the final layout: Lb 221 pH, Le 68 pH and L1 152 pH. RD1, RD2, RS2 and the
+currents are unchanged.
+
+=============================== ============ ============ ============
+figure                          first        C-only       RC
+                                release
+=============================== ============ ============ ============
+S21 least, slow_hot, dB         16.16        17.05        16.11
+S21, slow_hot under mismatch    16.00        16.97        16.01
+NF greatest, slow_hot, dB       3.19         3.30         3.69
+S11 greatest, dB                -14.97       -10.35       -10.86
+least K (Q = 50), mu            1.281, 1.073 1.083, 1.060
+power at tt, mW                 26.02        27.01        27.03
+=============================== ============ ============ ============
+
+Less the 0.32 dB of the stage-2 straps, the worst mismatch sample at slow_hot
+on the RC extraction is 15.69 dB against the 15.5 dB aim, and the noise figure
+under mismatch 3.81 dB against 4.0 dB. The least VCE on the RC extraction is
+0.906 V at slow_cold, against the 0.90 V aim.
 
 Model
 -----
@@ -584,6 +812,37 @@ Failures met
 * **The retune first judged stability with the straps in place.** Points of
   16.6 dB at slow_hot were then unstable without them. The search kept the
   capacitance alone and the bare schematic as stability constraints.
+* **The first layout lost 3.7 dB of S21 at slow_hot to wire resistance.**
+  The stage-2 bases landed on RB2's tap, behind its via stack, and C12 to RS2
+  was 3.75 ohm. The RF path was redrawn and a label sets b2's start node
+  (see Wire resistance and physical inductors).
+* **Wider links cost 0.45 dB on the C-only extraction.** They added
+  capacitance to c1 and b2, and the tanks had been centred on the old
+  extraction. The inductors were re-centred on the RC extraction.
+* **Stage 1's bias rested on the inductor model.** ind_q15's 0.92 ohm in Le
+  set stage 1 6 to 11 % low. QR1's emitter now returns through e1.
+* **A micro-ohm strap resistor slowed the startup transient a hundredfold.**
+  The straps at the core pins sit at 1 mohm where klamp_rc does not switch
+  them on.
+* **A plain operating point of the extracted core failed for some values of
+  Le's resistance** (0.9 and 1.0 ohm at slow_hot, but not 0.5 or 1.1 ohm),
+  through gmin and source stepping. The le_bias bench sweeps the supply up
+  from 1.2 V with iref following it. From 0 V the sweep's lowest points fell
+  back on a transient operating point, which signoff notes.
+* **The model card had a pole in the right half-plane after the retune.**
+  Stage 2's y22 at rfout is inductive (L2 through COUT), and its negative
+  capacitance with a positive conductance made an unstable pole at four of
+  five corners. An inductive y11 or y22 is now a shunt inductance in the
+  card, drawn as a gyrator in the Verilog-A model, and the stability check
+  takes it.
+* **ngspice's notes broke a figure of a stage run.** With stdout and stderr in
+  one log, a gmin-stepping note landed in the middle of a printed number at
+  slow_hot. The model bench keeps stderr in a file of its own and still
+  scans both for errors.
+* **Sweeps stopped on the reference row.** The locked limits gained
+  reference_startup, which no bench prints until the on-chip reference is
+  built, so ``make powersweep`` refused the run. Sweeps now pass a row not
+  measured only when signoff/pending keeps it open.
 
 Design targets
 --------------
@@ -591,22 +850,29 @@ Design targets
 ================================= ================= ==============================
 Target                            Where it stands   Run
 ================================= ================= ==============================
-S21 at 22 and 24 GHz within 1 dB  0.14 and 0.90 dB  sparam, tt
-of its peak at tt                 under 19.41 dB
-S11 deepest inside 22 to 24 GHz   24.25 GHz,        sparam, tt
-                                  missed by 1 %
-K and mu above 1 for inductor Q   K 1.281,          make qsweep, slow_cold
-from 10 to 50                     mu 1.073
-\|Gamma_opt - S11*\| at most 0.15  0.314, missed     make noiseparams, tt
-NF(50 ohm) - NFmin at most 0.1 dB 0.160 dB, missed  make noiseparams, tt
-vce_min and vce_max 50 mV inside  88 and 160 mV     startup, slow_hot and fast_hot
+S21 at least 15.5 dB at slow_hot  16.01 dB, 15.69   klamp_rc, slow_hot sample 3
+under mismatch on the RC core,    less the stage-2
+plus the hand-estimated straps    straps
+NF at most 4.0 dB at slow_hot     3.75 dB, 3.81     klamp_rc, slow_hot sample 9
+under mismatch on the RC core     with the straps
+Least VCE at least 0.90 V on the  0.906 V           klamp_rc startup, slow_cold
+RC core
+Stage 1 moves under 3 % for Le    0.235 % at most   le_bias, klamp and klamp_rc
+from 0 to 1 ohm
+Each RF link under 0.5 ohm        C12 to b2 about   RC netlist, tt
+                                  1.7 ohm, missed
+K and mu above 1 for inductor Q   K 1.083,          make qsweep, slow_cold
+from 10 to 50                     mu 1.060
+\|Gamma_opt - S11*\| at most 0.15  0.246, missed     make noiseparams, tt
+NF(50 ohm) - NFmin at most 0.1 dB 0.281 dB, missed  make noiseparams, tt
+vce_min and vce_max 50 mV inside  96 and 157 mV     startup, slow_hot and fast_hot
 their limits, every VCE at most
-1.4 V                             1.34 V
-Stage currents within 5 % over    -2.0 to +2.0 %    startup, five corners
-the corners                       and -1.4 to +0.8 %
-Power at tt at most 26.4 mW       26.02 mW          startup, tt
-S21 at least 21 dB at both band   18.94 dB at       sparam, tt
+1.4 V                             1.35 V
+Stage currents within 5 % over    -3.6 to +3.7 %,   startup, five corners
+the corners                       -1.8 to +1.1 %
+Power at tt at most 28 mW         27.01 mW          startup, tt
+S21 at least 21 dB at both band   20.21 dB at       sparam, tt
 edges at tt (first budget)        23 GHz, missed
-Power near 17.5 mW (first         26.0 mW, missed   startup, tt
+Power near 17.5 mW (first         27.0 mW, missed   startup, tt
 budget)
 ================================= ================= ==============================

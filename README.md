@@ -2,19 +2,21 @@
 
 KLAMP is a 23 GHz low-noise amplifier IP on IHP SG13G2 for the receive path of a
 line-of-sight microwave link. Two common-emitter stages of npn13G2 arrays give
-18.9 dB of gain and a 2.25 dB noise figure at 23 GHz on the extracted core at the
-typical corner. The input array is sized so that its optimum source impedance at
+19.6 dB of gain and a 2.62 dB noise figure at 23 GHz at the typical corner on the
+extracted core with wire resistance, and 20.2 dB and 2.36 dB on its
+capacitance-only extraction. The input array is sized so that its optimum source impedance at
 the minimum-noise current density lies near 50 ohm, and the emitter and base
 inductors then set the input match. The collectors run from an on-chip rail of
-0.98 to 1.35 V made by a high-voltage NMOS follower, so KLAMP shares the 2.5 V
-baseband supply (2.25 to 2.75 V, -40 to 85 C) while no HBT sees more than 1.34 V.
+0.97 to 1.35 V made by a high-voltage NMOS follower, so KLAMP shares the 2.5 V
+baseband supply (2.25 to 2.75 V, -40 to 85 C) while no HBT sees more than 1.35 V.
 
 The four leaves are xschem schematics of transistors and the kit's passives.
 klamp_core, everything but the four inductors, is drawn by one Magic script from
-the kit's device cells, and every row below is judged on its C-only extraction
-with the lumped inductors outside it. A Verilog-A model, built from runs of each
-stage at the same corner, follows the transistors' S21 at 23 GHz within 0.07 dB at
-every corner. The KLAMP datasheet, for users of the IP, is in doc/ beside the
+the kit's device cells. Every row below is judged on its C-only extraction, and
+the rows that wire resistance moves are judged again on its RC extraction, both
+with lumped models of four planned TopMetal2 spirals outside the core. A
+Verilog-A model, built from runs of each stage at the same corner, follows the
+transistors' S21 at 23 GHz within 0.11 dB at every corner. The KLAMP datasheet, for users of the IP, is in doc/ beside the
 design notes and the design review.
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
@@ -37,10 +39,10 @@ design notes and the design review.
 |---|---|---|
 | lna_input | xschem | CIN, 22 npn13G2 (Nx=1) in parallel, de-Q RD1 across L1 |
 | lna_second | xschem | C12, RS2, 12 npn13G2 (Nx=1), RF2 and CF2 shunt feedback, de-Q RD2 across L2, COUT, ROUT (1 kohm from rfout to vss, output loss below the band) |
-| lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2; each reference cascoded to its array's VCE from a copy of the rail's gate reference, with a common-gate PMOS tie whose gate follows a replica of the reference collectors |
+| lna_bias | xschem | a compensated mirror for each stage, fed from iref, RB1 into lb_in and RB2 into b2; each reference cascoded to its array's VCE from a copy of the rail's gate reference, with a common-gate PMOS tie whose gate follows a replica of the reference collectors; QR1's emitter returns through e1 and Le with the array's |
 | lna_rail | xschem | sg13_hv_nmos follower, divider to a stack of two hv NMOS diodes, 1 Mohm and 11 pF gate filter, 40 pF decoupling, RISO and CL1 for the stage-1 branch |
 | klamp_core | SPICE | the four leaves wired together; this is the drawn core |
-| klamp | SPICE | klamp_core with klamp_inductors: Lb 251 pH, Le 95 pH, L1 185 pH and L2 200 pH (ind_q15, a series-R model with Q = 15 at 23 GHz) |
+| klamp | SPICE | klamp_core with klamp_inductors: Lb 221 pH, Le 68 pH, L1 152 pH and L2 241 pH (ind_spiral, planned TopMetal2 spirals with Q = 15 at 23 GHz), and the strap estimates at the core pins that klamp_rc switches on |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -56,70 +58,85 @@ for about 40 ns (a scratch run on the schematic at fast_cold).
 
 ## Results
 
-All figures in this table are from the C-only extraction of the drawn core, by
-`signoff run signoff/klamp.toml` (the run of `make check`), at the five corners of
-the specification: tt (2.5 V, 27 C), slow_cold and slow_hot (ss with wcs passives
-and HBTs, 2.25 V, -40 and 85 C), fast_cold and fast_hot (ff with bcs, 2.75 V, -40
-and 85 C). Mismatch is 10 fixed-seed samples at tt and slow_hot. The model row
-compares the Verilog-A model with the transistors.
+Each row is judged twice on the drawn core. The C-only figures are from
+`signoff run signoff/klamp.toml`, which holds every row of the specification, and
+the RC figures from `signoff run signoff/klamp_rc.toml`, which holds the rows that
+wire resistance moves, with the estimated straps at the core pins (both in
+`make check`). The corners are those of the specification: tt (2.5 V, 27 C),
+slow_cold and slow_hot (ss with wcs passives and HBTs, 2.25 V, -40 and 85 C),
+fast_cold and fast_hot (ff with bcs, 2.75 V, -40 and 85 C). Mismatch is 10
+fixed-seed samples at tt and slow_hot. The model row compares the Verilog-A model
+with the transistors.
 
-| Row | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| S21 at 23 GHz (gain_typ) | at least 15 dB | 18.94 dB | | |
-| S21, 22 to 24 GHz (s21) | at least 15 dB | 18.51 dB | 16.16 dB | slow_hot |
-| S21 under mismatch (s21_mismatch) | at least 15 dB | | 16.00 dB | slow_hot sample 3 |
-| Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 2.28 dB | 3.19 dB | slow_hot |
-| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 3.24 dB | slow_hot sample 9 |
-| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 2.25 dB | | |
-| S11, 22 to 24 GHz (s11) | at most -8 dB | -18.8 dB | -15.0 dB | slow_hot |
-| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -62.0 dB | -61.9 dB | slow_cold |
-| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.509 | 1.281 | slow_cold |
-| mu, 1 to 60 GHz (mu) | above 1 | 1.085 | 1.073 | slow_cold |
-| Start-up settling (startup) | at most 200 us | 6.7 us | 16.3 us | fast_cold |
-| Power (power, tt only) | at most 35 mW | 26.0 mW | | |
-| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.125 V | 0.938 V | slow_hot |
-| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.152 V | 1.340 V | fast_hot |
-| Kick, late envelope over peak (kick) | at most 0.01 | 0.0037 | 0.0038 | slow_cold |
-| Kick, envelope growth per window (kick_growth) | at most 1 | 0.90 | 0.91 | fast_cold |
-| Model S21 against the transistors at 23 GHz (model_s21) | within 0.5 dB | 0.06 dB | 0.07 dB | slow_cold |
-| Input P1dB (p1db, stretch, `make p1db`) | at least -20 dBm | -19.81 dBm | | |
+| Row | Limit | C-only, tt | C-only, worst | RC, tt | RC, worst |
+|---|---|---|---|---|---|
+| S21 at 23 GHz (gain_typ) | at least 15 dB | 20.21 dB | | | |
+| S21, 22 to 24 GHz (s21) | at least 15 dB | 19.58 dB | 17.05 dB, slow_hot | 18.99 dB | 16.11 dB, slow_hot |
+| S21 under mismatch (s21_mismatch) | at least 15 dB | | 16.97 dB, slow_hot sample 3 | | 16.01 dB, slow_hot sample 3 |
+| Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 2.38 dB | 3.30 dB, slow_hot | 2.65 dB | 3.69 dB, slow_hot |
+| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 3.35 dB, slow_hot sample 9 | | 3.75 dB, slow_hot sample 9 |
+| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 2.36 dB | | | |
+| S11, 22 to 24 GHz (s11) | at most -8 dB | -12.6 dB | -10.4 dB, slow_hot | -12.3 dB | -10.9 dB, fast_hot |
+| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -60.2 dB | -60.0 dB, slow_cold | | |
+| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.293 | 1.083, slow_cold | | |
+| mu, 1 to 60 GHz (mu) | above 1 | 1.083 | 1.060, slow_cold | | |
+| Start-up settling (startup) | at most 200 us | 6.9 us | 18.6 us, fast_cold | | |
+| Power (power, tt only) | at most 35 mW | 27.0 mW | | | |
+| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.130 V | 0.946 V, slow_hot | 1.090 V | 0.906 V, slow_cold |
+| Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.156 V | 1.343 V, fast_hot | | |
+| Kick, late envelope over peak (kick) | at most 0.01 | 0.0036 | 0.0040, fast_cold | | |
+| Kick, envelope growth per window (kick_growth) | at most 1 | 0.89 | 0.91, fast_cold | | |
+| Stage 1 current for Le from 0 to 1 ohm (le_bias) | at most 3 % | 0.02 % | 0.23 %, fast_hot | 0.02 % | 0.15 %, fast_hot |
+| Model S21 against the transistors at 23 GHz (model_s21) | within 0.5 dB | 0.09 dB | 0.10 dB, fast_cold | | |
+| Reference start-up (reference_startup) | at least 1 mA | | not built | | |
+| Input P1dB (p1db, stretch, `make p1db`) | at least -20 dBm | P1DB_TT | | | |
 
-K and mu are the worse of two runs, one with ind_q15 as it is (Q = 15 at 23 GHz)
-and one with Q = 50 at 23 GHz, which stands in for a drawn spiral below the band.
-`make qsweep` runs Q from 10 to 50 at every corner. The kick rows come from a 5 ps
-pulse at rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout.
-The planted fault le_ten_times (Le entered as 950 pH) is caught by row s11.
-The compression run takes 42 minutes, so CI leaves it to `make p1db` (see
-Compression below) and signoff prints row p1db as not measured.
+K and mu are the worse of two runs, one with the spirals at Q = 15 at 23 GHz and
+one with their loss scaled to Q = 50, which stands in for a lower-loss spiral
+below the band. `make qsweep` runs Q from 10 to 50 at every corner (least K 1.083
+and mu 1.060, both at slow_cold and Q = 50). The kick rows come from a 5 ps pulse
+at rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout. le_bias
+is a project row: stage 1's bias no longer rests on Le's DC resistance, since
+QR1's emitter returns through Le too. Row reference_startup belongs to the on-chip
+reference, which is not built yet, so `signoff run signoff/klamp.toml` ends in
+SIGNOFF OPEN with that row alone open (signoff/pending), while klamp_rc.toml and
+klamp_core.toml end in SIGNOFF PASS. The planted fault le_ten_times (Le's outer
+size entered as 560 um for 56 um) is caught by row s11. The compression run takes
+42 minutes, so CI leaves it to `make p1db` (see Compression below) and signoff
+prints row p1db as not measured.
+
+The RC extraction hangs each array on one node and leaves the straps and
+per-device stacks inside the rows out. The straps that end at core pins (b1, e1,
+c1 and c2, 0.42 to 1.01 ohm) are therefore series resistors in klamp_rc's runs.
+Stage 2's base and emitter straps end inside the core and stay hand estimates
+(signoff/pending, a 'tool:' row). Added to the slow_hot RC netlist by hand they
+cost 0.32 dB of S21 and 0.06 dB of noise figure, which leaves the worst mismatch
+sample at 15.69 dB and the noise figure under mismatch at 3.81 dB, inside the
+design's aims of 15.5 and 4.0 dB (design notes, Gain reserve).
 
 The noise and power matches do not fall on one point. `make noiseparams` fits the
-whole amplifier's noise parameters at 23 GHz on the extracted core:
+whole amplifier's noise parameters at 23 GHz on the C-only extraction:
 
 | Figure | tt | slow_hot |
 |---|---|---|
-| NFmin | 2.10 dB | 2.97 dB |
-| Zopt | 34.3 + j14.8 ohm | 32.5 + j8.3 ohm |
-| Zin | 49.3 + j7.5 ohm | 42.8 + j10.0 ohm |
-| \|Gamma_opt - S11*\| (design target at most 0.15) | 0.31 | 0.27 |
-| NF from 50 ohm less NFmin (design target at most 0.1 dB) | 0.16 dB | 0.17 dB |
+| NFmin | 2.07 dB | 2.93 dB |
+| Zopt | 29.6 + j16.5 ohm | 27.6 + j11.2 ohm |
+| Zin | 34.1 - j0.3 ohm | 29.4 + j2.7 ohm |
+| \|Gamma_opt - S11*\| (design target at most 0.15) | 0.25 | 0.23 |
+| NF from 50 ohm less NFmin (design target at most 0.1 dB) | 0.28 dB | 0.34 dB |
 
 Both targets are missed. The Miller effect of stage 1's load sets the distance,
 which a lossless input network cannot change (design notes, Noise and power match).
-
-C-only extraction carries no wire resistance, so the extracted S21 overstates the
-drawn core. `make straps` puts hand estimates of the array straps' resistance into
-copies of the leaves (schematic), where they cost 0.9 dB of S21 and 0.2 to 0.3 dB
-of noise figure at tt and slow_hot for the present layout. The resistance
-extraction leaves these straps out too (Layout, Wire resistance), so on the
-present layout the least S21 at slow_hot would be about 15.4 dB less 0.8 dB, some
-14.5 dB. The design notes give the margins and what was tried.
 
 ## Model
 
 model/klamp.va is a behavioural model of the whole amplifier for system
 simulation. Each stage is a bilateral two-port (y11, y12, y21 and y22, each a
 conductance and a capacitance fitted exactly at 23 GHz), stage 1 from rfin to c1
-and stage 2 from c1 to rfout. Each array's own current is limited by a tanh at its
+and stage 2 from c1 to rfout. Where y11 or y22 is inductive (L1 at c1, L2 through
+COUT at rfout) it is a shunt inductance instead, drawn as a gyrator, since a
+negative capacitance there would put a pole of the cascade in the right
+half-plane. Each array's own current is limited by a tanh at its
 bias, and the excess is taken off the stage's output through the passives' current
 gain, since y21 itself holds the L-match's gain and would clip far too early. Each
 stage carries a correlated pair of white noise sources from its own noise
@@ -150,16 +167,17 @@ the model at each corner in one run:
 
 | Corner | Model S21 | Transistor S21 | Error | Model NF | Transistor NF |
 |---|---|---|---|---|---|
-| tt | 19.00 dB | 18.94 dB | 0.061 dB | 2.254 dB | 2.255 dB |
-| slow_cold | 19.49 dB | 19.43 dB | 0.067 dB | 1.939 dB | 1.940 dB |
-| slow_hot | 16.67 dB | 16.62 dB | 0.053 dB | 3.140 dB | 3.141 dB |
-| fast_cold | 21.41 dB | 21.37 dB | 0.042 dB | 1.470 dB | 1.470 dB |
-| fast_hot | 18.56 dB | 18.52 dB | 0.044 dB | 2.486 dB | 2.488 dB |
+| tt | 20.31 dB | 20.21 dB | 0.094 dB | 2.354 dB | 2.355 dB |
+| slow_cold | 20.61 dB | 20.52 dB | 0.092 dB | 2.042 dB | 2.043 dB |
+| slow_hot | 17.77 dB | 17.70 dB | 0.070 dB | 3.271 dB | 3.273 dB |
+| fast_cold | 22.94 dB | 22.84 dB | 0.102 dB | 1.540 dB | 1.540 dB |
+| fast_hot | 20.09 dB | 20.01 dB | 0.089 dB | 2.580 dB | 2.582 dB |
 
-The figures are from the model bench in `signoff run signoff/klamp.toml`, at 23 GHz.
-S11 agrees within 1.2 dB. The planted fault l1_takes_lb gives L1 the value of Lb in
-klamp_inductors, a slip that the stage runs cannot see since they place their own
-inductors, and row model_s21 catches it at every corner (errors of 0.87 to 0.98 dB).
+The figures are from the model bench in `signoff run signoff/klamp.toml`, at 23 GHz,
+against the whole amplifier on the C-only extraction. S11 agrees within 0.8 dB. The
+planted fault l1_takes_lb gives L1 the geometry of Lb in klamp_inductors, a slip
+that the stage runs cannot see since they place their own inductors, and row
+model_s21 catches it at every corner (errors of 0.88 to 1.01 dB).
 
 ## Compression
 
@@ -257,28 +275,67 @@ the 1.0 ohm at each end of RISO. The links that the extraction skips are in the
 strap table of `make straps`: b1 pin to the base strap, e1 pin to the emitter
 strap, and stage 2's bus from RS2 to its base strap.
 
-| Figure, RC extraction (`signoff sim signoff/klamp_rc.toml`) | tt | slow_hot |
+| Figure, RC extraction (`signoff run signoff/klamp_rc.toml`) | tt | slow_hot |
 |---|---|---|
-| S21 at 22, 23 and 24 GHz | 18.96, 18.54, 18.01 dB | 16.34, 15.91, 15.38 dB |
-| S11, greatest | -20.7 dB | -17.7 dB |
-| Least K and mu, 1 to 60 GHz | 1.84, 1.082 | 2.08, 1.083 |
-| Least VCE of the arrays (startup) | | 0.901 V (0.898 V at slow_cold) |
+| S21 at 22, 23 and 24 GHz | 20.18, 19.63, 18.99 dB | 17.30, 16.74, 16.11 dB |
+| S11, greatest | -12.3 dB | -11.0 dB |
+| Least K and mu, 1 to 60 GHz | 1.82, 1.095 | 2.12, 1.093 |
+| Least VCE of the arrays (startup) | 1.090 V | 0.908 V (0.906 V at slow_cold) |
 
 The first release gave 15.08 dB at tt on the same extraction, with the stage-2
-bases on RB2's tap. The C-only figures of the new layout are 18.00 dB at tt and
-15.70 dB at slow_hot, 0.5 dB under the first release's, since the wider links
-add capacitance to c1 and b2 and the tanks were centred on the old extraction.
-At slow_cold the rail stands at 0.943 V and stage 1 still misses 0.90 V of VCE by
-2 mV, of which RISO's extracted contacts take about 3.6 mV.
+bases on RB2's tap. The design notes give the extracted links, the strap
+estimates and the retune that took the wiring's loss back.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the leaves, draws the core and prints S21, S11 and NF at 22, 23 and 24 GHz, the least K and mu, and the power, from `signoff sim` runs at tt |
+| `make check` | the test command, run by CI: netlists, `make test`, `make layout`, `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | the tcltest suite, ending in a line `N passed, N failed`, non-zero on a failure |
+| `make layout` | builds the device cells and build/klamp_core.gds (needs Magic and KLayout's Python as `$PYTHON_EXE`) |
+| `make layout-plot` | rewrites doc/klamp_core_layout.png from the GDS |
+| `make fit` | reruns the noise-match fit and rewrites fit/array.csv |
+| `make review` | comparison runs of the design review (noise with RB1 noiseless and stage 1's Zin with and without its load on the schematic, S-parameters at slow_hot) |
+| `make qsweep` | least K and mu from 1 to 60 GHz at every corner for inductor Q of 10, 15, 20, 30, 40 and 50 at 23 GHz |
+| `make inductors` | L and Q of each spiral model alone at 2, 10, 23 and 40 GHz and its DC resistance, also written to build/inductors/inductors.txt |
+| `make noiseparams` | the whole amplifier's NFmin, Rn, Zopt and Gamma_opt at 23 GHz beside Zin and S11, at tt and slow_hot, fitted by the solver of the noise fit |
+| `make crossings` | sparam, noise and startup at the crossings of the specification's ranges, from benches/crossings.toml; prints every figure and signoff's verdicts |
+| `make powersweep` | S21 at slow_hot, noise figure and power at tt with iref from 0.6 to 1.0 times its value (`iref_scale` in spice/klamp.spice), also written to build/powersweep/powersweep.dat |
+| `make straps` | S21, S11 and NF at tt and slow_hot with and without every estimated strap resistor, from benches/straps.toml (schematic) |
+| `make plots` | rewrites doc/klamp_tt.png (needs gnuplot) |
+| `make model` | compiles model/klamp.va with OpenVAF into build/klamp.osdi |
+| `make p1db` | the compression run at tt (about 42 minutes) and the model's beside it; curves in build/p1db/transistors.dat and build/p1db/model.dat |
+| `make touchstone` | build/klamp_CORNER.s2p at the five corners: the whole amplifier with the extracted core, 1 to 60 GHz, 50 ohm |
+| `make datasheet-plots` | rewrites the datasheet's PNGs in doc/ from build/signoff/klamp, build/powersweep and build/p1db (needs gnuplot) |
+| `make datasheet-tables` | prints the datasheet's table of rows and its cascade table from the sign-off run in build/signoff/klamp |
+
+The sweeps run outside CI. A sweep passes a row that signoff prints as not
+measured only when signoff/pending keeps that row open (reference_startup). Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off. `make check` also accepts `SIGNOFF OPEN`, in which every failure is
+listed in signoff/pending, and prints the list at the end. `SIGNOFF FAIL` or
+`SIGNOFF ERROR` fails it.
+
+## Tools
+
+- ngspice 45 (the benches use its `.sp` analysis and the kit's OSDI models)
+- xschem, with the kit's xschemrc, to netlist the leaves
+- the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2)
+- Magic 8.3 with the kit's magicrc, and KLayout's Python module, for the layout
+- Tcl 8.6 with tcltest and tcllib (math::linearalgebra for the fit)
+- `signoff`, the sign-off command of this machine; its last line decides
+- OpenVAF, to compile the Verilog-A model
+- gnuplot, for `make plots` and `make datasheet-plots` only
+
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | the four leaf schematics, one block a file, with each size's reason beside the device |
-| spice/ | klamp_core, klamp and the lumped inductor ind_q15 |
+| spice/ | klamp_core, klamp and the lumped spiral model ind_spiral |
 | layout/ | the device-cell script, the Magic script of the core and the plot script |
-| benches/ | ngspice decks (sparam, noise, supply, startup, kick, zin, qsweep, noiseparams, p1db), their measurement scripts, the table, plot, datasheet, review and sweep scripts, and the configurations of the crossings, strap and compression runs |
+| benches/ | ngspice decks (sparam, noise, supply, startup, kick, le_bias, zin, qsweep, noiseparams, p1db), their measurement scripts, the inductor table, the table, plot, datasheet, review and sweep scripts, and the configurations of the crossings, strap and compression runs |
 | model/ | the Verilog-A model and the model bench, which makes its card from the stage runs |
 | fit/ | the noise-match fit and fit/array.csv, which it writes |
 | signoff/ | the sign-off configurations, the copies of the locked rows, and signoff/pending |
