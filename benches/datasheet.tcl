@@ -318,7 +318,7 @@ proc datasheet::format_limit {row} {
 
 # One list-table row a [[spec]] row: its figure at tt, its worst entry with
 # where it was found, the margin to the limit and the netlist it came from.
-proc datasheet::row_table {run rows values} {
+proc datasheet::row_table {run rows values {open {}}} {
     set lines {}
     lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 40 12 10 10 14 10 14" ""
     lappend lines "   * - Row" "     - Limit" "     - tt" "     - Worst" "     - Where" "     - Margin" "     - From"
@@ -333,10 +333,13 @@ proc datasheet::row_table {run rows values} {
         }
         set cells [list $label [format_limit $row]]
         if {![dict exists $values $name]} {
-            if {![dict exists $row stretch] || [dict get $row stretch] ne "true"} {
+            if {$name in $open} {
+                lappend cells "not built" "" "" "" "open in signoff/pending"
+            } elseif {![dict exists $row stretch] || [dict get $row stretch] ne "true"} {
                 error "binding row $name has no figure in the run"
+            } else {
+                lappend cells "not in this run" "" "" "" "see below"
             }
-            lappend cells "not in this run" "" "" "" "see below"
         } else {
             set sense [expr {[dict exists $row min] ? "min" : "max"}]
             set limit [dict get $row $sense]
@@ -400,7 +403,7 @@ proc datasheet::main {} {
     }
     set values [read_values [file join $run spec values.csv]]
     puts ""
-    puts [row_table $run $rows $values]
+    puts [row_table $run $rows $values [table::open_rows signoff/pending]]
     puts ""
     puts [cascade_table $run]
 }

@@ -42,14 +42,20 @@ proc table::figures {log names} {
 
 # EVERY FIGURE OF ONE RUN
 
-# Reads every line "name = number" of a log, in the order printed.
-proc table::all_figures {log} {
-    if {![file readable $log]} {
-        error "no log $log"
+# The text of a file, or an error that names it as what
+proc table::read_text {path what} {
+    if {![file readable $path]} {
+        error "no $what $path"
     }
-    set channel [open $log]
+    set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads every line "name = number" of a log, in the order printed.
+proc table::all_figures {log} {
+    set text [read_text $log log]
     set figures [dict create]
     foreach line [split $text \n] {
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -123,14 +129,8 @@ proc table::missed_only {output {open {}}} {
 
 # Rows of the specification that a pending list keeps open (keys NAME:spec:ROW)
 proc table::open_rows {path} {
-    if {![file readable $path]} {
-        error "no pending list $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set rows {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path "pending list"] \n] {
         if {[regexp {^[^\s#:]+:spec:(\S+)\s} $line -> row]} {
             lappend rows $row
         }

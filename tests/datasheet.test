@@ -180,6 +180,14 @@ test row-table-binding-missing {a binding row without a figure in the run fails}
     datasheet::row_table $run $rows [datasheet::read_values [file join $run spec values.csv]]
 } -returnCodes error -result {binding row nf has no figure in the run}
 
+test row-table-open-row {a binding row without a figure is shown as not built only when the pending list keeps it open} -body {
+    set run [run_folder open_row {s21,tt,18.5,dB,configured}]
+    set rows [list {name reference_startup figure startup.ic_least_ma min 1 unit mA}]
+    set values [datasheet::read_values [file join $run spec values.csv]]
+    list [string match "*not built*open in signoff/pending*" [datasheet::row_table $run $rows $values {reference_startup}]] \
+        [catch {datasheet::row_table $run $rows $values {nf}}]
+} -result {1 1}
+
 test run-not-signoff {a folder of signoff sim, without report.json, fails} -body {
     set run [run_folder simulated {}]
     file delete [file join $run report.json]
