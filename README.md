@@ -311,10 +311,11 @@ estimates and the retune that took the wiring's loss back.
 | `make datasheet-tables` | prints the datasheet's table of rows and its cascade table from the sign-off run in build/signoff/klamp |
 
 The sweeps run outside CI. A sweep passes a row that signoff prints as not
-measured only when signoff/pending keeps that row open (reference_startup). Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off. `make check` also accepts `SIGNOFF OPEN`, in which every failure is
-listed in signoff/pending, and prints the list at the end. `SIGNOFF FAIL` or
-`SIGNOFF ERROR` fails it.
+measured only when signoff/pending keeps that row open (reference_startup). Only
+a last line of `SIGNOFF PASS` from `signoff run` is signed off. `make check` also
+accepts `SIGNOFF OPEN`, in which every failure is listed in signoff/pending, and
+prints the list at the end. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails it. It prints
+the time of each configuration's run.
 
 ## Tools
 
@@ -344,9 +345,20 @@ listed in signoff/pending, and prints the list at the end. `SIGNOFF FAIL` or
 
 ## Open items
 
-signoff/pending lists what is not judged in CI: row p1db, whose 42-minute run is
-left to `make p1db` (met at -19.81 dBm), and the model's compression transient, which
-is given at tt alone because it ran away at slow_hot and did not settle at slow_cold.
-Every other row of the
-specification is built and met, and `signoff run signoff/klamp.toml` ends in
-`SIGNOFF PASS`.
+signoff/pending lists what is open, and `make check` prints it:
+
+- Row reference_startup belongs to the on-chip temperature-compensated
+  reference, which is not built yet, so `signoff run signoff/klamp.toml` ends in
+  `SIGNOFF OPEN` with that row alone open. signoff/klamp_rc.toml and
+  signoff/klamp_core.toml end in `SIGNOFF PASS`.
+- Stage 2's base and emitter straps end inside the core, where no extraction
+  carries them. They stay hand estimates under a 'tool:' reason, with their
+  cost of 0.32 dB of S21 and 0.06 dB of noise figure at slow_hot.
+- Row p1db (stretch) is left to `make p1db`, whose transient takes about
+  42 minutes (P1DB_OPEN).
+- The model's compression transient runs away at tt from -16 dBm, so
+  `make p1db` gives no model figure, and at slow_hot and slow_cold it did not
+  settle in the first release.
+
+Every other row of the specification is built and met on the C-only extraction,
+and the rows that wire resistance moves are met on the RC extraction as well.
