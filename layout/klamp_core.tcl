@@ -44,6 +44,29 @@ proc vias {layer x1 y1 x2 y2} {
     }
 }
 
+# A plate gets its vias in a grid of such pieces.
+proc via_grid {layer x1 y1 x2 y2} {
+    set count [expr {max(1, int(ceil(($y2 - $y1 + 2) / 10.0)))}]
+    set piece [expr {($y2 - $y1 + 2) / $count - 2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set a [expr {$y1 + $k * ($piece + 2)}]
+        vias $layer $x1 $a $x2 [expr {$a + $piece}]
+    }
+}
+
+# A stack like the one above for a wide path, its via levels in a grid
+proc plate {low high x1 y1 x2 y2} {
+    for {set k $low} {$k <= $high} {incr k} {
+        set grow 0.1
+        if {$k == 6} {set grow [expr {$low <= 5 ? 0.35 : 0.0}]}
+        if {$k == 7} {set grow 0.0}
+        rect m$k [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    for {set k $low} {$k < $high} {incr k} {
+        via_grid via$k $x1 $y1 $x2 $y2
+    }
+}
+
 # relative to the origin set by `at`
 proc at {x y} {
     set ::ox $x
@@ -506,19 +529,24 @@ set y_iso [expr {$Yr0 - 8}]
 place $RISO $x_res $y_iso
 set w [wide $RISO]
 set iso_top [expr {$y_iso + [pin_top $RISO]}]
-rect m1 [expr {$x_res + 0.02}] $iso_top [expr {$x_res + $w - 0.02}] [expr {$Yr0 + 3}]
-stack 1 6 [expr {$x_res + 0.2}] [expr {$iso_top + 0.5}] [expr {$x_res + $w - 0.2}] [expr {$Yr0 + 2.6}]
+rect m1 [expr {$x_res + 0.02}] $iso_top [expr {$x_res + $w - 0.02}] [expr {$Yr1 - 0.4}]
+plate 1 6 [expr {$x_res + 0.2}] [expr {$iso_top + 0.5}] [expr {$x_res + $w - 0.2}] [expr {$Yr1 - 0.5}]
 
-# rail1: RD1's top, RISO's foot and the CL1 plate, then up to its pin
-rect m1 [expr {$x_rd1 + 0.02}] $rd1_top [expr {$x_iso + 6}] [expr {$rd1_top + 0.5}]
-rect m1 [expr {$x_iso + 0.02}] $rd1_top [expr {$x_res + $w - 0.02}] [expr {$y_iso - 0.07}]
-stack 1 6 [expr {$x_iso + 0.85}] [expr {$rd1_top + 0.3}] [expr {$x_res + $w - 0.2}] [expr {$y_iso - 1.0}]
-rect m6 [expr {$x_iso + 0.5}] $rd1_top [expr {$x_iso + 3.9}] $y_max
-rect m7 [expr {$x_iso + 0.5}] $y_iso [expr {$x_iso + 3.5}] $y_max
-vias via6 [expr {$x_iso + 1}] [expr {$y_iso + 0.5}] [expr {$x_iso + 3}] [expr {$y_max - 0.5}]
-
+# rail1: RD1's top, RISO's foot and the CL1 plate, then up to its pin. The
+# foot stack reaches down to 0.7 um from CL1's bottom plate, the Metal5
+# space beside a wide plate, and its TopMetal1 joins CL1's top plate.
 place $CL1 $x_c12 $y_cl1
-rect m6 [expr {$x_iso + 0.5}] [expr {$y_cl1 + [mim_l $CL1] - 3}] [expr {$x_iso + 5.95}] [expr {$rd1_top}]
+set y_foot [expr {$y_cl1 + [top $CL1] + 0.8}]
+rect m1 [expr {$x_rd1 + 0.02}] $rd1_top [expr {$x_iso + 6}] [expr {$rd1_top + 0.5}]
+rect m1 [expr {$x_iso + 0.02}] [expr {$y_foot - 0.1}] [expr {$x_res + $w - 0.02}] [expr {$y_iso - 0.07}]
+plate 1 6 [expr {$x_iso + 0.85}] $y_foot [expr {$x_res + $w - 0.2}] [expr {$y_iso - 1.0}]
+rect m6 [expr {$x_iso - 1.5}] [expr {$y_cl1 + [mim_l $CL1] - 3}] [expr {$x_res + $w + 0.15}] $y_foot
+rect m6 [expr {$x_iso - 1.5}] [expr {$y_foot - 0.35}] [expr {$x_iso + 3.9}] $y_max
+rect m7 [expr {$x_iso - 1.5}] [expr {$y_foot - 0.35}] [expr {$x_res + $w}] [expr {$Yr0 - 2}]
+rect m7 [expr {$x_iso - 1.5}] [expr {$y_foot - 0.35}] [expr {$x_iso + 3.5}] $y_max
+via_grid via6 [expr {$x_iso - 1}] $y_foot [expr {$x_res + $w - 0.5}] [expr {$y_iso - 1.0}]
+vias via6 [expr {$x_iso - 1}] [expr {$y_iso}] [expr {$x_iso + 3}] [expr {$y_max - 0.5}]
+
 # its bottom plate down to the vss strap past the end of the input array
 rect m5 [expr {$x1_last + 3.5}] [expr {$y_cl1 - 0.6}] [expr {$x_c12 + 1}] [expr {$y_cl1 + 2}]
 rect m5 [expr {$x1_last + 3.5}] [expr {$Yv0 + 2}] [expr {$x1_last + 6}] [expr {$y_cl1 + 2}]
@@ -599,12 +627,42 @@ rect m3 [expr {$X - 6}] 0.5 [expr {$X - 4}] [expr {$Y + $w_follower + 2.6}]
 stack 3 7 [expr {$X - 6}] 0.5 [expr {$X - 4}] 3.0
 pin vdd 3 [expr {$X - 6}] 0 [expr {$X - 4}] 3.0
 
-# rail: upper bus stacked to TopMetal1 along its length, one tab up to the first decoupling cap
+# rail: every source strip onto Metal3 along its whole length, and each cell
+# stacked through to TopMetal1 on its own plate, since the kit asks for a
+# slit in metal over 30 um wide. TopMetal2 crosses the cells in three bands
+# and the last cell's TopMetal1 runs on up to the first decoupling cap.
 r m2 0 [expr {$w_follower + 0.8}] $span [expr {$w_follower + 2.6}]
-s 2 6 0.1 [expr {$w_follower + 0.9}] [expr {$span - 0.1}] [expr {$w_follower + 2.5}]
-set x_tab [expr {[lindex $x_cd 0] + 4}]
-if {$X + $span < $x_tab + 10} {error "the rail bus ends short of the first decoupling cap"}
-rect m6 $x_tab [expr {$Y + $w_follower + 0.55}] [expr {$X + $span}] [expr {$yA + 5}]
+set y_bus [expr {$Y + $w_follower + 2.6}]
+set y_vdd [expr {$yB + 2 + [pin_top [cell lna_rail XRTOP]] + 0.1}]    ;# Metal4 line from RTOP
+for {set c 0} {$c < $cells} {incr c} {
+    set x0 [expr {$X + $c * $segment}]
+    set x1 [expr {$x0 + 1.38 * $ng + 0.3}]
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        set xs [expr {$x0 + 0.07 + 1.38 * $k}]
+        vias via2 [expr {$xs - 0.025}] [expr {$Y + 0.4}] [expr {$xs + 0.185}] [expr {$y_bus - 0.1}]
+    }
+    rect m3 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x1 $y_bus
+    rect m5 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x1 $y_bus
+    foreach {low high} [list [expr {$Y + 0.3}] [expr {$y_vdd - 0.6}] [expr {$y_vdd + 1.6}] $y_bus] {
+        plate 3 5 [expr {$x0 + 0.03}] [expr {$low + 0.1}] [expr {$x1 - 0.1}] [expr {$high - 0.1}]
+    }
+    plate 5 6 [expr {$x0 + 0.43}] [expr {$Y + 0.8}] [expr {$x1 - 0.5}] [expr {$y_bus - 0.5}]
+    rect m6 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x1 $y_bus
+}
+set x_tab [expr {$X + ($cells - 1) * $segment - 0.07}]
+if {$x_tab > [lindex $x_cd 0] + 10} {error "the last follower cell ends short of the first decoupling cap"}
+rect m6 $x_tab [expr {$Y + 0.3}] [expr {$X + $span}] [expr {$yA + 5}]
+set band [expr {($y_bus - $Y - 0.3 - 4) / 3}]
+for {set k 0} {$k < 3} {incr k} {
+    set low [expr {$Y + 0.3 + $k * ($band + 2)}]
+    rect m7 [expr {$X - 0.07}] $low [expr {$X + $span}] [expr {$low + $band}]
+    for {set c 0} {$c < $cells} {incr c} {
+        set x0 [expr {$X + $c * $segment}]
+        via_grid via6 [expr {$x0 + 0.43}] [expr {$low + 0.5}] [expr {$x0 + 1.38 * $ng - 0.2}] [expr {$low + $band - 0.5}]
+    }
+}
+rect m7 $x_tab [expr {$y_bus + 2}] [expr {$X + $span}] [expr {$yA - 2}]
+via_grid via6 [expr {$x_tab + 0.5}] [expr {$y_bus + 2.5}] [expr {$X + $span - 0.5}] [expr {$yA - 2.5}]
 
 # g: gate column to the gate filter caps beside the follower
 set CG1 [lindex $CG 1]
@@ -908,14 +966,15 @@ foreach net $nets {
 
 # EDGES AND STRAPS
 set x_max [expr {max($x_out + 20, $x_rowA_end + 8, $x_ct2 + [mim_w $CT2] + 8)}]
-set x_up [expr {$x_max - 10}]                ;# rail riser
+set x_up [expr {$x_max - 10}]                ;# rail riser under the RF lines
+set x_wide [expr {$x_max - 26}]              ;# and elsewhere
 
 # vss strap and substrate ties; its TopMetal1 stops short of the rail riser
 rect m5 0 $Yv0 $x_max $Yv1
-rect m6 0 $Yv0 [expr {$x_up - 1.7}] $Yv1
+rect m6 0 $Yv0 [expr {$x_wide - 1.7}] $Yv1
 rect m7 0 $Yv0 $x_max $Yv1
-rect via5 0.5 [expr {$Yv0 + 5}] [expr {$x_up - 2.5}] [expr {$Yv1 - 0.5}]
-rect via6 0.5 [expr {$Yv0 + 5}] [expr {$x_up - 2.5}] [expr {$Yv1 - 0.5}]
+rect via5 0.5 [expr {$Yv0 + 5}] [expr {$x_wide - 2.5}] [expr {$Yv1 - 0.5}]
+rect via6 0.5 [expr {$Yv0 + 5}] [expr {$x_wide - 2.5}] [expr {$Yv1 - 0.5}]
 for {set x 8} {$x < $x_up - 6} {set x [expr {$x + 20}]} {
     set clear 1
     foreach c $crossings {
@@ -925,19 +984,40 @@ for {set x 8} {$x < $x_up - 6} {set x [expr {$x + 20}]} {
 }
 pin vss 4 0 $Yv0 4 $Yv1
 
-# rail strap on the top edge, and its riser down the right edge to row A.
-# The riser carries both stages' current, so TopMetal2 doubles it wherever
-# the vss, rfout and c2 lines leave it room.
+# RAIL
+# TopMetal2 carries the rail over the decoupling caps in three bands beside
+# their own TopMetal1, then both top metals go up the right edge and along
+# the top to RISO. The riser is TopMetal1 alone across the vss strap, and only
+# 10 um wide under the rfout and c2 lines, so that they gain no capacitance.
+set h_cd [mim_l [lindex $CD 0]]
+set band [expr {($h_cd - 4) / 3}]
+for {set k 0} {$k < 3} {incr k} {
+    set low [expr {$yA + $k * ($band + 2)}]
+    rect m7 $x_tab $low [expr {$x_wide - 2}] [expr {$low + $band}]
+    foreach x $x_cd c $CD {
+        set right [expr {min($x + [mim_w $c], $x_wide - 2) - 0.5}]
+        via_grid via6 [expr {$x + 0.5}] [expr {$low + 0.5}] $right [expr {$low + $band - 0.5}]
+    }
+}
+rect m6 $x_wide [expr {$yA + 10}] $x_max [expr {$YR - 12}]
+rect m6 $x_up [expr {$yA + 10}] $x_max $Yr1
+rect m7 $x_wide $yA $x_max [expr {$Yv0 - 2}]
+rect m7 $x_wide [expr {$Yv1 + 2}] $x_max [expr {$YR - 12}]
+rect m7 $x_up [expr {$Yv1 + 2}] $x_max [expr {$YR - 6}]
+rect m7 $x_up [expr {$YR + 15.5}] $x_max $Yr0
+foreach {x1 y1 x2 y2} [list \
+        $x_wide [expr {$yA + 10}] $x_max [expr {$Yv0 - 2}] \
+        $x_wide [expr {$Yv1 + 2}] $x_max [expr {$YR - 12}] \
+        $x_up [expr {$YR - 11}] $x_max [expr {$YR - 6}] \
+        $x_up [expr {$YR + 15.5}] $x_max $Yr0] {
+    via_grid via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+}
+
+# the strap along the top edge
 set x_rail [expr {$x_iso + 5.6}]
 rect m6 $x_rail $Yr0 $x_max $Yr1
 rect m7 $x_rail $Yr0 $x_max $Yr1
 vias via6 [expr {$x_rail + 0.5}] [expr {$Yr0 + 0.5}] [expr {$x_max - 0.5}] [expr {$Yr1 - 0.5}]
-rect m6 $x_up [expr {$yA + 10}] $x_max $Yr1
-rect m6 [expr {[lindex $x_cd end] + [mim_w [lindex $CD end]] - 2}] [expr {$yA + 10}] $x_max [expr {$yA + 20}]
-foreach {low high} [list [expr {$yA + 10}] [expr {$Yv0 - 2}] [expr {$Yv1 + 2}] [expr {$YR - 6}] [expr {$YR + 15.5}] $Yr0] {
-    rect m7 $x_up $low $x_max $high
-    vias via6 [expr {$x_up + 0.5}] [expr {$low + 0.5}] [expr {$x_max - 0.5}] [expr {$high - 0.5}]
-}
 
 # rfout, c2 and rail at the right edge, rail on its riser
 stack 5 7 [expr {$x_out + 2.2}] [expr {$YR - 4}] [expr {$x_out + 8.2}] [expr {$YR + 3.5}]
