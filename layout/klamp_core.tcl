@@ -540,12 +540,12 @@ set y_foot [expr {$y_cl1 + [top $CL1] + 0.8}]
 rect m1 [expr {$x_rd1 + 0.02}] $rd1_top [expr {$x_iso + 6}] [expr {$rd1_top + 0.5}]
 rect m1 [expr {$x_iso + 0.02}] [expr {$y_foot - 0.1}] [expr {$x_res + $w - 0.02}] [expr {$y_iso - 0.07}]
 plate 1 6 [expr {$x_iso + 0.85}] $y_foot [expr {$x_res + $w - 0.2}] [expr {$y_iso - 1.0}]
-rect m6 [expr {$x_iso - 1.5}] [expr {$y_cl1 + [mim_l $CL1] - 3}] [expr {$x_res + $w + 0.15}] $y_foot
-rect m6 [expr {$x_iso - 1.5}] [expr {$y_foot - 0.35}] [expr {$x_iso + 3.9}] $y_max
-rect m7 [expr {$x_iso - 1.5}] [expr {$y_foot - 0.35}] [expr {$x_res + $w}] [expr {$Yr0 - 2}]
-rect m7 [expr {$x_iso - 1.5}] [expr {$y_foot - 0.35}] [expr {$x_iso + 3.5}] $y_max
-via_grid via6 [expr {$x_iso - 1}] $y_foot [expr {$x_res + $w - 0.5}] [expr {$y_iso - 1.0}]
-vias via6 [expr {$x_iso - 1}] [expr {$y_iso}] [expr {$x_iso + 3}] [expr {$y_max - 0.5}]
+rect m6 [expr {$x_iso + 0.5}] [expr {$y_cl1 + [mim_l $CL1] - 3}] [expr {$x_res + $w + 0.15}] $y_foot
+rect m6 [expr {$x_iso + 0.5}] $y_foot [expr {$x_iso + 3.9}] $y_max
+rect m7 [expr {$x_iso + 0.5}] [expr {$y_foot - 0.35}] [expr {$x_res + $w}] [expr {$Yr0 - 2}]
+rect m7 [expr {$x_iso + 0.5}] [expr {$y_foot - 0.35}] [expr {$x_iso + 3.5}] $y_max
+via_grid via6 [expr {$x_iso + 1}] $y_foot [expr {$x_res + $w - 0.5}] [expr {$y_iso - 1.0}]
+vias via6 [expr {$x_iso + 1}] [expr {$y_iso}] [expr {$x_iso + 3}] [expr {$y_max - 0.5}]
 
 # its bottom plate down to the vss strap past the end of the input array
 rect m5 [expr {$x1_last + 3.5}] [expr {$y_cl1 - 0.6}] [expr {$x_c12 + 1}] [expr {$y_cl1 + 2}]
@@ -1005,11 +1005,14 @@ rect m7 $x_wide $yA $x_max [expr {$Yv0 - 2}]
 rect m7 $x_wide [expr {$Yv1 + 2}] $x_max [expr {$YR - 12}]
 rect m7 $x_up [expr {$Yv1 + 2}] $x_max [expr {$YR - 6}]
 rect m7 $x_up [expr {$YR + 15.5}] $x_max $Yr0
+rect m6 $x_wide [expr {$YR + 20}] $x_max $Yr0
+rect m7 $x_wide [expr {$YR + 20}] $x_max $Yr0
 foreach {x1 y1 x2 y2} [list \
         $x_wide [expr {$yA + 10}] $x_max [expr {$Yv0 - 2}] \
         $x_wide [expr {$Yv1 + 2}] $x_max [expr {$YR - 12}] \
         $x_up [expr {$YR - 11}] $x_max [expr {$YR - 6}] \
-        $x_up [expr {$YR + 15.5}] $x_max $Yr0] {
+        $x_up [expr {$YR + 15.5}] $x_max [expr {$YR + 19.5}] \
+        $x_wide [expr {$YR + 20}] $x_max $Yr0] {
     via_grid via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
 }
 
