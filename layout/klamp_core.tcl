@@ -636,18 +636,20 @@ set y_bus [expr {$Y + $w_follower + 2.6}]
 set y_vdd [expr {$yB + 2 + [pin_top [cell lna_rail XRTOP]] + 0.1}]    ;# Metal4 line from RTOP
 for {set c 0} {$c < $cells} {incr c} {
     set x0 [expr {$X + $c * $segment}]
-    set x1 [expr {$x0 + 1.38 * $ng + 0.3}]
+    set x_right [expr {$x0 + 1.38 * $ng + 0.3}]
     for {set k 0} {$k <= $ng} {incr k 2} {
         set xs [expr {$x0 + 0.07 + 1.38 * $k}]
         vias via2 [expr {$xs - 0.025}] [expr {$Y + 0.4}] [expr {$xs + 0.185}] [expr {$y_bus - 0.1}]
     }
-    rect m3 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x1 $y_bus
-    rect m5 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x1 $y_bus
+    rect m3 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x_right $y_bus
+    rect m5 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x_right $y_bus
+
+    # Metal4 in two parts 0.6 um clear of the vdd line, the space beside wide metal
     foreach {low high} [list [expr {$Y + 0.3}] [expr {$y_vdd - 0.6}] [expr {$y_vdd + 1.6}] $y_bus] {
-        plate 3 5 [expr {$x0 + 0.03}] [expr {$low + 0.1}] [expr {$x1 - 0.1}] [expr {$high - 0.1}]
+        plate 3 5 [expr {$x0 + 0.03}] [expr {$low + 0.1}] [expr {$x_right - 0.1}] [expr {$high - 0.1}]
     }
-    plate 5 6 [expr {$x0 + 0.43}] [expr {$Y + 0.8}] [expr {$x1 - 0.5}] [expr {$y_bus - 0.5}]
-    rect m6 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x1 $y_bus
+    plate 5 6 [expr {$x0 + 0.43}] [expr {$Y + 0.8}] [expr {$x_right - 0.5}] [expr {$y_bus - 0.5}]
+    rect m6 [expr {$x0 - 0.07}] [expr {$Y + 0.3}] $x_right $y_bus
 }
 set x_tab [expr {$X + ($cells - 1) * $segment - 0.07}]
 if {$x_tab > [lindex $x_cd 0] + 10} {error "the last follower cell ends short of the first decoupling cap"}
@@ -1007,13 +1009,13 @@ rect m7 $x_up [expr {$Yv1 + 2}] $x_max [expr {$YR - 6}]
 rect m7 $x_up [expr {$YR + 15.5}] $x_max $Yr0
 rect m6 $x_wide [expr {$YR + 20}] $x_max $Yr0
 rect m7 $x_wide [expr {$YR + 20}] $x_max $Yr0
-foreach {x1 y1 x2 y2} [list \
+foreach {left low right high} [list \
         $x_wide [expr {$yA + 10}] $x_max [expr {$Yv0 - 2}] \
         $x_wide [expr {$Yv1 + 2}] $x_max [expr {$YR - 12}] \
         $x_up [expr {$YR - 11}] $x_max [expr {$YR - 6}] \
         $x_up [expr {$YR + 15.5}] $x_max [expr {$YR + 19.5}] \
         $x_wide [expr {$YR + 20}] $x_max $Yr0] {
-    via_grid via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+    via_grid via6 [expr {$left + 0.5}] [expr {$low + 0.5}] [expr {$right - 0.5}] [expr {$high - 0.5}]
 }
 
 # the strap along the top edge

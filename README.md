@@ -209,9 +209,20 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
   bus that carries b2 from RS2 past RB2 and under CF2 to the stage-2 base strap.
   RB2 joins that bus beside RS2, and CF2's bottom plate drops onto it through a
   row of TopVia1.
-- The c1 riser from the collector strap to its pin, the rail1 riser and the rail
-  riser down the right edge carry TopMetal2 over TopMetal1. RISO is contacted
-  across its width at both ends, its top straight into the rail strap.
+- The rail leaves the follower on both top metals. Each follower cell takes its
+  source strips onto Metal3 along their whole length and stacks them to a
+  TopMetal1 plate of its own, because the kit asks for a slit in any metal over
+  30 um wide. Three TopMetal2 bands join the cells, and the last cell's plate runs
+  on into the first decoupling cap. Three more bands of TopMetal2 lie over the
+  decoupling caps, with TopVia2 onto every top plate, as far as the riser.
+- The rail riser down the right edge is 26 um of TopMetal2 over TopMetal1. It
+  crosses the vss strap on TopMetal1 alone and narrows to 10 um of TopMetal1
+  under the rfout and c2 lines, so that those keep their capacitance. The c1
+  riser from the collector strap to its pin and the rail1 riser carry TopMetal2
+  over TopMetal1.
+- RISO is contacted across its width at both ends. Its top stacks into the rail
+  strap over the strap's full height, and its foot stacks down to CL1, whose top
+  plate joins it, under a TopMetal2 plate that runs on to the rail1 pin.
 - The rail strap is the top edge and the vss strap runs under both rows. Below the
   vss strap come ten bias tracks on Metal3, then a row with the cascodes, the PMOS
   ties and their caps, then a row with CT1 and the rail decoupling caps. The bottom
@@ -229,8 +240,8 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
 |---|---|
 | DRC (kit deck) | no errors |
 | LVS | match |
-| S21, 22 to 24 GHz, extracted core | 17.84 dB at tt, 15.53 dB at slow_hot, 20.17 dB at fast_cold |
-| Wiring capacitance | 2,803 fF |
+| S21, 22 to 24 GHz, extracted core | 19.58 dB at tt, 17.05 dB at slow_hot, 22.19 dB at fast_cold |
+| Wiring capacitance | 3,129 fF |
 | Area | 185,200 um2 (465 x 399 um) |
 | Planted fault missing_emitter_via | caught by LVS |
 
@@ -252,24 +263,28 @@ in that extraction, so the long straps and risers get their vias in pieces.
 
 The other RF links, as extracted, are rfin to CIN 0.06 ohm, CIN to the lb_in pin
 0.08 ohm, C12 to RS2 0.91 ohm and COUT to the rfout pin 0.35 ohm. About two thirds
-of each RS2 figure is the resistor's own contact row in its PCell, as is most of
-the 1.0 ohm at each end of RISO. The links that the extraction skips are in the
+of each RS2 figure is the resistor's own contact row in its PCell, as are 0.52 ohm
+of the 0.8 ohm at each end of RISO. The links that the extraction skips are in the
 strap table of `make straps`: b1 pin to the base strap, e1 pin to the emitter
 strap, and stage 2's bus from RS2 to its base strap.
 
 | Figure, RC extraction (`signoff sim signoff/klamp_rc.toml`) | tt | slow_hot |
 |---|---|---|
-| S21 at 22, 23 and 24 GHz | 18.96, 18.54, 18.01 dB | 16.34, 15.91, 15.38 dB |
-| S11, greatest | -20.7 dB | -17.7 dB |
-| Least K and mu, 1 to 60 GHz | 1.84, 1.082 | 2.08, 1.083 |
-| Least VCE of the arrays (startup) | | 0.901 V (0.898 V at slow_cold) |
+| S21 at 22, 23 and 24 GHz | 20.23, 19.67, 19.03 dB | 17.36, 16.80, 16.17 dB |
+| S11, greatest | -12.4 dB | -11.1 dB |
+| Least K and mu, 1 to 60 GHz | 1.78, 1.095 | 2.06, 1.093 |
+| Least VCE of the arrays (startup) | | 0.919 V (0.917 V at slow_cold) |
 
 The first release gave 15.08 dB at tt on the same extraction, with the stage-2
 bases on RB2's tap. The C-only figures of the new layout are 18.00 dB at tt and
 15.70 dB at slow_hot, 0.5 dB under the first release's, since the wider links
 add capacitance to c1 and b2 and the tanks were centred on the old extraction.
-At slow_cold the rail stands at 0.943 V and stage 1 still misses 0.90 V of VCE by
-2 mV, of which RISO's extracted contacts take about 3.6 mV.
+At slow_cold and full current the rail pin stands at 0.951 V, 3.0 to 3.3 mV under
+the follower's source fingers. Stage 1's branch loses another 2.7 mV in wiring on
+its way to the rail1 pin, besides 19.3 mV across RISO's body and 2.7 mV in each
+of its contact rows, and rail1 stands at 0.924 V. The first layout of the rail
+lost 10 to 12 mV to the rail pin and another 5 mV to the rail1 pin, and the
+least VCE at slow_cold was 0.906 V.
 
 ## Layout of the repository
 
