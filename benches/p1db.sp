@@ -33,8 +33,10 @@ set num_threads=1
 * for a length in periods. The drive raises both stages' bias through the
 * mirror loops, slowly: held at -20 dBm after -28 dBm, the gain was still
 * 0.02 dB short of its final value after 1500 periods and under 0.01 dB after
-* 2000 (scratch run of this deck, extracted core, tt). The steps from -24 dBm
-* therefore hold 2000 periods (87 ns).
+* 2000 (scratch run of this deck, extracted core, tt). With the second
+* release's higher gain the step at -22 dBm still moved 0.03 dB over the last
+* 500 of 2000 periods (make p1db), so the steps from -24 dBm hold 4000 periods
+* (174 ns).
 let first_dbm = -40
 let last_dbm = -12
 let step_db = 2
@@ -43,7 +45,7 @@ let lengths = vector(steps)
 let index = 0
 while index < steps
   let pin = first_dbm + step_db*index
-  let lengths[index] = 2000
+  let lengths[index] = 4000
   if pin < -25
     let lengths[index] = 1000
   end

@@ -74,16 +74,16 @@ Stability
 ========= ===== ===== ===== ===== ===== ===== ======
 corner    Q 10  Q 15  Q 20  Q 30  Q 40  Q 50  mu min
 ========= ===== ===== ===== ===== ===== ===== ======
-tt        2.228 1.826 1.633 1.443 1.349 1.293 1.0832
-slow_cold 1.921 1.564 1.390 1.219 1.134 1.083 1.0595
-slow_hot  2.484 1.983 1.745 1.514 1.401 1.333 1.0777
-fast_cold 1.932 1.613 1.456 1.300 1.222 1.175 1.0793
-fast_hot  2.514 2.079 1.870 1.667 1.567 1.507 1.0957
+tt        2.226 1.824 1.631 1.441 1.347 1.291 1.0833
+slow_cold 1.919 1.562 1.389 1.217 1.132 1.081 1.0592
+slow_hot  2.481 1.980 1.742 1.511 1.398 1.330 1.0778
+fast_cold 1.931 1.613 1.456 1.300 1.222 1.175 1.0795
+fast_hot  2.512 2.076 1.868 1.664 1.564 1.505 1.0957
 ========= ===== ===== ===== ===== ===== ===== ======
 
 The table gives the least K from 1 to 60 GHz (``make qsweep``, C-only
-extraction). The least K is 1.083 at slow_cold and 17.25 GHz, and the least mu
-1.060 at slow_cold and 15.5 GHz, both at Q = 50. The first release, with
+extraction). The least K is 1.081 at slow_cold and 17.25 GHz, and the least mu
+1.059 at slow_cold and 15.5 GHz, both at Q = 50. The first release, with
 ind_q15 and before the gain reserve below, had 1.281 and 1.073 there. The
 retune for wire resistance spent that margin for gain (see Gain reserve).
 
@@ -165,7 +165,7 @@ of higher Q gives part of it back.
 Power
 -----
 
-Power at tt is 27.01 mW (startup bench), 27.03 mW on the RC extraction. The
+Power at tt is 27.01 mW (startup bench), 27.05 mW on the RC extraction. The
 first release drew 26.02 mW, with 0.92 ohm of ind_q15 in Le holding stage 1
 near 4.78 mA. The bias no longer rests on Le, so stage 1 now runs its mirror's
 5.11 mA. With 20 devices in place of 22 the power would fall about 2.4 mW,
@@ -232,7 +232,7 @@ fast_hot  1.345   1.316     1.343     5.221   5.068   +2.3    +1.1    1.478
 The least VCE keeps 96 mV above its 0.85 V limit and the greatest 157 mV below
 its 1.5 V limit, and every VCE is at most 1.35 V. The first cut had 0.874 V at
 slow_hot and 1.335 V at fast_cold. Stage 1 sits lowest, behind RISO and the
-series resistance of L1. On the RC extraction the least VCE is 0.906 V at
+series resistance of L1. On the RC extraction the least VCE is 0.917 V at
 slow_cold (see Wire resistance and physical inductors). The first cut ran
 stage 2 from -3.6 % to +6.0 %, and the first release stage 1 from -2.0 to
 +2.0 %, when Le's 0.92 ohm still degenerated it.
@@ -476,6 +476,17 @@ The redraw for resistance
   against 45.9 fF for the widest), so the bases keep single stacks.
 * The rail riser, the rail1 riser and the c1 riser carry TopMetal2 over
   TopMetal1, and RISO is contacted across its width.
+* The rail is drawn for its 10 mA. Every source strip of the follower drops
+  to Metal3 along its length and each of its three cells is stacked to a
+  TopMetal1 plate of its own (the slit rule refuses wider plates). TopMetal2
+  bands join the cells and run over the decoupling caps, the right-edge riser
+  is 26 um wide, and RISO's top is stacked over the whole height of the rail
+  strap. At slow_cold on the RC extraction the follower's source fingers sit
+  3.0 to 3.3 mV above the rail pin, against 9.6 to 12.4 mV before. To the
+  rail1 pin the wiring drops about 6 mV beside RISO's body and its kit
+  contact rows (about 0.52 ohm each, which by themselves take 5.4 mV). A
+  wider rail1 riser gained 0.2 mV for 1.9 fF more from c1 to rail1 and was
+  not kept.
 
 Magic's RC extraction finds no npn13G2 terminal and hangs every device on
 one node of its net. We read the RC netlist of the final layout
@@ -529,8 +540,8 @@ the startup transient a hundredfold.
 
 Stage 2's base and emitter straps end inside the core and stay hand
 estimates, listed in signoff/pending under a 'tool:' reason. Added by hand to
-the slow_hot RC netlist (scratch deck), they take the least S21 from 16.12 to
-15.80 dB and the noise figure from 3.69 to 3.75 dB.
+the slow_hot RC netlist of the final run (scratch deck), they take the least
+S21 from 16.17 to 15.86 dB and the noise figure from 3.67 to 3.73 dB.
 
 Stage 1's bias and Le
 ~~~~~~~~~~~~~~~~~~~~~
@@ -548,11 +559,11 @@ following the supply.
 ========= ====================== ======================
 corner    change, C-only, %      change, RC, %
 ========= ====================== ======================
-tt        0.023                  0.015
+tt        0.023                  0.017
 slow_cold 0.027                  0.028
 slow_hot  0.014                  0.014
-fast_cold 0.164                  0.100
-fast_hot  0.235                  0.147
+fast_cold 0.164                  0.114
+fast_hot  0.235                  0.169
 ========= ====================== ======================
 
 The figures are row le_bias (at most 3 %) of ``signoff run`` on
@@ -565,7 +576,7 @@ Gain reserve
 
 The aim on the RC extraction, with the physical inductors and the straps at
 the pins, is S21 of at least 15.5 dB at slow_hot under mismatch, plus the cost
-of the straps that stay hand estimates (0.32 dB), and NF at most 4.0 dB. The
+of the straps that stay hand estimates (0.31 dB), and NF at most 4.0 dB. The
 redrawn layout with the first release's circuit gave 14.49 dB at slow_hot on
 the RC extraction with the straps at the pins, 0.9 dB tilted down from 22 to
 24 GHz. We searched the levers on scratch decks of the slow_hot RC netlist,
@@ -596,18 +607,20 @@ currents are unchanged.
 figure                          first        C-only       RC
                                 release
 =============================== ============ ============ ============
-S21 least, slow_hot, dB         16.16        17.05        16.11
-S21, slow_hot under mismatch    16.00        16.97        16.01
-NF greatest, slow_hot, dB       3.19         3.30         3.69
-S11 greatest, dB                -14.97       -10.35       -10.86
-least K (Q = 50), mu            1.281, 1.073 1.083, 1.060
-power at tt, mW                 26.02        27.01        27.03
+S21 least, slow_hot, dB         16.16        17.05        16.17
+S21, slow_hot under mismatch    16.00        16.97        16.06
+NF greatest, slow_hot, dB       3.19         3.30         3.67
+S11 greatest, dB                -14.97       -10.35       -10.97
+least K (Q = 50), mu            1.281, 1.073 1.081, 1.059
+power at tt, mW                 26.02        27.01        27.05
 =============================== ============ ============ ============
 
-Less the 0.32 dB of the stage-2 straps, the worst mismatch sample at slow_hot
-on the RC extraction is 15.69 dB against the 15.5 dB aim, and the noise figure
-under mismatch 3.81 dB against 4.0 dB. The least VCE on the RC extraction is
-0.906 V at slow_cold, against the 0.90 V aim.
+Less the 0.31 dB of the stage-2 straps, the worst mismatch sample at slow_hot
+on the RC extraction is 15.75 dB against the 15.5 dB aim, and the noise figure
+under mismatch 3.78 dB against 4.0 dB. The least VCE on the RC extraction is
+0.917 V at slow_cold, against the 0.90 V aim. The figures of this table and
+paragraph are from the final runs, after the rail redraw, which moved S21 at
+slow_hot by 0.05 dB and the least VCE by 11 mV.
 
 Model
 -----
@@ -850,19 +863,19 @@ Design targets
 ================================= ================= ==============================
 Target                            Where it stands   Run
 ================================= ================= ==============================
-S21 at least 15.5 dB at slow_hot  16.01 dB, 15.69   klamp_rc, slow_hot sample 3
+S21 at least 15.5 dB at slow_hot  16.06 dB, 15.75   klamp_rc, slow_hot sample 3
 under mismatch on the RC core,    less the stage-2
 plus the hand-estimated straps    straps
-NF at most 4.0 dB at slow_hot     3.75 dB, 3.81     klamp_rc, slow_hot sample 9
+NF at most 4.0 dB at slow_hot     3.72 dB, 3.78     klamp_rc, slow_hot sample 9
 under mismatch on the RC core     with the straps
-Least VCE at least 0.90 V on the  0.906 V           klamp_rc startup, slow_cold
+Least VCE at least 0.90 V on the  0.917 V           klamp_rc startup, slow_cold
 RC core
 Stage 1 moves under 3 % for Le    0.235 % at most   le_bias, klamp and klamp_rc
 from 0 to 1 ohm
 Each RF link under 0.5 ohm        C12 to b2 about   RC netlist, tt
                                   1.7 ohm, missed
-K and mu above 1 for inductor Q   K 1.083,          make qsweep, slow_cold
-from 10 to 50                     mu 1.060
+K and mu above 1 for inductor Q   K 1.081,          make qsweep, slow_cold
+from 10 to 50                     mu 1.059
 \|Gamma_opt - S11*\| at most 0.15  0.246, missed     make noiseparams, tt
 NF(50 ohm) - NFmin at most 0.1 dB 0.281 dB, missed  make noiseparams, tt
 vce_min and vce_max 50 mV inside  96 and 157 mV     startup, slow_hot and fast_hot

@@ -355,10 +355,11 @@ first release.
        arrays' VCE target of 0.90 V had no room. Raising the divider moves
        the fast corners two to three times as far toward 1.5 V.
      - medium
-     - rail and rail1 are drawn on TopMetal2 for under 10 mV of drop, RISO is
-       contacted across its width, and L1's and Le's DC resistance fell with
-       the spirals. The least VCE on the RC extraction is 0.904 V at
-       slow_cold.
+     - The follower's fingers, the rail strap and the risers are drawn on
+       the top metals. The wiring drops 3.3 mV to the rail pin and about 6 mV
+       to the rail1 pin besides RISO and its contacts, and L1's and Le's DC
+       resistance fell with the spirals. The least VCE on the RC extraction
+       is 0.917 V at slow_cold.
      - row vce_min of klamp_rc.toml at every corner
    * - D4
      - signoff removes pending rows under which nothing fails, so a 'tool:'

@@ -2,7 +2,7 @@
 
 KLAMP is a 23 GHz low-noise amplifier IP on IHP SG13G2 for the receive path of a
 line-of-sight microwave link. Two common-emitter stages of npn13G2 arrays give
-19.6 dB of gain and a 2.62 dB noise figure at 23 GHz at the typical corner on the
+19.7 dB of gain and a 2.60 dB noise figure at 23 GHz at the typical corner on the
 extracted core with wire resistance, and 20.2 dB and 2.36 dB on its
 capacitance-only extraction. The input array is sized so that its optimum source impedance at
 the minimum-noise current density lies near 50 ohm, and the emitter and base
@@ -70,31 +70,31 @@ with the transistors.
 
 | Row | Limit | C-only, tt | C-only, worst | RC, tt | RC, worst |
 |---|---|---|---|---|---|
-| S21 at 23 GHz (gain_typ) | at least 15 dB | 20.21 dB | | | |
-| S21, 22 to 24 GHz (s21) | at least 15 dB | 19.58 dB | 17.05 dB, slow_hot | 18.99 dB | 16.11 dB, slow_hot |
-| S21 under mismatch (s21_mismatch) | at least 15 dB | | 16.97 dB, slow_hot sample 3 | | 16.01 dB, slow_hot sample 3 |
-| Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 2.38 dB | 3.30 dB, slow_hot | 2.65 dB | 3.69 dB, slow_hot |
-| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 3.35 dB, slow_hot sample 9 | | 3.75 dB, slow_hot sample 9 |
-| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 2.36 dB | | | |
-| S11, 22 to 24 GHz (s11) | at most -8 dB | -12.6 dB | -10.4 dB, slow_hot | -12.3 dB | -10.9 dB, fast_hot |
-| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -60.2 dB | -60.0 dB, slow_cold | | |
-| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.293 | 1.083, slow_cold | | |
-| mu, 1 to 60 GHz (mu) | above 1 | 1.083 | 1.060, slow_cold | | |
-| Start-up settling (startup) | at most 200 us | 6.9 us | 18.6 us, fast_cold | | |
+| S21 at 23 GHz (gain_typ) | at least 15 dB | 20.22 dB | | | |
+| S21, 22 to 24 GHz (s21) | at least 15 dB | 19.58 dB | 17.05 dB, slow_hot | 19.03 dB | 16.17 dB, slow_hot |
+| S21 under mismatch (s21_mismatch) | at least 15 dB | | 16.97 dB, slow_hot sample 3 | | 16.06 dB, slow_hot sample 3 |
+| Noise figure, 22 to 24 GHz (nf) | at most 4.5 dB | 2.38 dB | 3.30 dB, slow_hot | 2.63 dB | 3.67 dB, slow_hot |
+| Noise figure under mismatch (nf_mismatch) | at most 4.5 dB | | 3.35 dB, slow_hot sample 9 | | 3.72 dB, slow_hot sample 9 |
+| Noise figure at 23 GHz (nf_23_typ, stretch) | at most 3.5 dB | 2.35 dB | | | |
+| S11, 22 to 24 GHz (s11) | at most -8 dB | -12.6 dB | -10.4 dB, slow_hot | -12.4 dB | -11.0 dB, fast_hot |
+| Supply to output, 1 MHz to 1 GHz (supply_rejection) | at most -30 dB | -58.9 dB | -58.8 dB, slow_cold | | |
+| Rollett K, 1 to 60 GHz (rollett_k) | above 1 | 1.291 | 1.081, slow_cold | | |
+| mu, 1 to 60 GHz (mu) | above 1 | 1.083 | 1.059, slow_cold | | |
+| Start-up settling (startup) | at most 200 us | 6.9 us | 18.7 us, fast_cold | | |
 | Power (power, tt only) | at most 35 mW | 27.0 mW | | | |
-| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.130 V | 0.946 V, slow_hot | 1.090 V | 0.906 V, slow_cold |
+| Least VCE of the arrays (vce_min) | at least 0.85 V | 1.130 V | 0.946 V, slow_hot | 1.101 V | 0.917 V, slow_cold |
 | Greatest VCE of any npn13G2 (vce_max) | at most 1.5 V | 1.156 V | 1.343 V, fast_hot | | |
 | Kick, late envelope over peak (kick) | at most 0.01 | 0.0036 | 0.0040, fast_cold | | |
 | Kick, envelope growth per window (kick_growth) | at most 1 | 0.89 | 0.91, fast_cold | | |
-| Stage 1 current for Le from 0 to 1 ohm (le_bias) | at most 3 % | 0.02 % | 0.23 %, fast_hot | 0.02 % | 0.15 %, fast_hot |
+| Stage 1 current for Le from 0 to 1 ohm (le_bias) | at most 3 % | 0.02 % | 0.23 %, fast_hot | 0.02 % | 0.17 %, fast_hot |
 | Model S21 against the transistors at 23 GHz (model_s21) | within 0.5 dB | 0.09 dB | 0.10 dB, fast_cold | | |
 | Reference start-up (reference_startup) | at least 1 mA | | not built | | |
 | Input P1dB (p1db, stretch, `make p1db`) | at least -20 dBm | P1DB_TT | | | |
 
 K and mu are the worse of two runs, one with the spirals at Q = 15 at 23 GHz and
 one with their loss scaled to Q = 50, which stands in for a lower-loss spiral
-below the band. `make qsweep` runs Q from 10 to 50 at every corner (least K 1.083
-and mu 1.060, both at slow_cold and Q = 50). The kick rows come from a 5 ps pulse
+below the band. `make qsweep` runs Q from 10 to 50 at every corner (least K 1.081
+and mu 1.059, both at slow_cold and Q = 50). The kick rows come from a 5 ps pulse
 at rfin and one into the rail, watched for 40 ns on rail, c1, c2 and rfout. le_bias
 is a project row: stage 1's bias no longer rests on Le's DC resistance, since
 QR1's emitter returns through Le too. Row reference_startup belongs to the on-chip
@@ -110,8 +110,8 @@ per-device stacks inside the rows out. The straps that end at core pins (b1, e1,
 c1 and c2, 0.42 to 1.01 ohm) are therefore series resistors in klamp_rc's runs.
 Stage 2's base and emitter straps end inside the core and stay hand estimates
 (signoff/pending, a 'tool:' row). Added to the slow_hot RC netlist by hand they
-cost 0.32 dB of S21 and 0.06 dB of noise figure, which leaves the worst mismatch
-sample at 15.69 dB and the noise figure under mismatch at 3.81 dB, inside the
+cost 0.31 dB of S21 and 0.06 dB of noise figure, which leaves the worst mismatch
+sample at 15.75 dB and the noise figure under mismatch at 3.78 dB, inside the
 design's aims of 15.5 and 4.0 dB (design notes, Gain reserve).
 
 The noise and power matches do not fall on one point. `make noiseparams` fits the
@@ -167,11 +167,11 @@ the model at each corner in one run:
 
 | Corner | Model S21 | Transistor S21 | Error | Model NF | Transistor NF |
 |---|---|---|---|---|---|
-| tt | 20.31 dB | 20.21 dB | 0.094 dB | 2.354 dB | 2.355 dB |
-| slow_cold | 20.61 dB | 20.52 dB | 0.092 dB | 2.042 dB | 2.043 dB |
-| slow_hot | 17.77 dB | 17.70 dB | 0.070 dB | 3.271 dB | 3.273 dB |
-| fast_cold | 22.94 dB | 22.84 dB | 0.102 dB | 1.540 dB | 1.540 dB |
-| fast_hot | 20.09 dB | 20.01 dB | 0.089 dB | 2.580 dB | 2.582 dB |
+| tt | 20.31 dB | 20.22 dB | 0.093 dB | 2.353 dB | 2.354 dB |
+| slow_cold | 20.61 dB | 20.52 dB | 0.091 dB | 2.041 dB | 2.042 dB |
+| slow_hot | 17.78 dB | 17.71 dB | 0.070 dB | 3.270 dB | 3.271 dB |
+| fast_cold | 22.95 dB | 22.84 dB | 0.101 dB | 1.539 dB | 1.540 dB |
+| fast_hot | 20.10 dB | 20.01 dB | 0.088 dB | 2.579 dB | 2.581 dB |
 
 The figures are from the model bench in `signoff run signoff/klamp.toml`, at 23 GHz,
 against the whole amplifier on the C-only extraction. S11 agrees within 0.8 dB. The
@@ -291,7 +291,7 @@ strap, and stage 2's bus from RS2 to its base strap.
 | S21 at 22, 23 and 24 GHz | 20.23, 19.67, 19.03 dB | 17.36, 16.80, 16.17 dB |
 | S11, greatest | -12.4 dB | -11.1 dB |
 | Least K and mu, 1 to 60 GHz | 1.78, 1.095 | 2.06, 1.093 |
-| Least VCE of the arrays (startup) | | 0.919 V (0.917 V at slow_cold) |
+| Least VCE of the arrays (startup) | 1.101 V | 0.919 V (0.917 V at slow_cold) |
 
 The first release gave 15.08 dB at tt on the same extraction, with the stage-2
 bases on RB2's tap. The design notes give the extracted links, the strap
@@ -364,7 +364,7 @@ signoff/pending lists what is open, and `make check` prints it:
   signoff/klamp_core.toml end in `SIGNOFF PASS`.
 - Stage 2's base and emitter straps end inside the core, where no extraction
   carries them. They stay hand estimates under a 'tool:' reason, with their
-  cost of 0.32 dB of S21 and 0.06 dB of noise figure at slow_hot.
+  cost of 0.31 dB of S21 and 0.06 dB of noise figure at slow_hot.
 - Row p1db (stretch) is left to `make p1db`, whose transient takes about
   42 minutes (P1DB_OPEN).
 - The model's compression transient runs away at tt from -16 dBm, so
