@@ -4,32 +4,30 @@
 * INDUCTORS
 * Tuned with both stages, the bias and the rail in place; the textbook input
 * match (Le near 40 pH, Lb near 500 pH) is far off once Cmu sees stage 1's gain.
-* Retuned for the drawn core, whose wiring capacitance pulls the c1 tank and
-* the input resonance down. The bare schematic therefore peaks higher and
-* matches worse (S11 near -8 dB at slow_hot) than the extracted core.
-* Each is a planned square spiral on TopMetal2 (ind_spiral) whose current-sheet
-* L is the tuned value. The figures of the reasons are from the tuning runs,
-* which had a series R with Q = 15 at 23 GHz in place of the spirals. Spacing
-* is TopMetal2's least, 2 um; the wide-line spacing rule exempts inductors.
-* Beside each geometry: L, DC resistance, oxide capacitance at each end.
+* Retuned on the RC extraction of the redrawn core with the straps at the
+* pins, where the wiring's loss tilted S21 down across the band. Each is a
+* planned square spiral on TopMetal2 (ind_spiral) whose current-sheet L is the
+* tuned value. Spacing is TopMetal2's least, 2 um; the wide-line spacing rule
+* exempts inductors. Beside each geometry: L, DC resistance, oxide capacitance
+* at each end. The figures are from scratch runs of the slow_hot RC netlist.
 
-* Lb 251 pH: input match on the extracted core, S11 -18.8 dB at 22 GHz and
-* -24.1 dB at 24 GHz (tt); more Lb worsens 22 GHz (-18.1 dB at 262 pH)
+* Lb 221 pH: input match with the smaller Le, S11 -12.4 dB at tt and -11.0 dB
+* at worst on the RC core; 251 pH gave 0.04 dB less at 24 GHz
 .param lb_dout=90u lb_w=15u lb_s=2u lb_n=1.5   $ 220.6 pH, 0.29 ohm, 9.7 fF
 
-* Le 95 pH: Re(Zin) near 50 ohm on the extracted core. Its DC resistance
-* drops out of stage 1's bias, since QR1's emitter returns through it too;
-* le_rdc, when not negative, replaces the geometry's figure (le_bias bench).
+* Le 68 pH: less degeneration for gain at 24 GHz (+0.3 dB at slow_hot from
+* 95 to 83 pH), paid in S11. Its DC resistance drops out of stage 1's bias,
+* since QR1's emitter returns through it too; le_rdc, when not negative,
+* replaces the geometry's figure (le_bias bench).
 .param le_dout=56u le_w=13u le_s=2u le_n=1   $ 68.3 pH, 0.15 ohm, 3.6 fF
 .param le_rdc=-1
 
-* L1 185 pH: c1 tank centres S21 on the extracted core (22 and 24 GHz within
-* 0.9 dB of the 21 GHz peak at tt); smaller lowers the least K, 1.28 then and
-* 1.25 with the spirals (slow_cold, Q 50)
+* L1 152 pH: c1 tank moved up toward 24 GHz against the tilt; smaller spends
+* S11 at 22 GHz and lowers the least K, 1.08 here (slow_cold, Q 50)
 .param l1_dout=70u l1_w=13u l1_s=2u l1_n=1.5   $ 151.6 pH, 0.25 ohm, 6.2 fF
 
-* L2 200 pH: shunt L of the output match with COUT, c2 tank above the band;
-* lower costs S21, higher tilts it down
+* L2 241 pH: shunt L of the output match with COUT; up from 200 pH, S22 at
+* slow_hot went from -11 to -19 dB and S21 at 24 GHz rose 0.27 dB
 .param l2_dout=88u l2_w=13u l2_s=2u l2_n=1.5   $ 240.7 pH, 0.34 ohm, 8.5 fF
 
 * BENCH REFERENCE

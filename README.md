@@ -3,10 +3,10 @@
 KLAMP is a 23 GHz low-noise amplifier IP on IHP SG13G2 for the receive path of a
 line-of-sight microwave link. Two common-emitter stages of npn13G2 arrays give
 19.7 dB of gain and a 2.60 dB noise figure at 23 GHz at the typical corner on the
-extracted core with wire resistance, and 20.2 dB and 2.36 dB on its
-capacitance-only extraction. The input array is sized so that its optimum source impedance at
-the minimum-noise current density lies near 50 ohm, and the emitter and base
-inductors then set the input match. The collectors run from an on-chip rail of
+extracted core with wire resistance, and 20.2 dB and 2.35 dB on its
+capacitance-only extraction. The input array is sized so that its optimum source
+impedance at the minimum-noise current density lies near 50 ohm, and the emitter
+and base inductors then set the input match. The collectors run from an on-chip rail of
 0.97 to 1.35 V made by a high-voltage NMOS follower, so KLAMP shares the 2.5 V
 baseband supply (2.25 to 2.75 V, -40 to 85 C) while no HBT sees more than 1.35 V.
 
@@ -16,8 +16,8 @@ the kit's device cells. Every row below is judged on its C-only extraction, and
 the rows that wire resistance moves are judged again on its RC extraction, both
 with lumped models of four planned TopMetal2 spirals outside the core. A
 Verilog-A model, built from runs of each stage at the same corner, follows the
-transistors' S21 at 23 GHz within 0.11 dB at every corner. The KLAMP datasheet, for users of the IP, is in doc/ beside the
-design notes and the design review.
+transistors' S21 at 23 GHz within 0.11 dB at every corner. The KLAMP datasheet,
+for users of the IP, is in doc/ beside the design notes and the design review.
 
 ![S-parameters, K and noise figure at tt](doc/klamp_tt.png)
 
