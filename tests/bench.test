@@ -70,6 +70,14 @@ set pi 3.14159265358979
 
 # KNOWN ANSWERS
 
+# 1 V over 99 ohm plus Le: 10.101 mA at 0 ohm, 10.000 mA at 1 ohm, 1.000 %
+test le-bias-known {the le_bias bench reads stage 1 at L1 and gives the change between Le at 0 and 1 ohm} -body {
+    set figures [run_bench le_bias standin_le_bias.spice 27 {ic1_le0_ma ic1_le1_ma le_shift_pct}]
+    list [close_to [expr {1e3/99.002}] [dict get $figures ic1_le0_ma] 2e-3] \
+        [close_to [expr {1e3/100.002}] [dict get $figures ic1_le1_ma] 2e-3] \
+        [close_to 1.0 [dict get $figures le_shift_pct] 2e-3]
+} -result {1 1 1}
+
 test sparam-pad {a matched 6 dB pad: S21 -6.02 dB, K 2.125 and mu 4 exactly} -body {
     set figures [run_bench sparam standin_pad.spice 27 {s21_22_db s21_23_db s21_24_db s21_min_db k_min mu_min k_min_q15 k_min_q50}]
     list [close_to [db 0.25] [dict get $figures s21_23_db] 1e-3] \
