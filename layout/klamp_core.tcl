@@ -14,13 +14,16 @@ proc rect {layer x1 y1 x2 y2} {
 # Metal pads on every level from low to high, and vias between them. Magic cuts
 # via1 to via4 5 nm inside the region, so the pads grow 0.1 um for the end
 # enclosure; TopMetal1 grows 0.35 um over a TopVia1 region for its 0.42 um.
-proc stack {low high x1 y1 x2 y2} {
+proc pads {low high x1 y1 x2 y2} {
     for {set k $low} {$k <= $high} {incr k} {
         set grow 0.1
         if {$k == 6} {set grow [expr {$low <= 5 ? 0.35 : 0.0}]}
         if {$k == 7} {set grow 0.0}
         rect m$k [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     }
+}
+proc stack {low high x1 y1 x2 y2} {
+    pads $low $high $x1 $y1 $x2 $y2
     for {set k $low} {$k < $high} {incr k} {
         rect via$k $x1 $y1 $x2 $y2
     }
@@ -56,12 +59,7 @@ proc via_grid {layer x1 y1 x2 y2} {
 
 # A stack like the one above for a wide path, its via levels in a grid
 proc plate {low high x1 y1 x2 y2} {
-    for {set k $low} {$k <= $high} {incr k} {
-        set grow 0.1
-        if {$k == 6} {set grow [expr {$low <= 5 ? 0.35 : 0.0}]}
-        if {$k == 7} {set grow 0.0}
-        rect m$k [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
+    pads $low $high $x1 $y1 $x2 $y2
     for {set k $low} {$k < $high} {incr k} {
         via_grid via$k $x1 $y1 $x2 $y2
     }
