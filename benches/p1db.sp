@@ -87,8 +87,11 @@ end
 alter @venv[pwl] = points
 
 * TRANSIENT
+* The run goes one period past the last stop at the last level. linearize
+* dropped the last two samples of a 1.39 us run, and with them the end of the
+* last window.
 let tstep = period/samples
-let tstop = start*period
+let tstop = (start + 1)*period
 tran $&tstep $&tstop 0 $&tstep
 linearize v(src) v(rfout) v(c1) v(e1) v(c2) i(vle)
 set wr_singlescale
