@@ -673,6 +673,9 @@ window a quarter of the step earlier. benches/compression.tcl takes the
 fundamental by a DFT over whole periods and interpolates the 1 dB point. The
 run takes 42 minutes on one core, which keeps it out of CI.
 
+The table below is the first release's run (commit 7b8fe56). The run on this
+design follows it.
+
 ================================ ============
 Figure (make p1db, tt)           Value
 ================================ ============
@@ -852,6 +855,12 @@ Failures met
   one log, a gmin-stepping note landed in the middle of a printed number at
   slow_hot. The model bench keeps stderr in a file of its own and still
   scans both for errors.
+* **The compression steps did not settle.** With the higher gain of this
+  design, ``make p1db`` found the step at -22 dBm still moving 0.03 dB over
+  the last 500 of its 2000 periods. The steps from -24 dBm now hold 4000
+  periods. The longer run then lost the end of its last window, because
+  linearize dropped the last two samples, so the run goes one period past
+  its last stop.
 * **Sweeps stopped on the reference row.** The locked limits gained
   reference_startup, which no bench prints until the on-chip reference is
   built, so ``make powersweep`` refused the run. Sweeps now pass a row not
