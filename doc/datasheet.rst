@@ -265,21 +265,21 @@ printed but gate nothing.
 Row model_s21 compares the Verilog-A model's S21 at 23 GHz with that of the
 transistors at the same corner, each from the model bench of the run. The
 compression row p1db is not part of the run, because its transient takes
-42 minutes. ``make p1db`` ran it at tt on the extracted core, on the sources
-of commit 7b8fe56:
+about an hour. ``make p1db`` ran it at tt on the extracted core, on the
+sources of commit 2d05dcd:
 
 ================================ ============ ============
 Figure (make p1db, tt)           Transistors  Model
 ================================ ============ ============
-Small-signal gain                18.91 dB     19.02 dB
-Input P1dB (stretch, -20 dBm)    -19.81 dBm   -29.07 dBm
-Output P1dB                      -1.90 dBm    -11.05 dBm
+Small-signal gain                20.17 dB     no figure
+Input P1dB (stretch, -20 dBm)    -18.47 dBm   no figure
+Output P1dB                      0.70 dBm     no figure
 ================================ ============ ============
 
-The transistors meet the stretch limit by 0.19 dB. Stage 2 compresses first. At that point c2 swings by
-0.35 V and dips to 0.77 V, and stage 1's emitter current swings by 0.33
-of its bias. The model's compression is pessimistic by 9.3 dB and is given at
-tt alone (see Model below).
+The transistors meet the stretch limit by 1.53 dB. Stage 2 compresses first.
+At that point c2 swings by 0.48 V and dips to 0.64 V, and stage 1's emitter
+current swings by 0.41 of its bias. The model's compression transient runs
+away at tt from -16 dBm, so it gives no figure (see Model below).
 
 The supply rejection row is the greatest transfer from vdd to rfout from
 1 MHz to 1 GHz with both ports terminated. The kick rows come from a 5 ps
@@ -355,8 +355,9 @@ is below the 15 dB limit. With wire resistance the gain at slow_hot is about
 .. image:: klamp_compression.png
 
 Output power and gain at 23 GHz against input power at tt, from the
-transistors and from the Verilog-A model (``make p1db``), with the -20 dBm
-input limit of the p1db stretch row marked.
+transistors and from the Verilog-A model, with the -20 dBm input limit of the
+p1db stretch row marked. This plot is the first release's (commit 7b8fe56),
+since the model's compression run fails on this design.
 
 .. image:: klamp_core_layout.png
 

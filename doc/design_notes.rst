@@ -673,8 +673,12 @@ window a quarter of the step earlier. benches/compression.tcl takes the
 fundamental by a DFT over whole periods and interpolates the 1 dB point. The
 run takes 42 minutes on one core, which keeps it out of CI.
 
-The table below is the first release's run (commit 7b8fe56). The run on this
-design follows it.
+On this design (commit 2d05dcd, steps from -24 dBm held 4000 periods) the
+input P1dB is -18.47 dBm and the output P1dB 0.70 dBm, from a small-signal
+gain of 20.17 dB. Stage 2 drops 1.59 dB and stage 1 rises 0.59 dB, stage 1's
+emitter current swings by 0.41 of its bias (least 3.45 mA), and c2 swings
+0.48 V down to 0.64 V. The model's run ran away at -16 dBm. The table below
+is the first release's run (commit 7b8fe56).
 
 ================================ ============
 Figure (make p1db, tt)           Value

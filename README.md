@@ -89,7 +89,7 @@ with the transistors.
 | Stage 1 current for Le from 0 to 1 ohm (le_bias) | at most 3 % | 0.02 % | 0.23 %, fast_hot | 0.02 % | 0.17 %, fast_hot |
 | Model S21 against the transistors at 23 GHz (model_s21) | within 0.5 dB | 0.09 dB | 0.10 dB, fast_cold | | |
 | Reference start-up (reference_startup) | at least 1 mA | | not built | | |
-| Input P1dB (p1db, stretch, `make p1db`) | at least -20 dBm | P1DB_TT | | | |
+| Input P1dB (p1db, stretch, `make p1db`) | at least -20 dBm | -18.47 dBm | | | |
 
 K and mu are the worse of two runs, one with the spirals at Q = 15 at 23 GHz and
 one with their loss scaled to Q = 50, which stands in for a lower-loss spiral
@@ -187,19 +187,17 @@ the fundamental by a DFT over whole periods and finds the 1 dB point.
 
 | Figure (`make p1db`, tt, extracted core) | Transistors | Model |
 |---|---|---|
-| Small-signal gain | 18.91 dB | 19.02 dB |
-| Input P1dB | -19.81 dBm | -29.07 dBm |
-| Output P1dB | -1.90 dBm | -11.05 dBm |
-| Stage 1 emitter current swing over its bias, at P1dB | 0.33 | |
-| c2 swing and least c2 voltage, at P1dB | 0.35 V, 0.77 V | |
+| Small-signal gain | 20.17 dB | no figure |
+| Input P1dB | -18.47 dBm | no figure |
+| Output P1dB | 0.70 dBm | no figure |
+| Stage 1 emitter current swing over its bias, at P1dB | 0.41 | |
+| c2 swing and least c2 voltage, at P1dB | 0.48 V, 0.64 V | |
 
-Stage 2 compresses first. Stage 1's current swings by a third of its bias at the
-compression point, and its gain rises by 0.5 dB. The model's compression is
-pessimistic by 9.3 dB, since its tanh clips the array's current at the bias, while
-the HBT's current grows past its bias and the drive raises both stages' bias. The
-model's compression transient also ran away at slow_hot and did not settle at
-slow_cold, so it is given at tt alone
-(signoff/pending).
+The figures are from `make p1db` on commit 2d05dcd (this design, the steps from
+-24 dBm held 4000 periods). Stage 2 compresses first (1.59 dB) while stage 1
+expands by 0.59 dB, since its bias grows with the drive. The model's compression
+transient runs away at tt from -16 dBm, so the run gives no model figure
+(signoff/pending); the first release's model was 9.3 dB pessimistic.
 
 ## Layout
 
@@ -366,7 +364,7 @@ signoff/pending lists what is open, and `make check` prints it:
   carries them. They stay hand estimates under a 'tool:' reason, with their
   cost of 0.31 dB of S21 and 0.06 dB of noise figure at slow_hot.
 - Row p1db (stretch) is left to `make p1db`, whose transient takes about
-  42 minutes (P1DB_OPEN).
+  hour (met at -18.47 dBm on this design).
 - The model's compression transient runs away at tt from -16 dBm, so
   `make p1db` gives no model figure, and at slow_hot and slow_cold it did not
   settle in the first release.
