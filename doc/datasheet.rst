@@ -13,7 +13,7 @@ array of 12 devices whose load inductor L2 and series capacitor COUT form an
 L-match to 50 ohm. Each stage is biased by its own current mirror from a
 reference current supplied by the user. The collectors run from an on-chip
 rail made by a high-voltage NMOS source follower, so KLAMP shares a 2.5 V
-supply while no HBT sees more than 1.35 V.
+supply while no HBT sees more than 1.35 V at its operating point.
 
 The four inductors are lumped models of planned TopMetal2 spirals outside the
 drawn core (klamp_core), each with Q = 15 at 23 GHz. Every figure in this
@@ -51,7 +51,7 @@ Pin         Direction Function
 rfin        input     RF input, 50 ohm, DC-blocked on chip by CIN
 rfout       output    RF output, 50 ohm, DC-blocked by COUT, 1 kohm (ROUT) to vss
 vdd         supply    2.5 V, shared with the baseband
-vss         ground    substrate and every return
+vss         ground    substrate and every return, the two RF ports' included
 iref        input     bias reference, 0.657 mA pushed into the pin from a
                       source on vdd (iref_bias in spice/klamp.spice)
 =========== ========= ==========================================================
@@ -71,15 +71,16 @@ Temperature        -40 to 85 C
 iref               0.657 mA, fixed over temperature
 iref pin voltage   1.27 to 1.48 V at the five corners (startup bench of the
                    run below), 1.55 V at ss, 2.75 V and -40 C (make crossings)
-Source and load    50 ohm
+Source and load    50 ohm, each returned to vss at the core. The rows hold only
+                   with no inductance common to the input and output returns.
 Inductors          Lb 221 pH, Le 68 pH, L1 152 pH, L2 241 pH, each with
                    Q = 15 at 23 GHz (spice/klamp.spice, ind_spiral)
 ================== ============================================================
 
-At 2.25 V this leaves the iref source at least 0.84 V. iref should be present
-when vdd rises. Without it the rail stands unloaded at 1.6 to 1.7 V, and when
-iref arrives later the mirror references see up to 1.69 V for about 40 ns (a
-scratch transient on the schematic at fast_cold).
+At 2.25 V this leaves the iref source at least 0.84 V. iref must be present
+whenever vdd is up. With vdd up and no iref, the unloaded rail stands at 1.6 to
+1.7 V, and an iref that arrives later drives the mirror references far above
+1.5 V of VCE and the cascode gates above vdd.
 
 Stage 1's bias does not depend on Le's DC resistance, because the mirror's
 reference returns through Le as well. Stage 1's current moves by at most

@@ -265,13 +265,11 @@ crossings, with scratch decks outside the project.
        mismatch.
      - a scratch mismatch run at fast_cold
    * - B4
-     - With iref arriving after vdd, the unloaded rail (1.58 to 1.71 V)
-       reaches the references through the cascodes, and QR1 sees 1.69 V for
-       about 40 ns at fast_cold. The arrays saw the same in the first cut.
-     - low
-     - None in the circuit. The README asks for iref to be present when vdd
-       rises.
-     - port table of the README
+     - With vdd up before iref, the unloaded rail drives the references far
+       above 1.5 V of VCE and the cascode gates above vdd.
+     - medium
+     - The datasheet requires iref whenever vdd is up.
+     - Operating conditions of the datasheet
    * - B5
      - Figures in the notes were off: the references sit 0.073 to 0.118 V
        below their arrays at the fast corners, and the rail divider draws

@@ -8,7 +8,8 @@ capacitance-only extraction. The input array is sized so that its optimum source
 impedance at the minimum-noise current density lies near 50 ohm, and the emitter
 and base inductors then set the input match. The collectors run from an on-chip rail of
 0.97 to 1.35 V made by a high-voltage NMOS follower, so KLAMP shares the 2.5 V
-baseband supply (2.25 to 2.75 V, -40 to 85 C) while no HBT sees more than 1.35 V.
+baseband supply (2.25 to 2.75 V, -40 to 85 C) while no HBT sees more than 1.35 V
+at its operating point.
 
 The four leaves are xschem schematics of transistors and the kit's passives.
 klamp_core, everything but the four inductors, is drawn by one Magic script from
@@ -52,9 +53,9 @@ for users of the IP, is in doc/ beside the design notes and the design review.
 | iref | input | bias reference, 0.657 mA pushed in from a source on vdd, fixed over temperature; the pin sits at 1.27 to 1.48 V at the five corners (1.55 V at the crossing of ss, 2.75 V and -40 C, and up to 24 mV more with iref 10 % high), so at 2.25 V the source keeps at least 0.84 V |
 | vss | ground | |
 
-iref should be present when vdd rises. With vdd up and no iref, the unloaded rail
-stands at 1.6 to 1.7 V, and when iref then arrives the references see up to 1.69 V
-for about 40 ns (a scratch run on the schematic at fast_cold).
+iref must be present whenever vdd is up. With vdd up and no iref, the unloaded
+rail stands at 1.6 to 1.7 V, and an iref that arrives later drives the mirror
+references far above 1.5 V of VCE and the cascode gates above vdd.
 
 ## Results
 
