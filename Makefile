@@ -8,7 +8,7 @@ LEAVES = lna_input lna_second lna_bias lna_rail
 NETLISTS = $(LEAVES:%=build/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps p1db layout layout-plot model touchstone datasheet-plots datasheet-tables inductors
+.PHONY: all netlist fit test check review plots powersweep crossings qsweep noiseparams straps p1db layout layout-plot spacing model touchstone datasheet-plots datasheet-tables inductors
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -37,6 +37,11 @@ build/klamp_core.gds: layout/klamp_core.tcl build/layout/devices.gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/klamp_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@if grep -q "^Error\|error while" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
+
+# M1.e and TM2.bR read by whole run, which the kit's DRC deck reads one pair
+# of edges at a time
+spacing: build/klamp_core.gds
+	$(PYTHON_EXE) layout/spacing.py build/klamp_core.gds klamp_core
 
 layout-plot: build/klamp_core.gds
 	$(PYTHON_EXE) layout/plot.py build/klamp_core.gds doc/klamp_core_layout.png
@@ -95,7 +100,7 @@ datasheet-plots:
 datasheet-tables:
 	tclsh benches/datasheet.tcl
 
-check: netlist test layout model
+check: netlist test layout spacing model
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; status=$$?; \

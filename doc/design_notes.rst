@@ -773,6 +773,13 @@ Tool and kit traps met
   tie strip along it.
 * **A TopVia2 region past the end of a strap** left a sliver of TopMetal2
   (TM2.a). The straps run past their last via.
+* **The kit's DRC deck reads M1.e and TM2.bR one pair of edges at a time,**
+  and finds no TM2.bR gap at all, since it measures TopMetal2 against its own
+  wide part. A via pad at 0.19 um and a lead at 0.21 um beside the divider's
+  near lead ran 1.57 um together (M1.e asks 0.22 um over 1 um), and the rail's
+  TopMetal2 bands stood 2 um apart over 89 and 365 um (TM2.bR asks 5 um over
+  50 um). The far lead and its pad keep the pins' 0.22 um, the bands are 5 um
+  apart, and ``make spacing`` measures both rules over each gap's whole run.
 * **The cmim PCell's TopMetal1 plate moves with its size** (0.04 um outside the
   MIM at 73 um, about 0.5 um inside at 30 um). A tab drawn to the edge left a
   10 nm gap, an LVS open and TM1.b. Every tab overlaps its plate by 3 um.

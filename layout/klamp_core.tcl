@@ -6,6 +6,10 @@ load klamp_core
 units microns
 
 # HELPERS
+# Parallel TopMetal2 bands of one net sit 5 um apart, the space beside a line
+# wider than 5 um over a run of more than 50 um (TM2.bR).
+set tm2_gap 5.0
+
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
@@ -628,7 +632,7 @@ pin vdd 3 [expr {$X - 6}] 0 [expr {$X - 4}] 3.0
 # rail: every source strip onto Metal3 along its whole length, and each cell
 # stacked through to TopMetal1 on its own plate, since the kit asks for a
 # slit in metal over 30 um wide. TopMetal2 crosses the cells in three bands
-# and the last cell's TopMetal1 runs on up to the first decoupling cap.
+# tm2_gap apart, and the last cell's TopMetal1 runs on up to the first decoupling cap.
 r m2 0 [expr {$w_follower + 0.8}] $span [expr {$w_follower + 2.6}]
 set y_bus [expr {$Y + $w_follower + 2.6}]
 set y_vdd [expr {$yB + 2 + [pin_top [cell lna_rail XRTOP]] + 0.1}]    ;# Metal4 line from RTOP
@@ -652,9 +656,9 @@ for {set c 0} {$c < $cells} {incr c} {
 set x_tab [expr {$X + ($cells - 1) * $segment - 0.07}]
 if {$x_tab > [lindex $x_cd 0] + 10} {error "the last follower cell ends short of the first decoupling cap"}
 rect m6 $x_tab [expr {$Y + 0.3}] [expr {$X + $span}] [expr {$yA + 5}]
-set band [expr {($y_bus - $Y - 0.3 - 4) / 3}]
+set band [expr {($y_bus - $Y - 0.3 - 2 * $tm2_gap) / 3}]
 for {set k 0} {$k < 3} {incr k} {
-    set low [expr {$Y + 0.3 + $k * ($band + 2)}]
+    set low [expr {$Y + 0.3 + $k * ($band + $tm2_gap)}]
     rect m7 [expr {$X - 0.07}] $low [expr {$X + $span}] [expr {$low + $band}]
     for {set c 0} {$c < $cells} {incr c} {
         set x0 [expr {$X + $c * $segment}]
@@ -703,14 +707,18 @@ proc divider {upper lower diodes x_upper x_lower y} {
     }
     rect m2 [expr {$x_upper - 2}] [expr {$y - 3.1}] [expr {$x_lower + 0.5}] [expr {$y - 2.3}]
 
-    # far end of the lower resistor onto the lower bus of the first diode
+    # far end of the lower resistor onto the lower bus of the first diode. Its
+    # lead is as wide as the pin and its via pad starts at the pin's edge, so
+    # both keep the pins' 0.22 um from the near end's lead, the Metal1 space
+    # beside a line wider than 0.3 um over a run of more than 1 um (M1.e).
     set x_high [expr {$x_lower + 6}]
     set x_low [expr {$x_high + 7}]
     set y_mos [expr {$y + 1.5}]
-    set x_far [expr {$x_lower + [wide $lower] - 0.45}]
-    rect m1 [expr {$x_far - 0.24}] [expr {$y - 1.7}] [expr {$x_far + 0.22}] [expr {$y - 0.13}]
-    stack 1 2 [expr {$x_far - 0.16}] [expr {$y - 1.6}] [expr {$x_far + 0.14}] [expr {$y - 1.0}]
-    rect m2 [expr {$x_far - 0.26}] [expr {$y - 1.7}] [expr {$x_high + 0.3}] [expr {$y - 0.9}]
+    lassign [lindex $::cell_pins($lower) 1] pin_left - pin_right
+    set x_far [expr {$x_lower + $pin_left}]
+    rect m1 $x_far [expr {$y - 1.7}] [expr {$x_lower + $pin_right}] [expr {$y - 0.13}]
+    stack 1 2 [expr {$x_far + 0.1}] [expr {$y - 1.6}] [expr {$x_far + 0.4}] [expr {$y - 1.0}]
+    rect m2 $x_far [expr {$y - 1.7}] [expr {$x_high + 0.3}] [expr {$y - 0.9}]
     foreach cell [list $high $low] x [list $x_high $x_low] {
         mos $cell $x $y_mos
         diode_tie $cell $x $y_mos lower
@@ -985,14 +993,15 @@ for {set x 8} {$x < $x_up - 6} {set x [expr {$x + 20}]} {
 pin vss 4 0 $Yv0 4 $Yv1
 
 # RAIL
-# TopMetal2 carries the rail over the decoupling caps in three bands beside
-# their own TopMetal1, then both top metals go up the right edge and along
-# the top to RISO. The riser is TopMetal1 alone across the vss strap, and only
-# 10 um wide under the rfout and c2 lines, so that they gain no capacitance.
+# TopMetal2 carries the rail over the decoupling caps in three bands tm2_gap
+# apart beside their own TopMetal1, then both top metals go up the right edge
+# and along the top to RISO. The riser is TopMetal1 alone across the vss
+# strap, and only 10 um wide under the rfout and c2 lines, so that they gain
+# no capacitance.
 set h_cd [mim_l [lindex $CD 0]]
-set band [expr {($h_cd - 4) / 3}]
+set band [expr {($h_cd - 2 * $tm2_gap) / 3}]
 for {set k 0} {$k < 3} {incr k} {
-    set low [expr {$yA + $k * ($band + 2)}]
+    set low [expr {$yA + $k * ($band + $tm2_gap)}]
     rect m7 $x_tab $low [expr {$x_wide - 2}] [expr {$low + $band}]
     foreach x $x_cd c $CD {
         set right [expr {min($x + [mim_w $c], $x_wide - 2) - 0.5}]

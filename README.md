@@ -258,9 +258,12 @@ so a leaf resized on the schematic needs no layout edit unless a device is added
 | DRC (kit deck) | no errors |
 | LVS | match |
 | S21, 22 to 24 GHz, extracted core | 19.58 dB at tt, 17.05 dB at slow_hot, 22.19 dB at fast_cold |
-| Wiring capacitance | 3,129 fF |
+| Wiring capacitance | 3,131 fF |
 | Area | 185,200 um2 (465 x 399 um) |
 | Planted fault missing_emitter_via | caught by LVS |
+
+`make spacing` finds no gap under the space that M1.e or TM2.bR asks beside
+a wide line, each gap measured over its whole run, in the same GDS.
 
 ### Wire resistance
 
@@ -301,9 +304,10 @@ estimates and the retune that took the wiring's loss back.
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaves, draws the core and prints S21, S11 and NF at 22, 23 and 24 GHz, the least K and mu, and the power, from `signoff sim` runs at tt |
-| `make check` | the test command, run by CI: netlists, `make test`, `make layout`, `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make check` | the test command, run by CI: netlists, `make test`, `make layout`, `make spacing`, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make test` | the tcltest suite, ending in a line `N passed, N failed`, non-zero on a failure |
 | `make layout` | builds the device cells and build/klamp_core.gds (needs Magic and KLayout's Python as `$PYTHON_EXE`) |
+| `make spacing` | rules M1.e and TM2.bR of the kit (more space beside a wide line over a long run) on build/klamp_core.gds, each gap measured over its whole run, which the kit's DRC deck reads one pair of edges at a time; fails on a violation or on a layout it can't read |
 | `make layout-plot` | rewrites doc/klamp_core_layout.png from the GDS |
 | `make fit` | reruns the noise-match fit and rewrites fit/array.csv |
 | `make review` | comparison runs of the design review (noise with RB1 noiseless and stage 1's Zin with and without its load on the schematic, S-parameters at slow_hot) |
