@@ -13,6 +13,13 @@ vout rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 xdut rfin rfout vdd 0 iref klamp
 
+* START
+* Newton starts near the bias point at tt. From zero, some mismatch samples
+* of the RC extraction find no operating point through gmin, source or
+* transient stepping; from here they converge, and a run that converges
+* either way reaches the same point within reltol.
+.nodeset v(iref)=1.41 v(xdut.b1)=0.82 v(xdut.e1)=0 v(xdut.c1)=1.1 v(xdut.c2)=1.13 v(xdut.rail)=1.14 v(xdut.rail1)=1.11
+
 .control
 set num_threads=1
 

@@ -563,7 +563,7 @@ tt        0.023                  0.017
 slow_cold 0.027                  0.028
 slow_hot  0.014                  0.014
 fast_cold 0.164                  0.114
-fast_hot  0.235                  0.169
+fast_hot  0.235                  0.168
 ========= ====================== ======================
 
 The figures are row le_bias (at most 3 %) of ``signoff run`` on
@@ -729,6 +729,14 @@ limiter, and dynamic gmin stepping then crawled. The ``noopiter`` option skips
 that step, so the solver starts with gmin stepping. The stalled sample took
 6 s with it and gave the same noise figure to seven digits, and every
 configuration now sets it.
+
+On the RC extraction, sample 9 at tt and sample 1 at slow_hot of the sparam
+bench found no operating point at all: gmin, source and transient stepping
+each failed, after 5 to 9 minutes. Without ``noopiter`` those two converged,
+but sample 9 of the noise bench failed in the same way. The sparam and noise
+benches now set a ``.nodeset`` on the core's pins near the bias point at tt.
+From there all three converge in 3 to 17 s, and the runs that converged
+without it give the same figures within 2e-6 dB.
 
 Tool and kit traps met
 ----------------------
