@@ -92,7 +92,7 @@ Performance
 
 The figures below come from ``signoff run signoff/klamp.toml`` (signoff 1.6c,
 verdict OPEN, with row reference_startup of the on-chip reference alone open)
-on the sources of commit c54078d, at the five corners of the specification
+on the sources of commit 5c57770, at the five corners of the specification
 and with 10 fixed-seed mismatch samples at tt and slow_hot.
 ``make datasheet-tables`` prints the table of rows and the cascade table
 below from that run's folders.
@@ -243,7 +243,7 @@ printed but gate nothing.
      - see below
    * - Late envelope over peak after a pulse at rfin and one at the rail, greatest of rail, c1, c2 and rfout (kick)
      - at most 0.01
-     - 0.003584
+     - 0.003585
      - 0.003991
      - fast_cold
      - 0.006009
@@ -253,7 +253,7 @@ printed but gate nothing.
      - 0.888
      - 0.9106
      - fast_cold
-     - 0.08936
+     - 0.08937
      - extracted core
    * - Change of stage 1's collector current between Le's DC resistance at 0 and at 1 ohm (le_bias)
      - at most 3 %
