@@ -16,8 +16,8 @@ xdut rfin rfout vdd 0 iref klamp
 * START
 * Newton starts near the bias point at tt. From zero, some mismatch samples
 * of the RC extraction find no operating point through gmin, source or
-* transient stepping; from here they converge, and a run that converges
-* either way reaches the same point within reltol.
+* transient stepping. From here they converge, and runs that converge either
+* way give the same S21 and noise figure within 2e-6 dB.
 .nodeset v(iref)=1.41 v(xdut.b1)=0.82 v(xdut.e1)=0 v(xdut.c1)=1.1 v(xdut.c2)=1.13 v(xdut.rail)=1.14 v(xdut.rail1)=1.11
 
 .control

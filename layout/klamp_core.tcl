@@ -632,7 +632,8 @@ pin vdd 3 [expr {$X - 6}] 0 [expr {$X - 4}] 3.0
 # rail: every source strip onto Metal3 along its whole length, and each cell
 # stacked through to TopMetal1 on its own plate, since the kit asks for a
 # slit in metal over 30 um wide. TopMetal2 crosses the cells in three bands
-# tm2_gap apart, and the last cell's TopMetal1 runs on up to the first decoupling cap.
+# tm2_gap apart, and the last cell's TopMetal1 runs on up to the first
+# decoupling cap.
 r m2 0 [expr {$w_follower + 0.8}] $span [expr {$w_follower + 2.6}]
 set y_bus [expr {$Y + $w_follower + 2.6}]
 set y_vdd [expr {$yB + 2 + [pin_top [cell lna_rail XRTOP]] + 0.1}]    ;# Metal4 line from RTOP

@@ -13,11 +13,12 @@ the gap's run along the wide line.
 LAYOUT is a GDS file, or a text file of rectangles (.rects), one
 'LAYER/DATATYPE X1 Y1 X2 Y2' in um per line, '#' for a comment. The rule
 values are the kit's own (sg13g2_tech_mod.json under $PDK_ROOT). It prints one
-line per gap, by rule and the least space first, then 'spacing: N violations', and exits 0
-with none, 1 with some and 2 when it can't judge the layout.
+line per gap, by rule and the least space first, then 'spacing: N violations',
+and exits 0 with none, 1 with some and 2 when it can't judge the layout.
 """
 
 import json
+import math
 import os
 import sys
 
@@ -30,6 +31,7 @@ RULES = [
     ("TM2.bR", (134, 0), (27, 0), "TM2_bR", "TM2_bR_w", "TM2_bR_cr"),
 ]
 TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+USAGE = "usage: spacing.py LAYOUT [TOPCELL]"
 
 
 class Unjudged(Exception):
@@ -64,6 +66,8 @@ def read_rects(path):
                 x1, y1, x2, y2 = (float(f) for f in fields[1:])
             except ValueError:
                 raise Unjudged(f"{path}:{number}: not 'LAYER/DATATYPE X1 Y1 X2 Y2': {text}")
+            if not all(math.isfinite(v) for v in (x1, y1, x2, y2)):
+                raise Unjudged(f"{path}:{number}: not a finite rectangle: {text}")
             if x2 <= x1 or y2 <= y1:
                 raise Unjudged(f"{path}:{number}: empty rectangle: {text}")
             index = layout.layer(layer, datatype)
@@ -75,6 +79,8 @@ def read_layout(path, name):
     if not os.path.isfile(path):
         raise Unjudged(f"no layout {path}")
     if path.endswith(".rects"):
+        if name:
+            raise Unjudged(f"{path} holds one unnamed cell, not {name}")
         return read_rects(path)
     layout = db.Layout()
     try:
@@ -149,7 +155,7 @@ def check(path, name=None):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         lines = check(argv[1], argv[2] if len(argv) == 3 else None)

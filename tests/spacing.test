@@ -4,6 +4,8 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root layout spacing.py]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set scratch_dir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spacing-test.[pid]]
+file mkdir $scratch_dir
 
 # exit status and output (stderr included) of layout/spacing.py
 proc spacing {args} {
@@ -60,6 +62,18 @@ test spacing-no-metal1 {a layout with no Metal1 fails rather than passing M1.e} 
     spacing [case spacing_no_metal1.rects]
 } -match glob -result [list 2 "spacing: can't judge: no shapes on 8/0 for M1.e in *"]
 
+test spacing-no-layout-named {a call without a layout fails with the usage} -body {
+    spacing
+} -result [list 2 "usage: spacing.py LAYOUT \[TOPCELL\]"]
+
+test spacing-not-a-number {a rectangle with nan in it fails} -setup {
+    set path [makeFile "8/0 0 0 nan 1\n134/0 0 0 3 60" spacing_nan.rects [file join $::scratch_dir]]
+} -body {
+    spacing $path
+} -cleanup {
+    removeFile spacing_nan.rects $::scratch_dir
+} -match glob -result [list 2 "spacing: can't judge: *spacing_nan.rects:1: not a finite rectangle: 8/0 0 0 nan 1"]
+
 test spacing-no-kit {without PDK_ROOT there are no rule values, and it fails} -body {
     set saved $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)
@@ -80,4 +94,5 @@ test spacing-wrong-kit {a kit root without SG13G2's rule values fails} -body {
     }
 } -match glob -result [list 2 "spacing: can't judge: no rule values in *nokit/ihp-sg13g2/*"]
 
+file delete -force $scratch_dir
 cleanupTests
