@@ -18,7 +18,8 @@ xdut rfin rfout vdd 0 iref klamp
 * Newton starts near the bias point at tt. From zero, some mismatch samples
 * of the RC extraction find no operating point through gmin, source or
 * transient stepping. From here they converge, and runs that converge either
-* way give the same S21 and noise figure within 2e-6 dB.
+* way give the same S21 and noise figure within 2e-6 dB. Start-up from zero
+* is judged by the startup bench, which sets no nodeset.
 .nodeset v(iref)=1.41 v(xdut.b1)=0.82 v(xdut.e1)=0 v(xdut.c1)=1.1 v(xdut.c2)=1.13 v(xdut.rail)=1.14 v(xdut.rail1)=1.11
 
 .control

@@ -144,7 +144,7 @@ def check(path, name=None):
             raise Unjudged(f"no shapes on {pair[0]}/{pair[1]} for {rule} in {path}")
         half = int(round(values[key_width] / 2 / dbu))
         own = metal - region(layout, top, leave) if leave else metal
-        wide = own.sized(-half).sized(half) & metal
+        wide = own.sized(-half).sized(half)
         space = int(round(values[key_space] / dbu))
         run = int(round(values[key_run] / dbu))
         for least, length, centre in gaps(metal, wide, space, run):
